@@ -34,7 +34,7 @@ GATE_SWITCHES = [(copier, switch) for copier in ("n1", "n2", "p1", "p2") for swi
 
 def switch_vectors(copier, switch):
     device = f"@m.xadc.xquad.x{copier}.x{switch}.msky130_fd_pr__nfet_01v8_lvt"
-    gate = f"v(xadc.xquad.x{copier}.g{switch[1]})"
+    gate = f"v(xadc.{copier}_g{switch[1]})"
     return f"{device}[vgs]", f"{device}[vth]", gate
 
 

@@ -1,6 +1,7 @@
 Lescad copy bench
 
 .include ../spice/lescad_quad.spice
+.include ../spice/lescad_quad_drivers.spice
 
 .param iin=20u
 .param iunit=10u
@@ -39,20 +40,25 @@ xrb2 vrst_b vrst_b vdda vdda sky130_fd_pr__pfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 p
 cb_a bus_a 0 150f
 cb_b bus_b 0 150f
 
-* quad
-xq bus_a bus_b park_n park_p
-+ n1_s1 n1_s2 n1_s3 n1_s4 n1_s5 n1_s6
-+ n2_s1 n2_s2 n2_s3 n2_s4 n2_s5 n2_s6
-+ p1_s1 p1_s2 p1_s3 p1_s4 p1_s5 p1_s6
-+ p2_s1 p2_s2 p2_s3 p2_s4 p2_s5 p2_s6
-+ vfn vfp vxn vbn vbp vdda 0 lescad_quad
+* quad and its drivers
+xqd n1_s1 n1_s2 n1_s3 n1_s4 n1_s5 n1_s6 n2_s1 n2_s2 n2_s3 n2_s4 n2_s5 n2_s6 p1_s1 p1_s2 p1_s3 p1_s4
++ p1_s5 p1_s6 p2_s1 p2_s2 p2_s3 p2_s4 p2_s5 p2_s6 n1_g1 n1_g1b n1_g2 n1_g2b n1_g3 n1_g3b n1_g4
++ n1_g4b n1_g5 n1_g6 n2_g1 n2_g1b n2_g2 n2_g2b n2_g3 n2_g3b n2_g4 n2_g4b n2_g5 n2_g6 p1_g1 p1_g1b
++ p1_g2 p1_g2b p1_g3 p1_g3b p1_g4 p1_g4b p1_g5 p1_g6 p1_g6b p2_g1 p2_g1b p2_g2 p2_g2b p2_g3 p2_g3b
++ p2_g4 p2_g4b p2_g5 p2_g6 p2_g6b vdda 0 lescad_quad_drivers
+xq bus_a bus_b park_n park_p n1_g1 n1_g1b n1_g2 n1_g2b n1_g3 n1_g3b n1_g4 n1_g4b n1_g5 n1_g6 n2_g1
++ n2_g1b n2_g2 n2_g2b n2_g3 n2_g3b n2_g4 n2_g4b n2_g5 n2_g6 p1_g1 p1_g1b p1_g2 p1_g2b p1_g3 p1_g3b
++ p1_g4 p1_g4b p1_g5 p1_g6 p1_g6b p2_g1 p2_g1b p2_g2 p2_g2b p2_g3 p2_g3b p2_g4 p2_g4b p2_g5 p2_g6
++ p2_g6b vfn vfp vxn vbn vbp vdda 0 lescad_quad
 
 * external samplers, each reached through an ammeter; in a measured cycle
 * they stay in their coarse step, which settles the bus fully
 vm_px px_in bus_b 0
-xpx px_in dump_a park_px px_s1 0 px_s3 px_s4 px_s5 px_s6 vfp vbn vbp vdda 0 lescad_copier_p
+xpxd px_s1 0 px_s3 px_s4 px_s5 px_s6 px_g1 px_g1b px_g2 px_g2b px_g3 px_g3b px_g4 px_g4b px_g5 px_g6 px_g6b vdda 0 lescad_drv_copier_p
+xpx px_in dump_a park_px px_g1 px_g1b px_g2 px_g2b px_g3 px_g3b px_g4 px_g4b px_g5 px_g6 px_g6b vfp vbn vbp vdda 0 lescad_copier_p
 vm_nx bus_a nx_in 0
-xnx nx_in dump_b park_nx nx_s1 0 nx_s3 nx_s4 nx_s5 nx_s6 vfn vxn vbn vbp vdda 0 lescad_copier_n
+xnxd nx_s1 0 nx_s3 nx_s4 nx_s5 nx_s6 nx_g1 nx_g1b nx_g2 nx_g2b nx_g3 nx_g3b nx_g4 nx_g4b nx_g5 nx_g6 vdda 0 lescad_drv_copier_n
+xnx nx_in dump_b park_nx nx_g1 nx_g1b nx_g2 nx_g2b nx_g3 nx_g3b nx_g4 nx_g4b nx_g5 nx_g6 vfn vxn vbn vbp vdda 0 lescad_copier_n
 
 * dumps at the reset levels
 edump_a dump_a 0 vrst_a 0 1
@@ -198,11 +204,11 @@ while pass < 2
     let droop_p = 1e9*(out_p - early_p)*500/375
 
     * time the switch edges on bus_a at the end of N1 sampling
-    meas tran t_s3n when v(xq.xn1.g3)=$&vh fall=1 from=499n to=505n
-    meas tran t_n1s1 when v(xq.xn1.g1b)=$&vh rise=1 from=499n to=515n
-    meas tran t_n2s1 when v(xq.xn2.g1)=$&vh rise=1 from=499n to=515n
-    meas tran t_p1s2 when v(xq.xp1.g2)=$&vh rise=1 from=499n to=515n
-    meas tran t_p2s2 when v(xq.xp2.g2)=$&vh rise=1 from=499n to=515n
+    meas tran t_s3n when v(n1_g3)=$&vh fall=1 from=499n to=505n
+    meas tran t_n1s1 when v(n1_g1b)=$&vh rise=1 from=499n to=515n
+    meas tran t_n2s1 when v(n2_g1)=$&vh rise=1 from=499n to=515n
+    meas tran t_p1s2 when v(p1_g2)=$&vh rise=1 from=499n to=515n
+    meas tran t_p2s2 when v(p2_g2)=$&vh rise=1 from=499n to=515n
     meas tran t_ain when v(xsa_in.on)=$&vh fall=1 from=499n to=515n
     meas tran t_aunit when v(xsa_unit.on)=$&vh rise=1 from=499n to=515n
     let gap_n = 1e9*(t_n1s1 - t_s3n)
@@ -222,11 +228,11 @@ while pass < 2
     let gap3_n = 1e9*(next_n - t_n1s1)
 
     * time the switch edges on bus_b at the end of P1 sampling
-    meas tran t_s3p when v(xq.xp1.g3)=$&vh fall=1 from=1124n to=1130n
-    meas tran t_p1s1 when v(xq.xp1.g1b)=$&vh rise=1 from=1124n to=1140n
-    meas tran t_p2s1 when v(xq.xp2.g1)=$&vh rise=1 from=1124n to=1140n
-    meas tran t_n1s2 when v(xq.xn1.g2)=$&vh rise=1 from=1124n to=1140n
-    meas tran t_n2s2 when v(xq.xn2.g2)=$&vh rise=1 from=1124n to=1140n
+    meas tran t_s3p when v(p1_g3)=$&vh fall=1 from=1124n to=1130n
+    meas tran t_p1s1 when v(p1_g1b)=$&vh rise=1 from=1124n to=1140n
+    meas tran t_p2s1 when v(p2_g1)=$&vh rise=1 from=1124n to=1140n
+    meas tran t_n1s2 when v(n1_g2)=$&vh rise=1 from=1124n to=1140n
+    meas tran t_n2s2 when v(n2_g2)=$&vh rise=1 from=1124n to=1140n
     meas tran t_bin when v(xsb_in.on)=$&vh fall=1 from=1124n to=1140n
     meas tran t_bunit when v(xsb_unit.on)=$&vh rise=1 from=1124n to=1140n
     let gap_p = 1e9*(t_p1s1 - t_s3p)

@@ -2,6 +2,7 @@ Lescad loop stability
 
 .include ../spice/lescad_quad.spice
 .include ../spice/lescad_input.spice
+.include ../spice/lescad_quad_drivers.spice
 
 .param iin=20u
 .param cbus=180f
@@ -25,7 +26,8 @@ vxn vxn 0 0.3
 * it, in series with the Middlebrook probe, closes the diode loop from d to gc.
 ina vdda bsn {iin}
 cbn bsn 0 {cbus}
-xns bsn 0 0 hi 0 0 0 hi 0 vfn vxn vbn vbp vdda 0 lescad_copier_n
+xnsd hi 0 0 0 hi 0 ns_g1 ns_g1b ns_g2 ns_g2b ns_g3 ns_g3b ns_g4 ns_g4b ns_g5 ns_g6 vdda 0 lescad_drv_copier_n
+xns bsn 0 0 ns_g1 ns_g1b ns_g2 ns_g2b ns_g3 ns_g3b ns_g4 ns_g4b ns_g5 ns_g6 vfn vxn vbn vbp vdda 0 lescad_copier_n
 vprn prn xns.d dc 0 ac 1
 iprn 0 xns.d dc 0 ac 0
 xs4n xns.gc vdda prn 0 sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -33,7 +35,8 @@ xs4n xns.gc vdda prn 0 sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.
 * P sampler in its coarse step, broken the same way
 ipa bsp 0 {iin}
 cbp bsp 0 {cbus}
-xps bsp 0 0 hi 0 0 0 hi 0 vfp vbn vbp vdda 0 lescad_copier_p
+xpsd hi 0 0 0 hi 0 ps_g1 ps_g1b ps_g2 ps_g2b ps_g3 ps_g3b ps_g4 ps_g4b ps_g5 ps_g6 ps_g6b vdda 0 lescad_drv_copier_p
+xps bsp 0 0 ps_g1 ps_g1b ps_g2 ps_g2b ps_g3 ps_g3b ps_g4 ps_g4b ps_g5 ps_g6 ps_g6b vfp vbn vbp vdda 0 lescad_copier_p
 vprp prp xps.d dc 0 ac 1
 iprp 0 xps.d dc 0 ac 0
 xs4p xps.gc vdda prp 0 sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -44,7 +47,8 @@ xs4p xps.gc vdda prp 0 sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.
 vgcn xnd.gc 0 0.55
 vgfn xnd.gf 0 0.53
 vxd vxd 0 0.3 ac 1
-xnd 0 bdn 0 0 hi 0 0 0 0 vfn vxd vbn vbp vdda 0 lescad_copier_n
+xndd 0 hi 0 0 0 0 nd_g1 nd_g1b nd_g2 nd_g2b nd_g3 nd_g3b nd_g4 nd_g4b nd_g5 nd_g6 vdda 0 lescad_drv_copier_n
+xnd 0 bdn 0 nd_g1 nd_g1b nd_g2 nd_g2b nd_g3 nd_g3b nd_g4 nd_g4b nd_g5 nd_g6 vfn vxd vbn vbp vdda 0 lescad_copier_n
 cbdn bdn 0 {cbus}
 vlbdn lbdn bdn 0
 xldn1 lbdn lbdn vdda vdda sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
@@ -54,7 +58,8 @@ xldn2 lbdn lbdn vdda vdda sky130_fd_pr__pfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=1
 * xma, so the return ratio follows from a current injected at gk and its gm.
 vgcp xpd.gc 0 0.78
 vgfp xpd.gf 0 0.8
-xpd 0 bdp 0 0 hi 0 0 0 0 vfp vbn vbp vdda 0 lescad_copier_p
+xpdd 0 hi 0 0 0 0 pd_g1 pd_g1b pd_g2 pd_g2b pd_g3 pd_g3b pd_g4 pd_g4b pd_g5 pd_g6 pd_g6b vdda 0 lescad_drv_copier_p
+xpd 0 bdp 0 pd_g1 pd_g1b pd_g2 pd_g2b pd_g3 pd_g3b pd_g4 pd_g4b pd_g5 pd_g6 pd_g6b vfp vbn vbp vdda 0 lescad_copier_p
 cbdp bdp 0 {cbus}
 vlbdp bdp lbdp 0
 xldp1 lbdp lbdp 0 0 sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58

@@ -1,6 +1,6 @@
 * Lescad N copier
 
-.subckt lescad_copier_n samp deliv park s1 s2 s3 s4 s5 s6 vf vx vbn vbp vdda vssa
+.subckt lescad_copier_n samp deliv park g1 g1b g2 g2b g3 g3b g4 g4b g5 g6 vf vx vbn vbp vdda vssa
 
 * memories
 xmc x gc vssa vssa sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ weak inversion: gate 0.48 to 0.61 V at 20 uA
@@ -39,12 +39,5 @@ xs2n d g2 deliv vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2
 xs2p d g2b deliv vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ high Vt: an lvt pfet leaks at ff_hot once bus_b is high
 xs6n d g6 park vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ no pfet: park_n idles near vdda at ff_hot
 
-* drivers
-xd1 s1 g1 g1b vdda vssa lescad_drv_samp
-xd2 s2 g2 g2b vdda vssa lescad_drv_bus
-xd3 s3 g3 g3b vdda vssa lescad_drv_gate
-xd4 s4 g4 g4b vdda vssa lescad_drv_gate
-xd5 s5 g5 g5b vdda vssa lescad_drv_gate
-xd6 s6 g6 g6b vdda vssa lescad_drv_park
 
 .ends lescad_copier_n

@@ -1,6 +1,6 @@
 * Lescad P copier
 
-.subckt lescad_copier_p samp deliv park s1 s2 s3 s4 s5 s6 vf vbn vbp vdda vssa
+.subckt lescad_copier_p samp deliv park g1 g1b g2 g2b g3 g3b g4 g4b g5 g6 g6b vf vbn vbp vdda vssa
 
 * memories
 xmc x gc vdda vdda sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ gate 0.46 to 1.15 V at 20 uA
@@ -35,12 +35,5 @@ xs2p d g2b deliv vdda sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=
 xs6n d g6 park vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ wide: park_p near 0.7 V leaves little overdrive at ss_cold
 xs6p d g6b park vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt: conducts with d and park_p near 0.7 V at ss_cold
 
-* drivers
-xd1 s1 g1 g1b vdda vssa lescad_drv_samp
-xd2 s2 g2 g2b vdda vssa lescad_drv_bus
-xd3 s3 g3 g3b vdda vssa lescad_drv_gate
-xd4 s4 g4 g4b vdda vssa lescad_drv_gate
-xd5 s5 g5 g5b vdda vssa lescad_drv_gate
-xd6 s6 g6 g6b vdda vssa lescad_drv_park
 
 .ends lescad_copier_p
