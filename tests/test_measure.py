@@ -96,12 +96,10 @@ class Sndr(unittest.TestCase):
         codes = measure.coherent_sine(199, 4096, -0.5)
         self.assertAlmostEqual(measure.sndr_db(codes), 6.02 * 10 + 1.76 - 0.5, delta=0.1)
 
-    @unittest.expectedFailure
-    def test_ideal_sine_reads_61_9_db(self):
-        # Listed miss: the stated 61.9 +- 0.3 dB is the full-scale figure; at
-        # -0.5 dBFS the ideal quantizer reads 61.45 dB.
+    def test_ideal_sine_reads_61_46_db(self):
+        # 6.02 x 10 + 1.76 - 0.5 dB for an ideal 10-bit sine at -0.5 dBFS
         codes = measure.coherent_sine(199, 4096, -0.5)
-        self.assertAlmostEqual(measure.sndr_db(codes), 61.9, delta=0.3)
+        self.assertAlmostEqual(measure.sndr_db(codes), 61.46, delta=0.3)
 
     def test_known_noise(self):
         rng = np.random.default_rng(7)

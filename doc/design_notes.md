@@ -57,3 +57,7 @@ Each entry is a failure met while designing Lescad, with its cause and the fix t
 **Clamp lost headroom at ff_hot.** With vrst_a at 0.45 V the source clamp ran the bus to the rail. The clamp pair's body is tied to vdda.
 
 **Clamp oscillated at 10 uA.** The first clamp had a mirror gain of about 16 and swung ±80 mV. A gain of about 6 and smaller nodes settle it.
+
+## Measurements
+
+**Known answer for the ideal sine was the full-scale figure.** The measurement test expected 61.9 dB for an ideal 10-bit sine at -0.5 dBFS, which is 6.02 x 10 + 1.76 dB at full scale. At -0.5 dBFS the answer is 61.46 dB, and the test now holds the quantizer to that with the same input.
