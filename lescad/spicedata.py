@@ -64,3 +64,37 @@ def extreme(time, values, start, end):
     inside = (time >= start) & (time <= end)
     v = np.concatenate(([np.interp(start, time, values)], values[inside], [np.interp(end, time, values)]))
     return float(v[np.argmax(np.abs(v))])
+
+
+def read_op_raw(path):
+    """Node voltages of an operating point written as an ASCII rawfile."""
+    try:
+        with open(path) as handle:
+            text = handle.read().splitlines()
+    except OSError as error:
+        raise SimulationError(f"cannot read {path}: {error}") from error
+    try:
+        variables_at = text.index("Variables:")
+        values_at = text.index("Values:")
+    except ValueError as error:
+        raise SimulationError(f"{path} is not an ASCII rawfile") from error
+    names = []
+    for line in text[variables_at + 1:values_at]:
+        fields = line.split()
+        if len(fields) != 3:
+            raise SimulationError(f"{path}: unreadable variable line {line!r}")
+        names.append((fields[1], fields[2]))
+    values = []
+    for line in text[values_at + 1:]:
+        fields = line.split()
+        if fields:
+            values.append(float(fields[-1]))
+    if len(values) != len(names):
+        raise SimulationError(f"{path} holds {len(values)} values for {len(names)} variables")
+    levels = {}
+    for (name, kind), value in zip(names, values):
+        if kind == "voltage" and name.startswith("v(") and "#" not in name:
+            levels[name[2:-1]] = value
+    if not levels:
+        raise SimulationError(f"{path} holds no node voltage")
+    return levels
