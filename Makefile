@@ -4,7 +4,7 @@ PYTHON ?= python3
 BUILD := build
 CODE_IN ?= 409
 
-.PHONY: all sim tables convert test pytest signoff clean
+.PHONY: all sim tables layout convert test pytest signoff clean
 
 all: sim
 
@@ -17,6 +17,11 @@ $(BUILD)/lescad_seq.vvp: rtl/lescad_seq_cosim.sv rtl/lescad_seq.sv
 
 tables:
 	$(PYTHON) tools/devtables.py --out sizing/tables
+
+layout: $(BUILD)/layout/lescad_quad.gds
+
+$(BUILD)/layout/lescad_quad.gds: layout/lescad_quad.py spice/lescad_copier_n.spice spice/lescad_copier_p.spice spice/lescad_quad.spice
+	$(PYTHON) layout/lescad_quad.py --out $@
 
 # signoff sim exits non-zero while the model row is unmeasured, so judge the run by its printed code
 convert: sim

@@ -1,0 +1,904 @@
+#!/usr/bin/env python3
+# Lescad copier quad layout
+
+import argparse
+import math
+import os
+import re
+import statistics
+import subprocess
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import gdstk
+
+ROOT = Path(__file__).resolve().parent.parent
+SCHEMATICS = [ROOT / "spice" / name for name in ("lescad_copier_n.spice", "lescad_copier_p.spice", "lescad_quad.spice")]
+
+# GDS layers
+NWELL = (64, 20)
+DIFF = (65, 20)
+LI = (67, 20)
+MCON = (67, 44)
+MET1 = (68, 20)
+VIA1 = (68, 44)
+MET2 = (69, 20)
+VIA2 = (69, 44)
+MET3 = (70, 20)
+VIA3 = (70, 44)
+MET4 = (71, 20)
+CAPM = (89, 44)
+LABELS = {MET1: (68, 5), MET2: (69, 5), MET3: (70, 5)}
+
+# Routing rules, in um
+GRID = 0.005
+STUB = 0.26          # met1 stub: a 0.15 via1 with 0.055 each side
+STUB_SPACE = 0.41    # closest stubs of two nets in a channel
+TRACK = 0.30         # met2 track: holds via1 and via2
+PITCH = 0.48
+TRACK_END = 0.25     # track run past its last via
+TRACK_GAP = 0.70     # two nets on one track
+HELD_GAP = 2.0       # two held nets on one track
+TRUNK = 0.34         # met3 trunk
+TRUNK_PITCH = 0.72
+STACK_M3 = 0.50      # met3 pad under a capacitor's via3, 0.24 um2 at least
+TAB_M4 = 0.48
+TAB_CLEAR = 1.5      # trunk to a held capacitor's tab
+MARGIN = 0.40        # row edge to the nearest track edge
+CAP_MARGIN = 1.50    # capacitor edge to the nearest track: capm.2b_a keeps other met3 1.2 um from a bottom plate
+MIN_CHANNEL = 1.40   # nwell spacing across an empty channel
+
+# Folding
+WMAX = 4.0           # widest finger
+MIN_ALLC = 0.26      # below this length the kit interleaves gate contacts, so fingers become separate cells
+GAP_N = 0.60         # between two nfet cells
+GAP_WELL = 1.40      # next to a cell with its own nwell
+GAP_CAP = 1.40       # between two capacitors: bottom plates 1.2 um apart
+
+
+def snap(value):
+    return round(round(value / GRID) * GRID, 3)
+
+
+# Schematic
+
+@dataclass
+class Element:
+    name: str
+    nodes: list
+    model: str
+    params: dict
+
+
+def read_spice(path, found=None):
+    """{subcircuit: (ports, [Element])}, following .include."""
+    found = {} if found is None else found
+    lines = []
+    for raw in Path(path).read_text().splitlines():
+        line = re.sub(r"\s\$.*", "", raw).strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    current = None
+    for line in lines:
+        words = line.split()
+        key = words[0].lower()
+        if key == ".include":
+            read_spice(Path(path).parent / words[1].strip("\"'"), found)
+        elif key == ".subckt":
+            current = words[1].lower()
+            found[current] = ([word.lower() for word in words[2:] if "=" not in word], [])
+        elif key == ".ends":
+            current = None
+        elif current and not key.startswith("."):
+            params = dict(word.lower().split("=", 1) for word in words[1:] if "=" in word)
+            plain = [word.lower() for word in words[1:] if "=" not in word]
+            if key[0] == "x":
+                found[current][1].append(Element(key, plain[:-1], plain[-1], params))
+            else:
+                found[current][1].append(Element(key, plain, "", params))
+    return found
+
+
+def microns(text):
+    """A size in um, written bare (as the kit's models take it) or with a unit."""
+    match = re.fullmatch(r"([-+0-9.e]+)(u|um|)", text)
+    if not match:
+        sys.exit(f"layout: cannot read the size {text}")
+    value = float(match[1])
+    return value if match[2] in ("u", "um") or value > 1e-3 else value * 1e6
+
+
+@dataclass
+class Device:
+    name: str
+    model: str
+    nets: dict
+    w: float
+    l: float
+    bare: bool = False
+
+    @property
+    def is_cap(self):
+        return "cap_mim" in self.model
+
+
+def flatten(circuits, top):
+    """Pairs of copiers as {copier subcircuit: {member: {device name: Device}}}, in the order of the top's instances."""
+    ports, elements = circuits[top]
+    members = []
+    if all(element.model.startswith("sky130_fd_pr__") for element in elements if element.model):
+        members.append((top, {port: port for port in ports}, ""))
+    for element in elements:
+        if element.model in circuits:
+            inner = circuits[element.model][0]
+            members.append((element.model, dict(zip(inner, element.nodes)), element.name + "_"))
+        elif not element.model:
+            print(f"layout: {element.name} is an ideal element, so it is not drawn")
+    pairs = {}
+    for copier, outer, prefix in members:
+        devices = {}
+        for element in circuits[copier][1]:
+            if not element.model.startswith("sky130_fd_pr__"):
+                continue
+            nets = [outer.get(node, prefix + node) for node in element.nodes]
+            terminals = ("top", "bottom") if "cap_mim" in element.model else ("d", "g", "s", "b")
+            devices[element.name] = Device(element.name, element.model, dict(zip(terminals, nets)),
+                                           microns(element.params["w"]), microns(element.params["l"]))
+        pair = pairs.setdefault(copier, {})
+        pair[len(pair) + 1] = devices
+    return ports, pairs
+
+
+# Floorplan. A row lists the left half from the axis outward; "mirror" puts the other member's
+# devices on the right, "centroid" the same ones, which interleaves split devices ABBA. A device
+# named in several places is split among them. A flipped pair has its gates below its diffusions,
+# so the quad is symmetric about the channel that holds the buses.
+
+@dataclass
+class Row:
+    name: str
+    mode: str
+    left: str
+
+
+@dataclass
+class Plan:
+    flipped: bool
+    rows: list
+
+
+FLOORPLAN = {
+    "lescad_copier_n": Plan(False, [
+        Row("capacitors", "mirror", "1.xcgf 1.xcgc 1.xcgk"),
+        Row("gate switches", "mirror", "1.xs3 1.xs3d 1.xs5 1.xlf 1.xs4d 1.xs4 1.xlc"),
+        Row("memories", "centroid", "2.xmf 1.xmf 2.xmc 1.xmc"),
+        Row("amplifier", "mirror", "1.xmk 1.xnb 1.xna 1.xpb 1.xpa 1.xpt"),
+        Row("bus switches", "mirror", "1.xs1n 1.xs1p 1.xs2n 1.xs2p 1.xs6n"),
+    ]),
+    "lescad_copier_p": Plan(True, [
+        Row("bus switches", "mirror", "1.xs2n 1.xs2p 1.xs1n 1.xs1p 1.xs6n 1.xs6p"),
+        Row("amplifier", "mirror", "1.xmk 1.xma 1.xnl"),
+        Row("memories", "centroid", "2.xmf 1.xmf 2.xmc 1.xmc"),
+        Row("gate switches", "mirror", "1.xs3 1.xs3d 1.xs5 1.xlf 1.xs4d 1.xs4 1.xlc"),
+        Row("capacitors", "mirror", "1.xcgf 1.xcgc 1.xcgk"),
+    ]),
+}
+
+# Held gates: the top plates of these capacitors. A few tenths of a femtofarad from a moving net shift
+# a 20 uA copy by 0.1 %, so a held net runs between tracks of its capacitor's bottom-plate net, its
+# tab comes straight down to the channel with the rest of the net, and other trunks go round it.
+HELD = ("xcgc", "xcgf")
+
+
+def slots(row, present):
+    """[(member, device name, mirrored)] of a row from left to right, for the members present."""
+    left = [(int(entry.split(".")[0]), entry.split(".")[1]) for entry in row.left.split()]
+    right = [(3 - member, name) for member, name in left] if row.mode == "mirror" else left
+    placed = [(member, name, False) for member, name in reversed(left)] + [(member, name, True) for member, name in right]
+    return [slot for slot in placed if slot[0] in present]
+
+
+def rows_of(copier, pair):
+    """The pair's rows as [(Row, slots)], with devices the floorplan leaves out in a row of their own."""
+    plan = FLOORPLAN[copier].rows if copier in FLOORPLAN else []
+    rows = []
+    for row in plan:
+        for member, name, _ in slots(row, pair):
+            if name not in pair[member]:
+                print(f"layout: {copier} has no {name}, so its place in the {row.name} row stays empty")
+        kept = [slot for slot in slots(row, pair) if slot[1] in pair[slot[0]]]
+        if kept:
+            rows.append((row, kept))
+    named = {name for row in plan for _, name, _ in slots(row, pair)}
+    spare = [name for name in pair[1] if name not in named]
+    if spare:
+        print(f"layout: {copier} devices outside the floorplan go in a row of their own: {' '.join(spare)}")
+        row = Row("unplanned", "mirror", " ".join(f"1.{name}" for name in spare))
+        rows.insert(len(rows) // 2, (row, slots(row, pair)))
+    return rows
+
+
+# Device cells from the kit's generators
+
+@dataclass(frozen=True)
+class Shape:
+    model: str
+    w: float
+    l: float
+    nf: int
+    bare: bool = False
+
+
+def shapes_of(device, parts):
+    """The generated cells that draw one part of a device."""
+    if device.is_cap:
+        return [Shape(device.model, snap(device.w), snap(device.l / parts), 1)]
+    width = device.w / parts
+    if device.l >= MIN_ALLC:
+        nf = math.ceil(width / WMAX - 1e-9)
+        units = 1
+    else:
+        nf = 1
+        units = math.ceil(width / WMAX - 1e-9)
+    finger = snap(width / (nf * units))
+    if finger < 0.42:
+        sys.exit(f"layout: {device.name} of {device.w} um split {parts} ways leaves fingers under 0.42 um")
+    return [Shape(device.model, finger, snap(device.l), nf, device.bare and nf == 1)] * units
+
+
+def cell_name(shape):
+    kind = shape.model.replace("sky130_fd_pr__", "")
+    text = f"lescad_{kind}_w{shape.w:g}_l{shape.l:g}" + (f"_nf{shape.nf}" if shape.nf > 1 else "") + ("_li" if shape.bare else "")
+    return text.replace(".", "p")
+
+
+def generate(shapes, folder):
+    """Draw each shape with Magic's device generator and read it back: {Shape: gdstk.Cell}."""
+    folder.mkdir(parents=True, exist_ok=True)
+    script = ["drc off"]
+    for n, shape in enumerate(shapes):
+        if "cap_mim" in shape.model:
+            options = f"w {shape.w} l {shape.l}"
+        else:
+            options = f"w {shape.w} l {shape.l} nf {shape.nf} guard 1 full_metal 0 topc 1 botc 0"
+            if shape.bare:
+                options += " viasrc 0 viadrn 0"
+        script += [
+            "set before [cellname list allcells]",
+            f"load holder{n}",
+            f"magic::gencell sky130::{shape.model} device{n} {options}",
+            "foreach made [cellname list allcells] {",
+            f"    if {{[lsearch $before $made] < 0 && ![string match holder* $made]}} {{ load $made; gds write {folder}/device{n}.gds }}",
+            "}",
+        ]
+    script.append("quit -noprompt")
+    (folder / "generate.tcl").write_text("\n".join(script) + "\n")
+    rcfile = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/magic/sky130A.magicrc"
+    try:
+        result = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rcfile), "generate.tcl"],
+                                cwd=folder, capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    except FileNotFoundError:
+        sys.exit("layout: magic is not on the PATH")
+    (folder / "generate.log").write_text(result.stdout + result.stderr)
+    cells = {}
+    for n, shape in enumerate(shapes):
+        path = folder / f"device{n}.gds"
+        if not path.exists():
+            sys.exit(f"layout: Magic drew no {shape}; see {folder}/generate.log")
+        cell = gdstk.read_gds(str(path)).top_level()[0]
+        cell.name = cell_name(shape)
+        cells[shape] = cell
+    return cells
+
+
+def boxes(cell, layer):
+    return [polygon.bounding_box() for polygon in cell.polygons if (polygon.layer, polygon.datatype) == layer]
+
+
+@dataclass
+class Geometry:
+    """Where a generated cell's terminals are, in its own coordinates."""
+    cell: gdstk.Cell
+    box: tuple
+    well: bool = False
+    strips: list = field(default_factory=list)
+    gates: list = field(default_factory=list)
+    ring: tuple = None
+    nf: int = 1
+    bare: bool = False
+    plate: tuple = None
+    bottom: tuple = None
+
+
+def analyse(shape, cell):
+    (x0, y0), (x1, y1) = cell.bounding_box()
+    found = Geometry(cell, (x0, y0, x1, y1), well=bool(boxes(cell, NWELL)), nf=shape.nf, bare=shape.bare)
+    if "cap_mim" in shape.model:
+        capm = boxes(cell, CAPM)[0]
+        metal = sorted(boxes(cell, MET4), key=lambda box: -(box[1][0] - box[0][0]))
+        found.plate = (metal[0][0][0], metal[0][0][1], metal[0][1][0], metal[0][1][1])
+        found.bottom = (metal[1][0][0], metal[1][0][1], metal[1][1][0], metal[1][1][1])
+        if not (capm[0][0] <= found.plate[0] and found.plate[2] <= capm[1][0]):
+            sys.exit(f"layout: the top plate of {cell.name} is not where it was expected")
+        return found
+    (dx0, dy0), (dx1, dy1) = boxes(cell, DIFF)[0]
+    for (a, b), (c, d) in sorted(boxes(cell, LI), key=lambda box: box[0][0]):
+        if b < dy1 and d > dy0 and dx0 <= (a + c) / 2 <= dx1:
+            found.strips.append((a, b, c, d))
+    for (a, b), (c, d) in sorted(boxes(cell, MET1), key=lambda box: box[0][0]):
+        if b > dy1:
+            found.gates.append((a, b, c, d))
+    (a, b), (c, d) = min(boxes(cell, LI), key=lambda box: box[0][0])
+    found.ring = (a, b, c, d)
+    if len(found.strips) != shape.nf + 1 or len(found.gates) != shape.nf:
+        sys.exit(f"layout: {cell.name} has {len(found.strips)} diffusion strips and {len(found.gates)} gate pads")
+    return found
+
+
+# Placement and pins
+
+@dataclass
+class Pin:
+    net: str
+    x: float
+    y: float
+    up: bool
+    kind: str = "stub"
+    width: float = STUB
+    jog: tuple = None
+    contact: tuple = None
+
+
+@dataclass
+class Placed:
+    geometry: Geometry
+    x: float
+    y: float
+    mirrored: bool
+    flipped: bool
+    device: Device
+
+    def point(self, x, y):
+        return (self.x + (-x if self.mirrored else x), self.y + (-y if self.flipped else y))
+
+    def rect(self, box):
+        a, b = self.point(box[0], box[1])
+        c, d = self.point(box[2], box[3])
+        return (min(a, c), min(b, d), max(a, c), max(b, d))
+
+    def reference(self):
+        rotation = math.pi if self.mirrored else 0
+        return gdstk.Reference(self.geometry.cell, (self.x, self.y), rotation=rotation,
+                               x_reflection=self.mirrored != self.flipped)
+
+
+def spacing(one, other):
+    if one.plate or other.plate:
+        return GAP_CAP
+    return GAP_WELL if one.well or other.well else GAP_N
+
+
+def place_row(row_slots, devices, geometries, parts, flipped):
+    """Cells of one row with x set, as [Placed]; y is set later."""
+    left, right = [], []
+    for member, name, mirrored in row_slots:
+        device = devices[member][name]
+        for shape in shapes_of(device, parts[member, name]):
+            (right if mirrored else left).append(Placed(geometries[shape], 0.0, 0.0, mirrored, flipped and not device.is_cap, device))
+    edge = spacing(left[-1].geometry, right[0].geometry) / 2 if left and right else 0.0
+
+    # Walk outward from the axis on each side
+    reach, previous = edge, None
+    for one in right:
+        if previous:
+            reach += spacing(previous, one.geometry)
+        x0, _, x1, _ = one.rect(one.geometry.box)
+        one.x = snap(reach - x0)
+        reach = one.x + x1
+        previous = one.geometry
+    reach, previous = edge, None
+    for one in reversed(left):
+        if previous:
+            reach += spacing(previous, one.geometry)
+        x0, _, x1, _ = one.rect(one.geometry.box)
+        one.x = snap(-reach - x1)
+        reach = -(one.x + x0)
+        previous = one.geometry
+    return sorted(left + right, key=lambda one: one.x)
+
+
+def pins_of(placed, cap_up, quiet):
+    """Pins of a placed cell. Gates leave on the side of the gate pads, diffusions and bodies on the other;
+    capacitors face their channel. A switch on a held gate sends its other diffusion out beside the gates,
+    so that no stub of a moving net runs along the held one."""
+    device, geometry = placed.device, placed.geometry
+    pins = []
+
+    def pin(net, x, y, up, kind="stub", width=STUB):
+        gx, gy = placed.point(x, y)
+        pins.append(Pin(net, snap(gx), snap(gy), up != placed.flipped, kind, width))
+
+    if device.is_cap:
+        for box, net, width in ((geometry.plate, device.nets["top"], 1.0), (geometry.bottom, device.nets["bottom"], TAB_M4)):
+            pin(net, (box[0] + box[2]) / 2, box[3] - 0.5 if cap_up else box[1] + 0.5, cap_up, "tab", width)
+        return pins
+    for n, (x0, y0, x1, y1) in enumerate(geometry.strips):
+        net, x = device.nets["d"] if n % 2 == 0 else device.nets["s"], (x0 + x1) / 2
+        if not geometry.bare:
+            pin(net, x, y0 + 0.1, False)
+        elif net in quiet:
+            pin(net, x, y0 + 0.25 + 0.145, False)
+            pins[-1].contact = placed.point(x, y0 + 0.25)
+        else:
+            # Step the stub sideways, clear of the gate pad above the strip
+            a, _, c, _ = geometry.gates[0]
+            step = c + 0.145 + STUB / 2 if x > (a + c) / 2 else a - 0.145 - STUB / 2
+            pin(net, step, y1 - 0.25 - 0.145, True)
+            pins[-1].contact = placed.point(x, y1 - 0.25)
+            pins[-1].jog = placed.rect((min(x, step) - STUB / 2, y1 - 0.395, max(x, step) + STUB / 2, y1 - 0.105))
+    for x0, y0, x1, y1 in geometry.gates:
+        pin(device.nets["g"], (x0 + x1) / 2, y1 - 0.1, True)
+    x0, y0, x1, y1 = geometry.ring
+    pin(device.nets["b"], (x0 + x1) / 2, y0, False, "body")
+    return pins
+
+
+# Channel routing: one met2 track per net and channel, met1 stubs to the pins, met3 trunks between channels
+
+@dataclass
+class Channel:
+    pins: list = field(default_factory=list)
+    blocked: list = field(default_factory=list)   # met3 x-intervals of capacitor stacks
+    shielded: dict = field(default_factory=dict)  # held net: its shield net
+    tracks: dict = field(default_factory=dict)    # (net, side): track index from the top
+    spans: dict = field(default_factory=dict)     # (net, side): (x0, x1)
+    shields: list = field(default_factory=list)   # (track index, net, x0, x1)
+    split: set = field(default_factory=set)       # nets with one track for each side
+    local: dict = field(default_factory=dict)     # net: x of a trunk that joins its two tracks here
+    count: int = 0
+    top: float = 0.0
+    extra_top: float = 0.0
+    extra_bottom: float = 0.0
+
+    def at(self, track):
+        return snap(self.top - self.extra_top - MARGIN - PITCH / 2 - track * PITCH)
+
+    def key(self, pin):
+        if pin.net in self.split:
+            return (pin.net, "below" if pin.up else "above")
+        return (pin.net, "")
+
+    def y(self, pin):
+        return self.at(self.tracks[self.key(pin)])
+
+    def levels(self, net):
+        return [self.at(track) for key, track in self.tracks.items() if key[0] == net]
+
+    @property
+    def height(self):
+        if not self.count:
+            return MIN_CHANNEL
+        return max(MIN_CHANNEL, self.extra_top + self.extra_bottom + 2 * MARGIN + self.count * PITCH)
+
+
+def free_column(columns, preferred, net, first, last, trunks, channels, quiet, supplies, avoid):
+    """The free column nearest the preferred x, or None."""
+    reach = TRUNK / 2 + 0.3
+    for x in sorted(columns, key=lambda column: (abs(column - preferred), column)):
+        if any(x0 < x < x1 for x0, x1 in avoid):
+            continue
+        clash = False
+        for other, (ox, ofirst, olast) in trunks.items():
+            # A held gate's trunk keeps its neighbouring columns free of all but the supplies
+            apart = 2 * TRUNK_PITCH if (net in quiet or other in quiet) and not {net, other} & supplies else TRUNK_PITCH
+            if abs(x - ox) < apart - 1e-6 and ofirst <= last and first <= olast:
+                clash = True
+        if clash or any(x0 - reach < x < x1 + reach for index in range(first, last + 1) for x0, x1 in channels[index].blocked):
+            continue
+        return x
+    return None
+
+
+def place_trunks(channels, left, right, quiet, supplies):
+    """{net: (x, first channel, last channel)} for every net in more than one channel, and for every shield net."""
+    where = {}
+    for index, channel in enumerate(channels):
+        for pin in channel.pins:
+            where.setdefault(pin.net, {}).setdefault(index, []).append(pin.x)
+        for held, shield in channel.shielded.items():
+            where.setdefault(shield, {}).setdefault(index, []).extend(where[held][index])
+    shields = {shield for channel in channels for shield in channel.shielded.values()}
+    wanted = sorted(((net, found) for net, found in where.items() if len(found) > 1 or net in shields),
+                    key=lambda item: (item[0] not in quiet, -(max(item[1]) - min(item[1])), item[0]))
+    columns = [snap(n * TRUNK_PITCH) for n in range(math.ceil(left / TRUNK_PITCH), math.floor(right / TRUNK_PITCH) + 1)]
+    trunks = {}
+    for net, found in wanted:
+        first, last = min(found), max(found)
+        preferred = statistics.median(x for xs in found.values() for x in xs)
+
+        # A moving net's trunk goes round the held tracks where it can
+        held = []
+        if net not in quiet and net not in supplies:
+            for index in range(first, last + 1):
+                xs = [pin.x for pin in channels[index].pins if pin.net in quiet]
+                if xs:
+                    held.append((min(xs) - 1.0, max(xs) + 1.0))
+        for avoid in (held, []):
+            x = free_column(columns, preferred, net, first, last, trunks, channels, quiet, supplies, avoid)
+            if x is not None:
+                trunks[net] = (x, first, last)
+                break
+        else:
+            sys.exit(f"layout: no column is free for the trunk of {net}")
+    return trunks
+
+
+def assign_tracks(channel, trunks, index, columns, quiet):
+    """Order the channel's tracks: nets reached only from above first, then from both sides, then from below.
+    Every held net gets a track of its own between two shield tracks."""
+    through = {net: x for net, (x, first, last) in trunks.items() if first <= index <= last}
+
+    def split(net):
+        """Give the net one track for each side, joined by its trunk or by a short one of its own."""
+        channel.split.add(net)
+        if net in through:
+            return
+        above = [pin.x for pin in channel.pins if pin.net == net and not pin.up]
+        below = [pin.x for pin in channel.pins if pin.net == net and pin.up]
+        inside = (max(min(above), min(below)), min(max(above), max(below)))
+        taken = list(through.items()) + list(channel.local.items())
+        reach = TRUNK / 2 + 0.3
+        for x in sorted(columns, key=lambda x: (not inside[0] <= x <= inside[1], abs(x - statistics.median(above)), x)):
+            apart = [2 * TRUNK_PITCH if net in quiet or other in quiet else TRUNK_PITCH for other, _ in taken]
+            if all(abs(x - ox) >= gap - 1e-6 for (_, ox), gap in zip(taken, apart)) and \
+                    not any(x0 - reach < x < x1 + reach for x0, x1 in channel.blocked):
+                channel.local[net] = x
+                return
+        sys.exit(f"layout: channel {index} has no free column to join the two tracks of {net}")
+
+    # A held net reached from both sides always gets two tracks, so that nested spans never cross
+    sides = {}
+    for pin in channel.pins:
+        sides.setdefault(pin.net, set()).add(pin.up)
+    for net in sorted(sides):
+        if net in channel.shielded and len(sides[net]) == 2:
+            split(net)
+    for attempt in range(len(channel.pins) + 1):
+        stuck = order_tracks(channel, {**through, **channel.local})
+        if not stuck:
+            return
+        split(sorted(stuck, key=lambda net: (net not in through, net))[0])
+    sys.exit(f"layout: channel {index} needs a dogleg among {' '.join(sorted(stuck))}")
+
+
+def order_tracks(channel, through):
+    """Set the channel's tracks; returns the nets left in a cycle of the vertical constraints, if any."""
+    spans, sides = {}, {}
+    for pin in channel.pins:
+        key = channel.key(pin)
+        x0, x1 = spans.get(key, (pin.x, pin.x))
+        spans[key] = (min(x0, pin.x), max(x1, pin.x))
+        sides.setdefault(key, set()).add("below" if pin.up else "above")
+    for key in spans:
+        if key[0] in through:
+            spans[key] = (min(spans[key][0], through[key[0]]), max(spans[key][1], through[key[0]]))
+    channel.spans = spans
+    above = sorted(key for key in spans if sides[key] == {"above"})
+    below = sorted(key for key in spans if sides[key] == {"below"})
+    both = sorted(key for key in spans if len(sides[key]) == 2)
+
+    # A net whose stub comes down near another's rising stub must have the higher track
+    over = {key: set() for key in both}
+    for high in channel.pins:
+        for low in channel.pins:
+            if "tab" in (high.kind, low.kind) or high.up or not low.up or high.net == low.net:
+                continue
+            upper, lower = channel.key(high), channel.key(low)
+            if upper in over and lower in over and abs(high.x - low.x) < (high.width + low.width) / 2 + 0.15:
+                over[upper].add(lower)
+    ordered, done = [], set()
+    while len(ordered) < len(both):
+        free = [key for key in both if key not in done and not any(key in over[other] for other in both if other not in done)]
+        if not free:
+            return {key[0] for key in both if key not in done}
+        ordered.append(free[0])
+        done.add(free[0])
+
+    def pack(keys, outward):
+        """Left-edge packing; held nets share a track only with held nets, far apart. The narrowest
+        tracks go nearest their pins, so that nested spans cross none of each other's stubs."""
+        tracks, ends = [], []
+        for key in sorted(keys, key=lambda key: (spans[key][0], key)):
+            held = key[0] in channel.shielded
+            for track, (end, kind) in enumerate(ends):
+                if kind == held and spans[key][0] - end >= (HELD_GAP if held else TRACK_GAP):
+                    tracks[track].append(key)
+                    ends[track] = (spans[key][1], held)
+                    break
+            else:
+                tracks.append([key])
+                ends.append((spans[key][1], held))
+        width = [max(spans[key][1] for key in track) - min(spans[key][0] for key in track) for track in tracks]
+        order = sorted(range(len(tracks)), key=lambda n: (width[n] if outward else -width[n], n))
+        return [tracks[n] for n in order]
+
+    # Sandwich each held track between shield tracks
+    final = []
+    for track in pack(above, True) + [[key] for key in ordered] + pack(below, False):
+        shield = channel.shielded.get(track[0][0])
+        if shield:
+            if not (final and final[-1] == ("shield", shield)):
+                final.append(("shield", shield))
+            final += [track, ("shield", shield)]
+        else:
+            final.append(track)
+    channel.tracks, channel.shields = {}, []
+    for number, track in enumerate(final):
+        if isinstance(track, tuple):
+            continue
+        for key in track:
+            channel.tracks[key] = number
+    channel.count = len(final)
+
+    # A shield covers the held tracks beside it and reaches its own trunk
+    for number, track in enumerate(final):
+        if isinstance(track, tuple):
+            beside = [spans[key] for key, other in channel.tracks.items() if abs(other - number) == 1 and key[0] in channel.shielded]
+            x = through[track[1]]
+            x0 = min([x] + [span[0] - 0.6 for span in beside])
+            x1 = max([x] + [span[1] + 0.6 for span in beside])
+            channel.shields.append((number, track[1], x0, x1))
+    return set()
+
+
+# Drawing
+
+def rect(cell, layer, x0, y0, x1, y1):
+    cell.add(gdstk.rectangle((snap(min(x0, x1)), snap(min(y0, y1))), (snap(max(x0, x1)), snap(max(y0, y1))),
+                             layer=layer[0], datatype=layer[1]))
+
+
+def square(cell, layer, x, y, size):
+    rect(cell, layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+
+def draw_body(cell, placed):
+    """mcons and a met1 strip on the guard ring's side, at the end where the body pin leaves."""
+    x0, y0, x1, y1 = placed.geometry.ring
+    x = (x0 + x1) / 2
+    count = max(1, min(4, int((y1 - y0 - 0.2) / 0.36)))
+    for n in range(count):
+        square(cell, MCON, *placed.point(x, y0 + 0.3 + n * 0.36), 0.17)
+    rect(cell, MET1, *placed.point(x - STUB / 2, y0), *placed.point(x + STUB / 2, y0 + 0.3 + (count - 1) * 0.36 + 0.145))
+
+
+def draw_pin(cell, pin, y, vias):
+    """Join a pin to its track at height y. vias holds the x of the via1s already on that track."""
+    if pin.kind == "tab":
+        rect(cell, MET4, pin.x - pin.width / 2, pin.y, pin.x + pin.width / 2, y + (0.25 if pin.up else -0.25))
+        square(cell, VIA3, pin.x, y, 0.2)
+        square(cell, MET3, pin.x, y, STACK_M3)
+        square(cell, VIA2, pin.x, y, 0.2)
+        return
+    end = y + 0.16 if pin.up else y - 0.16
+    rect(cell, MET1, pin.x - STUB / 2, pin.y, pin.x + STUB / 2, end)
+    if pin.jog:
+        rect(cell, MET1, *pin.jog)
+    if pin.contact:
+        square(cell, MCON, *pin.contact, 0.17)
+
+    # Stubs from both sides that meet on one track share a via
+    near = [x for x in vias if abs(x - pin.x) < STUB_SPACE]
+    if near:
+        rect(cell, MET1, min(near[0], pin.x) - STUB / 2, y - 0.16, max(near[0], pin.x) + STUB / 2, y + 0.16)
+        return
+    square(cell, VIA1, pin.x, y, 0.15)
+    vias.append(pin.x)
+
+
+def routed_pins(placed_rows, quiet, cap_up):
+    """[(channel index, Pin)]. A held gate's capacitor sends its met4 tab past the rows between to the
+    channel that holds the rest of that net, so the held net needs no trunk."""
+    found, tabs = [], []
+    for index, placed in enumerate(placed_rows):
+        for one in placed:
+            for pin in pins_of(one, cap_up(index), quiet):
+                target = index if pin.up else index + 1
+                (tabs if pin.kind == "tab" else found).append((target, pin))
+    for target, pin in tabs:
+        if pin.net in quiet:
+            reached = [index for index, other in found if other.net == pin.net and (index < target if pin.up else index > target)]
+            if reached:
+                target = max(set(reached), key=lambda index: (reached.count(index), -abs(index - target)))
+        found.append((target, pin))
+    return found
+
+
+def build(top, out, scratch):
+    circuits = {}
+    for path in SCHEMATICS:
+        read_spice(path, circuits)
+    if top not in circuits:
+        sys.exit(f"layout: no subcircuit {top} in {' '.join(path.name for path in SCHEMATICS)}")
+    ports, pairs = flatten(circuits, top)
+
+    # Rows of every pair, the N pair above the P pair
+    rows = []
+    for copier, pair in pairs.items():
+        flipped = copier in FLOORPLAN and FLOORPLAN[copier].flipped
+        rows += [(copier, row, found, flipped) for row, found in rows_of(copier, pair)]
+    parts = {}
+    for copier, row, found, _ in rows:
+        for member, name, _ in found:
+            parts[copier, member, name] = parts.get((copier, member, name), 0) + 1
+    for copier, pair in pairs.items():
+        for member, devices in pair.items():
+            for name in devices:
+                if (copier, member, name) not in parts:
+                    sys.exit(f"layout: {copier} member {member} device {name} has no place")
+
+    # Held gates and the nets that shield them
+    quiet, supplies = {}, set()
+    for pair in pairs.values():
+        for devices in pair.values():
+            for name in HELD:
+                if name in devices:
+                    quiet[devices[name].nets["top"]] = devices[name].nets["bottom"]
+                    supplies.add(devices[name].nets["bottom"])
+
+    # A device with a diffusion on a held gate has bare li strips, contacted only where its stubs leave,
+    # to keep metal away from its gate pad and from its other diffusion
+    for pair in pairs.values():
+        for devices in pair.values():
+            for device in devices.values():
+                if not device.is_cap and {device.nets["d"], device.nets["s"]} & set(quiet):
+                    device.bare = True
+
+    # Generate every device cell once
+    shapes = sorted({shape for copier, row, found, _ in rows for member, name, _ in found
+                     for shape in shapes_of(pairs[copier][member][name], parts[copier, member, name])},
+                    key=lambda shape: (shape.model, shape.w, shape.l, shape.nf))
+    print(f"layout: drawing {len(shapes)} device cells in Magic")
+    cells = generate(shapes, scratch)
+    geometries = {shape: analyse(shape, cell) for shape, cell in cells.items()}
+
+    # Place the rows
+    placed_rows = []
+    for copier, row, found, flipped in rows:
+        local = {(member, name): count for (c, member, name), count in parts.items() if c == copier}
+        placed_rows.append(place_row(found, pairs[copier], geometries, local, flipped))
+    last = len(placed_rows) - 1
+
+    def cap_up(index):
+        return index == last and index > 0
+
+    # Collect pins by channel: channel i lies above row i
+    channels = [Channel() for _ in range(len(placed_rows) + 1)]
+    for index, pin in routed_pins(placed_rows, quiet, cap_up):
+        channel = channels[index]
+        channel.pins.append(pin)
+        if pin.net in quiet:
+            channel.shielded[pin.net] = quiet[pin.net]
+        if pin.kind == "tab":
+            channel.blocked.append((pin.x - STACK_M3 / 2, pin.x + STACK_M3 / 2))
+
+            # Keep trunks well clear of a held tab all along its way down
+            if pin.net in quiet:
+                row = next(row for row, placed in enumerate(placed_rows) for one in placed
+                           if one.device.is_cap and one.device.nets["top"] == pin.net)
+                passed = range(index + 1, row + 1) if pin.up else range(row + 1, index)
+                for other in passed:
+                    channels[other].blocked.append((pin.x - pin.width / 2 - TAB_CLEAR, pin.x + pin.width / 2 + TAB_CLEAR))
+    for index, placed in enumerate(placed_rows):
+        if any(one.device.is_cap for one in placed):
+            if cap_up(index):
+                channels[index].extra_bottom = CAP_MARGIN
+            else:
+                channels[index + 1].extra_top = CAP_MARGIN
+    left = min(one.rect(one.geometry.box)[0] for placed in placed_rows for one in placed)
+    right = max(one.rect(one.geometry.box)[2] for placed in placed_rows for one in placed)
+    trunks = place_trunks(channels, left, right, set(quiet), supplies)
+    columns = [snap(n * TRUNK_PITCH) for n in range(math.ceil(left / TRUNK_PITCH), math.floor(right / TRUNK_PITCH) + 1)]
+    for index, channel in enumerate(channels):
+        assign_tracks(channel, trunks, index, columns, quiet)
+
+    # Stack rows and channels from the top down; a row lines up on the side its diffusions leave
+    y = 0.0
+    for index, placed in enumerate(placed_rows):
+        channels[index].top = y
+        y -= channels[index].height if channels[index].count or index else 0
+        extents = [one.rect(one.geometry.box) for one in placed]
+        height = max(y1 - y0 for _, y0, _, y1 in extents)
+        for one, (_, y0, _, y1) in zip(placed, extents):
+            if one.device.is_cap:
+                upward = cap_up(index)
+            else:
+                upward = one.flipped
+            one.y = snap(y - y1 if upward else y - height - y0)
+        y -= height
+    channels[-1].top = y
+
+    # Draw cells and pins
+    layout = gdstk.Cell(top)
+    used, vias = {}, {}
+    for placed in placed_rows:
+        for one in placed:
+            used[one.geometry.cell.name] = one.geometry.cell
+            layout.add(one.reference())
+            if not one.device.is_cap:
+                draw_body(layout, one)
+    for index, pin in routed_pins(placed_rows, quiet, cap_up):
+        channel = channels[index]
+        draw_pin(layout, pin, channel.y(pin), vias.setdefault((index, channel.key(pin)), []))
+
+    # Tracks, shields and trunks
+    for channel in channels:
+        for key, (x0, x1) in channel.spans.items():
+            y = channel.at(channel.tracks[key])
+            rect(layout, MET2, x0 - TRACK_END, y - TRACK / 2, x1 + TRACK_END, y + TRACK / 2)
+        for track, net, x0, x1 in channel.shields:
+            y = channel.at(track)
+            rect(layout, MET2, x0 - TRACK_END, y - TRACK / 2, x1 + TRACK_END, y + TRACK / 2)
+    for channel in channels:
+        for net, x in channel.local.items():
+            ys = channel.levels(net)
+            rect(layout, MET3, x - TRUNK / 2, min(ys) - 0.2, x + TRUNK / 2, max(ys) + 0.2)
+            for y in ys:
+                square(layout, VIA2, x, y, 0.2)
+    for net, (x, first, last_channel) in trunks.items():
+        ys = [y for index in range(first, last_channel + 1) for y in channels[index].levels(net)]
+        ys += [channels[index].at(track) for index in range(first, last_channel + 1)
+               for track, shield, _, _ in channels[index].shields if shield == net]
+        rect(layout, MET3, x - TRUNK / 2, min(ys) - 0.2, x + TRUNK / 2, max(ys) + 0.2)
+        for y in ys:
+            square(layout, VIA2, x, y, 0.2)
+
+    # Label every port on its trunk, or on its track
+    spare = 0
+    for port in ports:
+        if port in trunks:
+            x, first, last_channel = trunks[port]
+            ys = [y for index in range(first, last_channel + 1) for y in channels[index].levels(port)]
+            layout.add(gdstk.Label(port, (x, snap((min(ys) + max(ys)) / 2)), layer=LABELS[MET3][0], texttype=LABELS[MET3][1]))
+            continue
+        found = [channel for channel in channels if (port, "") in channel.spans]
+        if not found:
+            # A port that no device uses still gets a labelled pad, below the last channel
+            print(f"layout: the port {port} reaches no device, so it gets a pad of its own")
+            x = snap(left + 1.0 * spare)
+            y = snap(channels[-1].top - channels[-1].height - 0.5)
+            rect(layout, MET2, x - 0.25, y - 0.25, x + 0.25, y + 0.25)
+            layout.add(gdstk.Label(port, (x, y), layer=LABELS[MET2][0], texttype=LABELS[MET2][1]))
+            spare += 1
+            continue
+        x0, x1 = found[0].spans[port, ""]
+        y = found[0].at(found[0].tracks[port, ""])
+        layout.add(gdstk.Label(port, (snap((x0 + x1) / 2), y), layer=LABELS[MET2][0], texttype=LABELS[MET2][1]))
+
+    library = gdstk.Library(unit=1e-6, precision=1e-9)
+    library.add(layout, *used.values())
+    out.parent.mkdir(parents=True, exist_ok=True)
+    library.write_gds(str(out))
+    (x0, y0), (x1, y1) = layout.bounding_box()
+    print(f"layout: {top} is {x1 - x0:.2f} x {y1 - y0:.2f} um, {len(trunks)} trunks, "
+          f"{sum(channel.count for channel in channels)} tracks in {len(channels)} channels")
+    print(f"layout: wrote {out}")
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Draw the copier quad (or one copier) from its schematic")
+    parser.add_argument("--top", default="lescad_quad", help="subcircuit to draw (default lescad_quad)")
+    parser.add_argument("--out", type=Path, default=ROOT / "build/layout/lescad_quad.gds")
+    args = parser.parse_args()
+    if "PDK_ROOT" not in os.environ:
+        sys.exit("layout: PDK_ROOT is not set")
+    build(args.top, args.out.resolve(), args.out.resolve().parent / f"{args.top}_cells")
+
+
+if __name__ == "__main__":
+    main()

@@ -57,3 +57,15 @@ Each entry is a failure met while designing Lescad, with its cause and the fix t
 **Clamp lost headroom at ff_hot.** With vrst_a at 0.45 V the source clamp ran the bus to the rail. The clamp pair's body is tied to vdda.
 
 **Clamp oscillated at 10 uA.** The first clamp had a mirror gain of about 16 and swung ±80 mV. A gain of about 6 and smaller nodes settle it.
+
+## Copier quad layout
+
+**Extracted copy error of 1 % from wiring into the held gates.** The first floorplan put the capacitors at the top and the memories four rows below them, so the coarse and fine gate nets ran through four channels beside the cascode drain d and the other copier's gates. The extracted quad copied 20 uA with +0.99 % (N) and +0.59 % (P) error at tt, against -0.008 % and -0.01 % on the schematic. Moving only the held-gate coupling capacitors of the extracted netlist to the supply brought the error back to 0.02 %, so the wiring alone was at fault. Five changes to `layout/lescad_quad.py` bring it to +0.13 % (N) and 0.00 % (P) at tt. The gate switches now sit between the capacitors and the memories, and the P pair is flipped. Each held gate's capacitor reaches its channel with a met4 tab, so a held net needs no trunk. Held tracks run between tracks of the memory's supply, with nested spans that cross none of each other's stubs. Moving nets' trunks go round the held tracks. A switch on a held gate has bare li strips, contacted at their far ends, and its other diffusion leaves beside its gate.
+
+**Copy error still over the row at ff_hot after extraction.** The extracted quad copies 20 uA with +0.27 % (N) and +0.21 % (P) error at ff_hot. In ff_hot, d moves about 0.6 V between the fine step and delivery, and 0.11 fF (fine gate) and 0.13 fF (coarse gate) of coupling from d remain in N1. About half of it lies inside S3 and S4: Magic finds 0.058 fF from drain to source in the kit generator's 0.84/0.15 cell on its own. Moving only the couplings from d to the supply brings ff_hot to +0.05 % (N) and -0.03 % (P). Layout cannot remove a switch's own drain-to-source capacitance, so the fix belongs to the copier circuit, for example a T-switch for S3 and S4 whose middle node is held during the hold, or a d that stays at its sampling level until delivery. Open.
+
+**Track cycles in the bus channel and the held-gate channel.** With the P bus switches in the N order, bus_a and bus_b each needed a track above the other. The ABBA memories under mirrored gate switches gave a similar cycle among the four P held gates. The P row now lists S2 before S1, so each bus meets itself at one x. A net left in a cycle gets one track for each side, joined by its trunk or by a short trunk in that channel.
+
+**Two vias of one net 0.15 um apart.** Stubs of one net that reach the same track from both sides within 0.41 um gave two via1s that broke via.2 and m1.2. They now share one via, bridged in met1.
+
+**LVS refuses the quad schematic.** `spice/lescad_quad.spice` still holds six estimated wire loads (cw_bus_a and others), and signoff's LVS refuses a schematic with ideal elements. The layout script skips them and says so. With the six lines removed from a scratch copy of the schematic, LVS matches. Open until the loads leave the drawn block's schematic.
