@@ -866,7 +866,7 @@ def build(top, out, scratch):
             ys = [y for index in range(first, last_channel + 1) for y in channels[index].levels(port)]
             layout.add(gdstk.Label(port, (x, snap((min(ys) + max(ys)) / 2)), layer=LABELS[MET3][0], texttype=LABELS[MET3][1]))
             continue
-        found = [channel for channel in channels if (port, "") in channel.spans]
+        found = [(channel, key) for channel in channels for key in channel.spans if key[0] == port]
         if not found:
             # A port that no device uses still gets a labelled pad, below the last channel
             print(f"layout: the port {port} reaches no device, so it gets a pad of its own")
@@ -876,8 +876,9 @@ def build(top, out, scratch):
             layout.add(gdstk.Label(port, (x, y), layer=LABELS[MET2][0], texttype=LABELS[MET2][1]))
             spare += 1
             continue
-        x0, x1 = found[0].spans[port, ""]
-        y = found[0].at(found[0].tracks[port, ""])
+        channel, key = found[0]
+        x0, x1 = channel.spans[key]
+        y = channel.at(channel.tracks[key])
         layout.add(gdstk.Label(port, (snap((x0 + x1) / 2), y), layer=LABELS[MET2][0], texttype=LABELS[MET2][1]))
 
     library = gdstk.Library(unit=1e-6, precision=1e-9)
