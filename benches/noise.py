@@ -19,6 +19,8 @@ HOLD_OHMS = "10meg"
 NOISE_SWEEP = "dec 20 1 10g"
 # the comparator integrates from the reset release to the falling edge
 INTEGRATION_NS = 52.5
+# the fine loop runs from S4 opening at the falling edge to S3 opening at the next rising edge
+FINE_NS = 61.0
 
 SWITCHES = [f"{copier}_s{k}" for copier in ("n1", "n2", "p1", "p2") for k in range(1, 7)]
 OTHERS = ["snk0_a", "snk1_a", "snk2_a", "src0_a", "src0_b", "src1_b", "src2_b", "in_a",
@@ -117,6 +119,10 @@ def common_deck(header, netlist, top, vdd, iin, naming, title):
             lines.append(f"rh_{copier}_{gate} h_{copier}_{gate} {naming.net(copier, gate)} {HOLD_OHMS} noisy=0")
     lines += [
         "",
+        "* An idle bus has no DC path, so a noiseless 1 Mohm holds it near its reset level.",
+        "rdc_a xadc.bus_a xadc.vrst_a 1meg noisy=0",
+        "rdc_b xadc.bus_b xadc.vrst_b 1meg noisy=0",
+        "",
         "* bench currents that set the deliverers while they sample; zero in the noise runs",
         "iset_a vdda xadc.bus_a 0",
         "iset_b xadc.bus_b 0 0",
@@ -127,61 +133,92 @@ def common_deck(header, netlist, top, vdd, iin, naming, title):
     return lines
 
 
-def hold(copier, naming):
-    """Set a copier's holders to its present gate levels."""
+def fixed_deck(common, state, held, nodeset, vdd, currents=None):
+    """The common deck with its control lines, holders and bench currents set to DC values."""
+    values = {f"vc_{name}": vdd if level else 0 for name, level in state.items()}
+    values.update({f"vh_{key}": level for key, level in held.items()})
+    values.update(currents or {})
     lines = []
-    for gate in ("gc", "gf"):
-        lines.append(f"let held = v({naming.net(copier, gate)})")
-        lines.append(f"alter vh_{copier}_{gate} dc = $&held")
+    for line in common:
+        fields = line.split()
+        if fields and fields[0] in values:
+            fields[-1] = f"{values[fields[0]]:.9g}"
+            line = " ".join(fields)
+        lines.append(line)
+    lines += [f".nodeset v({node})={level:.9g}" for node, level in (nodeset or {}).items()]
     return lines
 
 
-def setup_deck(case, common, naming, vdd):
-    """Op runs that set a copier's real feed and bring the copier to its fine step."""
+def settle_run(name, common, state, held, vdd, workdir, start=None, currents=None, stop_ns=300):
+    """The levels at the end of a transient, from the levels of the step before.
+
+    ngspice's op on this netlist can settle on another solution, or fail, when
+    the switches change, so each step is settled in time instead: 3 us from
+    power-up, or stop_ns from the step before.
+    """
+    lines = fixed_deck(common, state, held, None, vdd, currents)
+    if start is None:
+        analysis = "tran 10n 3u 2.98u"
+    else:
+        lines += [f".ic v({node})={level:.9g}" for node, level in start.items()]
+        analysis = f"tran 1n {stop_ns}n {stop_ns - 5}n uic"
+    lines += [".control", "set num_threads=1", "option reltol=1e-5", analysis, "set filetype=ascii",
+              f"write {name}.raw", ".endc", ".end"]
+    run(lines, workdir, name)
+    return spicedata.read_op_raw(os.path.join(workdir, f"{name}.raw"), last=True)
+
+
+def setup(case, common, naming, vdd, workdir):
+    """Ops that set a copier's real feed and bring it to its coarse and fine steps.
+
+    Each op is its own run, started from the one before as .nodeset, because
+    ngspice's op on this netlist can settle on another solution when it starts
+    from nothing.
+    """
     sampler = case["sampler"]
-    lines = list(common)
-    lines += [".control", "set num_threads=1", "option reltol=1e-5"]
+    held = {f"{copier}_{gate}": (0.5 if copier.startswith("n") else vdd - 1.0)
+            for copier in COPIERS for gate in ("gc", "gf")}
+    parked = {c: "park" for c in COPIERS}
+    levels = settle_run(f"{case['name']}_start", common, controls(parked), held, vdd, workdir)
 
     # set each deliverer from its own coarse step on a bench current
     for deliverer in case["deliverers"]:
         bus = "a" if deliverer.startswith("n") else "b"
-        modes = {c: "park" for c in COPIERS}
+        modes = dict(parked)
         modes[deliverer] = "coarse"
-        lines += [f"echo \"{case['name']}: {deliverer} samples {case['held'] * 1e6:g} uA\""]
-        lines += alter_lines(controls(modes), vdd)
-        lines += [f"alter iset_{bus} dc = {case['held']}", "op"]
-        lines += hold(deliverer, naming)
-        lines += [f"alter iset_{bus} dc = 0"]
+        print(f"noise: {case['name']}: {deliverer} samples {case['held'] * 1e6:g} uA", flush=True)
+        levels = settle_run(f"{case['name']}_{deliverer}", common, controls(modes), held, vdd, workdir, levels,
+                            {f"iset_{bus}": case["held"]})
+        for gate in ("gc", "gf"):
+            held[f"{deliverer}_{gate}"] = levels[naming.net(deliverer, gate)]
 
     # the sampler's coarse step on the real feed, then its fine step with gc held
-    modes = {c: "park" for c in COPIERS}
+    modes = dict(parked)
     for deliverer in case["deliverers"]:
         modes[deliverer] = "deliver"
     modes[sampler] = "coarse"
-    lines += [f"echo \"{case['name']}: {sampler} coarse step\""]
-    lines += alter_lines(controls(modes, case["units"]), vdd)
-    lines += ["op"]
-    lines += hold(sampler, naming)
+    coarse_state = controls(modes, case["units"])
+    coarse_op = settle_run(f"{case['name']}_coarse_op", common, coarse_state, held, vdd, workdir, levels)
+    for gate in ("gc", "gf"):
+        held[f"{sampler}_{gate}"] = coarse_op[naming.net(sampler, gate)]
     modes[sampler] = "fine"
-    lines += alter_lines(controls(modes, case["units"]), vdd)
-    lines += ["op", "set filetype=ascii", "write fine_op.raw"]
-    for copier in COPIERS:
-        for gate in ("gc", "gf"):
-            lines += [f"let level = @vh_{copier}_{gate}[dc]", f"echo \"{copier}_{gate} = $&level\""]
-    lines += [".endc", ".end"]
-    return lines, controls(modes, case["units"])
+    fine_state = controls(modes, case["units"])
+    # the fine loop is slowest at ss_cold, so it gets 1 us
+    fine_op = settle_run(f"{case['name']}_fine_op", common, fine_state, held, vdd, workdir, coarse_op, stop_ns=1000)
+    for gate in ("gc", "gf"):
+        held[f"{sampler}_{gate}"] = fine_op[naming.net(sampler, gate)]
+
+    # the fine step only corrects the coarse one, so its gate stays near it
+    drift = fine_op[naming.net(sampler, "gf")] - coarse_op[naming.net(sampler, "gf")]
+    if abs(drift) > 0.05:
+        raise spicedata.SimulationError(f"{case['name']}: the fine step moved gf by {drift * 1e3:.0f} mV")
+    return held, coarse_state, coarse_op, fine_state, fine_op
 
 
-def noise_deck(common, state, held, nodeset, naming, sampler, vdd):
-    """Fine step from the setup's op: gain and noise at the fine gate."""
-    lines = list(common)
-    for name, level in state.items():
-        lines = [f"vc_{name} {name} 0 {vdd if level else 0}" if line.startswith(f"vc_{name} ") else line
-                 for line in lines]
-    for key, level in held.items():
-        lines = [f"vh_{key} h_{key} 0 {level}" if line.startswith(f"vh_{key} ") else line for line in lines]
-    lines += [f".nodeset v({node})={level}" for node, level in nodeset.items()]
-    gate = naming.net(sampler, "gf")
+def noise_deck(common, state, held, nodeset, naming, sampler, gate_name, vdd):
+    """A step from the setup's op: gain and noise at the gate that the step sets."""
+    lines = fixed_deck(common, state, held, nodeset, vdd)
+    gate = naming.net(sampler, gate_name)
     lines += [
         f"itest 0 {naming.net(sampler, 'd')} dc 0 ac 1",
         "",
@@ -190,9 +227,9 @@ def noise_deck(common, state, held, nodeset, naming, sampler, vdd):
         "option reltol=1e-5",
         "op",
         f"let level = v({gate})",
-        "echo \"fine_gate = $&level\"",
+        "echo \"step_gate = $&level\"",
         "",
-        "* transfer from a current at d to the fine gate, for gm of the fine memory",
+        "* transfer from a current at d to the gate, for the memory's gm",
         "ac dec 10 1 10g",
         f"let zmag = mag(v({gate}))",
         "meas ac z_low find zmag at=1k",
@@ -212,25 +249,35 @@ def noise_deck(common, state, held, nodeset, naming, sampler, vdd):
 
 
 def comparator_deck(common, naming, vdd):
-    """The comparator integrating on bus_a, then in reset."""
+    """The comparator integrating on bus_a from its zeroed state."""
     lines = list(common)
     lines += ["itest 0 xadc.xcomparator.cin dc 0 ac 1",
-              "rbus xadc.bus_a xadc.vrst_a 10meg noisy=0"]
-    for node in ("hold_in", "hold_dm"):
-        lines += [f"vh_{node} h_{node} 0 0", f"rh_{node} h_{node} xadc.xcomparator.{node} {HOLD_OHMS} noisy=0"]
+              ]
+    # The integrating preamplifier's outputs have no DC path, so a noiseless
+    # 100 kohm holds them at their zeroed levels and keeps the pair saturated.
+    held_nodes = {"hold_in": HOLD_OHMS, "hold_dm": HOLD_OHMS, "cdummy": HOLD_OHMS,
+                  "pre_in": "100k", "pre_dm": "100k"}
+    for node, ohms in held_nodes.items():
+        lines += [f"vh_{node} h_{node} 0 {vdd / 3:.3f}",
+                  f"rh_{node} h_{node} xadc.xcomparator.{node} {ohms} noisy=0"]
     lines += ["", ".control", "set num_threads=1", "option reltol=1e-5"]
 
-    # zero the preamplifier in reset, then hold its loads and integrate
+    # zero the preamplifier in reset, twice so that the holders carry no current
     modes = {c: "park" for c in COPIERS}
     lines += alter_lines(controls(modes, ["cmp_sel_a", "cmp_rst"]), vdd)
-    lines += ["op"]
-    for node in ("hold_in", "hold_dm"):
-        lines += [f"let held = v(xadc.xcomparator.{node})", f"alter vh_{node} dc = $&held"]
+    for _ in range(2):
+        lines += ["op"]
+        for node in held_nodes:
+            lines += [f"let held = v(xadc.xcomparator.{node})", f"alter vh_{node} dc = $&held"]
+    lines += ["noise v(xadc.xcomparator.cin) itest " + NOISE_SWEEP,
+              "let total = onoise_total",
+              "echo \"reset_noise_v = $&total\""]
+
+    # integrate, with the zeroed levels held
     lines += alter_lines(controls(modes, ["cmp_sel_a"]), vdd)
     lines += [
         "op",
         "ac dec 10 1 10g",
-        "let zpre = mag(v(xadc.xcomparator.pre_in, xadc.xcomparator.pre_dm))",
         "let zcin = mag(v(xadc.xcomparator.cin))",
         "meas ac zcin_hf find zcin at=1g",
         "let ccin = 1/(2*pi*1e9*zcin_hf)",
@@ -238,13 +285,7 @@ def comparator_deck(common, naming, vdd):
         "noise v(xadc.xcomparator.pre_in, xadc.xcomparator.pre_dm) itest " + NOISE_SWEEP,
         "setplot previous",
         "let spectrum = inoise_spectrum",
-        "wrdata comparator_integrate.dat spectrum",
-    ]
-    lines += alter_lines(controls(modes, ["cmp_sel_a", "cmp_rst"]), vdd)
-    lines += [
-        "noise v(xadc.xcomparator.cin) itest " + NOISE_SWEEP,
-        "let total = onoise_total",
-        "echo \"reset_noise_v = $&total\"",
+        "wrdata comparator_input.dat spectrum",
         ".endc",
         ".end",
     ]
@@ -274,20 +315,16 @@ def integrate(frequency, density_squared):
     return float(np.sum((density_squared[1:] + density_squared[:-1]) / 2 * np.diff(frequency)))
 
 
-def copy_noise(case, common, naming, vdd, workdir):
-    """Held-current noise of one copy, in A rms, and the fine loop's -3 dB point."""
-    lines, state = setup_deck(case, common, naming, vdd)
-    log = run(lines, workdir, f"{case['name']}_setup")
-    held = {f"{copier}_{gate}": logged(log, f"{copier}_{gate}") for copier in COPIERS for gate in ("gc", "gf")}
-    nodeset = spicedata.read_op_raw(os.path.join(workdir, "fine_op.raw"))
-
-    # the noise run starts from the setup's operating point, written as .nodeset
-    log = run(noise_deck(common, state, held, nodeset, naming, case["sampler"], vdd), workdir, case["name"])
-    fine_gate = logged(log, "fine_gate")
-    expected = nodeset[naming.net(case["sampler"], "gf")]
-    if abs(fine_gate - expected) > 1e-3:
+def step_noise(name, common, state, held, nodeset, naming, sampler, gate_name, vdd, workdir):
+    """Integrated noise at a gate, referred to the current it sets, and the loop's -3 dB point."""
+    log = run(noise_deck(common, state, held, nodeset, naming, sampler, gate_name, vdd), workdir, name)
+    level = logged(log, "step_gate")
+    expected = nodeset[naming.net(sampler, gate_name)]
+    # the op must be the setup's, not another solution; the fine loop's last
+    # few millivolts settle slower than the setup's transient
+    if abs(level - expected) > 0.05:
         raise spicedata.SimulationError(
-            f"{case['name']}: the noise run's fine gate sits at {fine_gate:.4f} V, the setup's at {expected:.4f} V")
+            f"{name}: the noise run's {gate_name} sits at {level:.4f} V, the setup's at {expected:.4f} V")
     z_low = logged(log, "z_low")
     f3db = logged(log, "f3db")
     data = spicedata.read_wrdata(os.path.join(workdir, "noise_spectrum.dat"), ["spectrum", "gain"])
@@ -295,36 +332,64 @@ def copy_noise(case, common, naming, vdd, workdir):
     # the noise run must see the operating point of the ac run
     gain_low = float(np.interp(1e3, frequency, data["gain"]))
     if abs(gain_low / z_low - 1) > 0.01:
-        raise spicedata.SimulationError(
-            f"{case['name']}: noise gain {gain_low:.4g} differs from the ac gain {z_low:.4g}")
+        raise spicedata.SimulationError(f"{name}: noise gain {gain_low:.4g} differs from the ac gain {z_low:.4g}")
     volts = math.sqrt(integrate(frequency, data["spectrum"] ** 2))
     total = logged(log, "onoise_total")
     if abs(total / volts - 1) > 0.05:
-        raise spicedata.SimulationError(f"{case['name']}: integrated noise {volts:.4g} V against ngspice's {total:.4g} V")
+        raise spicedata.SimulationError(f"{name}: integrated noise {volts:.4g} V against ngspice's {total:.4g} V")
 
     # name the largest sources, by their share of the noise power
     shares = {}
-    for name, value in re.findall(r"^onoise_total_(\S+)\s*=\s*([-+0-9.eE]+)", log, re.M):
-        if not re.search(r"_(1overf|id|rd|rs|rg|thermal|flicker|igd|igs|igb|ibd|ibs|igidl|igisl|corl|shot)$", name):
-            shares[name] = (float(value) / volts) ** 2
-    largest = sorted(shares.items(), key=lambda item: -item[1])[:6]
-    print(f"# {case['name']} largest sources: " + ", ".join(f"{name} {100 * share:.0f} %" for name, share in largest))
+    for device_name, value in re.findall(r"^onoise_total\.(\S+)\s*=\s*([-+0-9.eE]+)", log, re.M):
+        parts = device_name.split(".")
+        if parts[-1] in ("id", "1overf", "rd", "rs", "rg", "thermal", "flicker", "igs", "igd", "igb", "ibs", "ibd"):
+            continue
+        device = ".".join(part for part in parts[1:] if not part.startswith("msky130"))
+        shares[device] = shares.get(device, 0.0) + (float(value) / volts) ** 2
+    largest = sorted(shares.items(), key=lambda item: -item[1])[:5]
+    print(f"# {name} largest sources: " + ", ".join(f"{device} {100 * share:.0f} %" for device, share in largest))
     return volts / z_low, f3db
 
 
+def copy_noise(case, common, naming, vdd, workdir):
+    """Held-current noise of one copy, in A rms.
+
+    The fine step's own noise is frozen on gf when S3 opens. The coarse step's
+    noise, frozen on gc when S4 opens, is an error that the fine loop corrects
+    only as far as its time constant allows in the half cycle, so its residue
+    is added in power.
+    """
+    held, coarse_state, coarse_op, fine_state, fine_op = setup(case, common, naming, vdd, workdir)
+
+    # each step starts from the setup's operating point, written as .nodeset
+    sampler = case["sampler"]
+    fine, f3db = step_noise(case["name"], common, fine_state, held, fine_op, naming, sampler, "gf", vdd, workdir)
+    coarse, coarse_f3db = step_noise(f"{case['name']}_coarse", common, coarse_state, held, coarse_op, naming,
+                                     sampler, "gc", vdd, workdir)
+    residue = coarse * math.exp(-2 * math.pi * f3db * FINE_NS * 1e-9)
+    print(f"# {case['name']}: fine loop -3 dB at {f3db / 1e6:.1f} MHz, {fine * 1e9:.2f} nA; "
+          f"coarse loop {coarse_f3db / 1e6:.1f} MHz, {coarse * 1e9:.2f} nA, of which {residue * 1e9:.2f} nA "
+          f"is left after the fine step")
+    return math.hypot(fine, residue)
+
+
 def comparator_noise(common, naming, vdd, workdir):
-    """Input-referred current noise of one decision, in A rms."""
+    """Input-referred current noise of one decision, in A rms.
+
+    A current integrated for T is averaged with the weight sinc^2(f T), which
+    is applied to the preamplifier's input-referred current noise while it
+    integrates. The reset switch's kT/C on the input node is frozen at release
+    and adds in power.
+    """
     log = run(comparator_deck(common, naming, vdd), workdir, "comparator")
-    data = spicedata.read_wrdata(os.path.join(workdir, "comparator_integrate.dat"), ["spectrum"])
+    data = spicedata.read_wrdata(os.path.join(workdir, "comparator_input.dat"), ["spectrum"])
     frequency = data["time"]
     period = INTEGRATION_NS * 1e-9
-    # an integration over T averages the current with a sinc weight
-    weight = np.sinc(frequency * period) ** 2
-    integrated = integrate(frequency, data["spectrum"] ** 2 * weight)
+    preamp = math.sqrt(integrate(frequency, data["spectrum"] ** 2 * np.sinc(frequency * period) ** 2))
     capacitance = logged(log, "ccin")
-    reset_volts = logged(log, "reset_noise_v")
-    reset_amps = reset_volts * capacitance / period
-    return math.sqrt(integrated + reset_amps ** 2), capacitance
+    reset = logged(log, "reset_noise_v") * capacitance / period
+    print(f"# comparator: preamplifier {preamp * 1e9:.2f} nA, reset {reset * 1e9:.2f} nA")
+    return math.hypot(preamp, reset), capacitance
 
 
 CASES = [
@@ -352,9 +417,8 @@ def main():
     for case in CASES:
         print(f"noise: {case['name']}", flush=True)
         common = common_deck(header, netlist, top, vdd, case["iin"], naming, f"* Lescad noise, {case['name']}")
-        amps, f3db = copy_noise(case, common, naming, vdd, os.path.abspath(workdir))
+        amps = copy_noise(case, common, naming, vdd, os.path.abspath(workdir))
         figures[case["name"]] = amps
-        print(f"# {case['name']}: fine loop -3 dB at {f3db / 1e6:.1f} MHz")
         print(f"{case['name']}_na = {amps * 1e9:.3f}")
 
     common = common_deck(header, netlist, top, vdd, 0.0, naming, "* Lescad noise, comparator")

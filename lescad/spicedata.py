@@ -66,8 +66,8 @@ def extreme(time, values, start, end):
     return float(v[np.argmax(np.abs(v))])
 
 
-def read_op_raw(path):
-    """Node voltages of an operating point written as an ASCII rawfile."""
+def read_op_raw(path, last=False):
+    """Node voltages of an operating point, or of a run's last point, written as an ASCII rawfile."""
     try:
         with open(path) as handle:
             text = handle.read().splitlines()
@@ -89,6 +89,8 @@ def read_op_raw(path):
         fields = line.split()
         if fields:
             values.append(float(fields[-1]))
+    if last and values and len(values) % len(names) == 0:
+        values = values[-len(names):]
     if len(values) != len(names):
         raise SimulationError(f"{path} holds {len(values)} values for {len(names)} variables")
     levels = {}
