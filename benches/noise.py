@@ -133,16 +133,22 @@ def common_deck(header, netlist, top, vdd, iin, naming, title):
     return lines
 
 
-def fixed_deck(common, state, held, nodeset, vdd, currents=None):
+def fixed_deck(common, state, held, nodeset, vdd, currents=None, holders=None):
     """The common deck with its control lines, holders and bench currents set to DC values."""
     values = {f"vc_{name}": vdd if level else 0 for name, level in state.items()}
     values.update({f"vh_{key}": level for key, level in held.items()})
     values.update(currents or {})
+    for key, ohms in (holders or {}).items():
+        values[f"rh_{key}"] = ohms
     lines = []
     for line in common:
         fields = line.split()
         if fields and fields[0] in values:
-            fields[-1] = f"{values[fields[0]]:.9g}"
+            value = values[fields[0]]
+            if fields[0].startswith("rh_"):
+                fields[3] = value
+            else:
+                fields[-1] = f"{value:.9g}"
             line = " ".join(fields)
         lines.append(line)
     lines += [f".nodeset v({node})={level:.9g}" for node, level in (nodeset or {}).items()]
@@ -153,12 +159,23 @@ def settle_run(name, common, state, held, vdd, workdir, start=None, currents=Non
     """The levels at the end of a transient, from the levels of the step before.
 
     ngspice's op on this netlist can settle on another solution, or fail, when
-    the switches change, so each step is settled in time instead: 3 us from
-    power-up, or stop_ns from the step before.
+    the switches change, so each step is settled in time instead: 3 us after
+    a 1 us ramp of the supply and the reference, or stop_ns from the step before.
     """
-    lines = fixed_deck(common, state, held, None, vdd, currents)
+    # While settling, a held gate is held through 100 kohm, so that it reaches its level in
+    # the run's time; a sampling copier's gates are left to its own loop.
+    holders = {}
+    for copier in COPIERS:
+        sampling = state[f"{copier}_s1"] == 1
+        for gate in ("gc", "gf"):
+            holders[f"{copier}_{gate}"] = "1t" if sampling else "100k"
+    lines = fixed_deck(common, state, held, None, vdd, currents, holders)
     if start is None:
-        analysis = "tran 10n 3u 2.98u"
+        # ramp the supply and the reference, so that the first point is the trivial one at zero
+        lines = [f"vsupply vdda 0 pwl(0 0 1u {vdd})" if line.startswith("vsupply ") else
+                 "ireference vdda iref pwl(0 0 1u 20u)" if line.startswith("ireference ") else line
+                 for line in lines]
+        analysis = "tran 10n 4u 3.98u"
     else:
         lines += [f".ic v({node})={level:.9g}" for node, level in start.items()]
         analysis = f"tran 1n {stop_ns}n {stop_ns - 5}n uic"
@@ -315,14 +332,49 @@ def integrate(frequency, density_squared):
     return float(np.sum((density_squared[1:] + density_squared[:-1]) / 2 * np.diff(frequency)))
 
 
+def trim_coarse_gate(case, common, state, held, nodeset, naming, vdd, workdir):
+    """Set the sampler's held coarse gate so that the DC fine gate sits where the fine step left it.
+
+    Mf carries a tenth of the current or less, so a fraction of a percent of
+    drift between the set-up's transient and the DC op moves its gate by tens of
+    millivolts and its gm by several times. A few secant steps on the coarse
+    gate's holder take the drift out.
+    """
+    sampler = case["sampler"]
+    key = f"{sampler}_gc"
+    target = nodeset[naming.net(sampler, "gf")]
+    held = dict(held)
+    points = []
+    for step in range(6):
+        lines = fixed_deck(common, state, held, nodeset, vdd)
+        name = f"{case['name']}_trim{step}"
+        lines += [".control", "set num_threads=1", "option reltol=1e-5", "op",
+                  f"let level = v({naming.net(sampler, 'gf')})", "echo \"fine_gate = $&level\"",
+                  ".endc", ".end"]
+        level = logged(run(lines, workdir, name), "fine_gate")
+        points.append((held[key], level))
+        if abs(level - target) < 1e-3:
+            return held
+        if len(points) == 1:
+            # a lower coarse gate leaves more current to Mf, about tenfold on its gate
+            held[key] -= (target - level) / 10
+        else:
+            (x0, y0), (x1, y1) = points[-2], points[-1]
+            if y1 == y0:
+                break
+            held[key] = x1 + (target - y1) * (x1 - x0) / (y1 - y0)
+    raise spicedata.SimulationError(
+        f"{case['name']}: the DC fine gate did not reach {target:.4f} V by trimming the coarse gate "
+        f"(last {points[-1][1]:.4f} V)")
+
+
 def step_noise(name, common, state, held, nodeset, naming, sampler, gate_name, vdd, workdir):
     """Integrated noise at a gate, referred to the current it sets, and the loop's -3 dB point."""
     log = run(noise_deck(common, state, held, nodeset, naming, sampler, gate_name, vdd), workdir, name)
     level = logged(log, "step_gate")
     expected = nodeset[naming.net(sampler, gate_name)]
-    # the op must be the setup's, not another solution; the fine loop's last
-    # few millivolts settle slower than the setup's transient
-    if abs(level - expected) > 0.05:
+    # the op must be the setup's, not another solution
+    if abs(level - expected) > 0.005:
         raise spicedata.SimulationError(
             f"{name}: the noise run's {gate_name} sits at {level:.4f} V, the setup's at {expected:.4f} V")
     z_low = logged(log, "z_low")
@@ -363,7 +415,8 @@ def copy_noise(case, common, naming, vdd, workdir):
 
     # each step starts from the setup's operating point, written as .nodeset
     sampler = case["sampler"]
-    fine, f3db = step_noise(case["name"], common, fine_state, held, fine_op, naming, sampler, "gf", vdd, workdir)
+    fine_held = trim_coarse_gate(case, common, fine_state, held, fine_op, naming, vdd, workdir)
+    fine, f3db = step_noise(case["name"], common, fine_state, fine_held, fine_op, naming, sampler, "gf", vdd, workdir)
     coarse, coarse_f3db = step_noise(f"{case['name']}_coarse", common, coarse_state, held, coarse_op, naming,
                                      sampler, "gc", vdd, workdir)
     residue = coarse * math.exp(-2 * math.pi * f3db * FINE_NS * 1e-9)
