@@ -4,55 +4,92 @@
 
 .subckt lescad_bank iref bus_a bus_b snk0_a snk1_a snk2_a src0_a src0_b src1_b src2_b vbn vbp vcn vcp vfn vfp vxn
 + vrst_a vrst_b vin_ref park_n park_p vdda vssa
+xcore iref bus_a bus_b snk0_a snk1_a snk2_a src0_a src0_b src1_b src2_b vbn vbp vcn vcp vfn vfp vxn
++ vrst_a vrst_b vin_ref park_n park_p p2 vgp vbw vdda vssa lescad_bank_core
+xfollower p2 vgp vbw vdda vssa lescad_bank_follower
+.ends lescad_bank
+
+* P reference gate drive: a level-shifted diode. The follower takes no current from p2,
+* so the P reference copies the feed exactly and no amplifier offset reaches the units.
+.subckt lescad_bank_follower p2 vgp vbw vdda vssa
+xf1 vdda p2 vgp vssa sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ lvt: p2 sits 0.6 V above vgp, 0.73 V at ss_cold, inside the feed cascode's window
+xf2 vgp vbw vssa vssa sky130_fd_pr__nfet_01v8 w=200 l=2 ad=58 as=58 pd=400.58 ps=400.58 $ 10x xb14, 20 uA: pulls the 110 pF of P gates down at start-up and puts their pole above 1 MHz
+xcm p2 vssa sky130_fd_pr__cap_mim_m3_1 w=141 l=141 $ 40 pF: dominant pole of the P loop, 60 deg at every corner
+.ends lescad_bank_follower
+
+* Mirror arrays for the layout, so that gradients cancel. Every unit cell is two series halves,
+* a (source side) and b (drain side), placed at point-symmetric positions about the array centre.
+* N array, 2 rows of 7 with a dummy at each row end:
+*   row 1: r0a s0a f0a s1a f1a s2a r1a
+*   row 2: r1b s2b f1b s1b f0b s0b r0b
+* P array, 2 rows of 5 with a dummy at each row end:
+*   row 1: pr0a p0a p1a p2a pr1a
+*   row 2: pr1b p2b p1b p0b pr0b
+* Cascodes sit in a row of their own above each array in the same order, and the MIM of the
+* follower covers the N array.
+.subckt lescad_bank_core iref bus_a bus_b snk0_a snk1_a snk2_a src0_a src0_b src1_b src2_b vbn vbp vcn vcp vfn vfp vxn
++ vrst_a vrst_b vin_ref park_n park_p p2 vgp vbw vdda vssa
 
 * Reference diode, two unit cells with a low-voltage cascode
-xmr0 nr0 iref vssa vssa sky130_fd_pr__nfet_01v8 w=48 l=20 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ L=20, the longest bin: W/L=2.4 gives gm/ID 10 at 10 uA
+xmr0a mr0m iref vssa vssa sky130_fd_pr__nfet_01v8 w=80 l=20 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ stack of two L=20: W/L=2 gives gm/ID 9 at 10 uA (8 at ff_hot, still saturated at 0.28 V), 3200 um2 for matching
+xmr0b nr0 iref mr0m vssa sky130_fd_pr__nfet_01v8 w=80 l=20 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ as xmr0a
 xcr0 iref vcn nr0 vssa sky130_fd_pr__nfet_01v8 w=120 l=4 ad=34.8 as=34.8 pd=240.58 ps=240.58 $ wide and long: 0.1 V saturation, high gain
-xmr1 nr1 iref vssa vssa sky130_fd_pr__nfet_01v8 w=48 l=20 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ unit cell
+xmr1a mr1m iref vssa vssa sky130_fd_pr__nfet_01v8 w=80 l=20 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ unit cell
+xmr1b nr1 iref mr1m vssa sky130_fd_pr__nfet_01v8 w=80 l=20 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ as xmr1a
 xcr1 iref vcn nr1 vssa sky130_fd_pr__nfet_01v8 w=120 l=4 ad=34.8 as=34.8 pd=240.58 ps=240.58 $ as xcr0
 
+* Start-up path round the reference cascodes while vcn is still low. In operation iref sits
+* below a threshold above nr0, and what leaks goes into the same main device.
+xsu0 iref iref nr0 vssa sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ holds iref near 0.8 V at power-up instead of 1.2 V
+xsu1 iref iref nr1 vssa sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xsu0
+
+* Gate line of the sink and feed cells, behind a resistor so that the diode settles on its own cells only
+xrin iref ngu vssa sky130_fd_pr__res_high_po w=0.35 l=5.4 $ 5 k: 0.3 us with the 70 pF of unit gates
+
 * Sink units
-xms0 ns0 iref vssa vssa sky130_fd_pr__nfet_01v8 w=48 l=20 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ as xmr1
+xms0a ms0m ngu vssa vssa sky130_fd_pr__nfet_01v8 w=80 l=20 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ unit cell
+xms0b ns0 ngu ms0m vssa sky130_fd_pr__nfet_01v8 w=80 l=20 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ as xms0a
 xcs0 nd0 vcn ns0 vssa sky130_fd_pr__nfet_01v8 w=120 l=4 ad=34.8 as=34.8 pd=240.58 ps=240.58 $ as xcr0
-xms1 ns1 iref vssa vssa sky130_fd_pr__nfet_01v8 w=48 l=20 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ as xmr1
+xms1a ms1m ngu vssa vssa sky130_fd_pr__nfet_01v8 w=80 l=20 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ unit cell
+xms1b ns1 ngu ms1m vssa sky130_fd_pr__nfet_01v8 w=80 l=20 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ as xms1a
 xcs1 nd1 vcn ns1 vssa sky130_fd_pr__nfet_01v8 w=120 l=4 ad=34.8 as=34.8 pd=240.58 ps=240.58 $ as xcr0
-xms2 ns2 iref vssa vssa sky130_fd_pr__nfet_01v8 w=48 l=20 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ as xmr1
+xms2a ms2m ngu vssa vssa sky130_fd_pr__nfet_01v8 w=80 l=20 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ unit cell
+xms2b ns2 ngu ms2m vssa sky130_fd_pr__nfet_01v8 w=80 l=20 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ as xms2a
 xcs2 nd2 vcn ns2 vssa sky130_fd_pr__nfet_01v8 w=120 l=4 ad=34.8 as=34.8 pd=240.58 ps=240.58 $ as xcr0
 
 * Feed of the P reference, two unit cells
-xmf0 nf0 iref vssa vssa sky130_fd_pr__nfet_01v8 w=48 l=20 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ as xmr1
+xmf0a mf0m ngu vssa vssa sky130_fd_pr__nfet_01v8 w=80 l=20 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ unit cell
+xmf0b nf0 ngu mf0m vssa sky130_fd_pr__nfet_01v8 w=80 l=20 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ as xmf0a
 xcf0 p2 vcn nf0 vssa sky130_fd_pr__nfet_01v8 w=120 l=4 ad=34.8 as=34.8 pd=240.58 ps=240.58 $ as xcr0
-xmf1 nf1 iref vssa vssa sky130_fd_pr__nfet_01v8 w=48 l=20 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ as xmr1
+xmf1a mf1m ngu vssa vssa sky130_fd_pr__nfet_01v8 w=80 l=20 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ unit cell
+xmf1b nf1 ngu mf1m vssa sky130_fd_pr__nfet_01v8 w=80 l=20 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ as xmf1a
 xcf1 p2 vcn nf1 vssa sky130_fd_pr__nfet_01v8 w=120 l=4 ad=34.8 as=34.8 pd=240.58 ps=240.58 $ as xcr0
 
-* P reference, two unit cells, gate driven by the regulation amplifier
-xmpr0 pr0 vgp vdda vdda sky130_fd_pr__pfet_01v8 w=42 l=20 ad=12.18 as=12.18 pd=84.58 ps=84.58 $ W/L=2.1: gm/ID 5 at 10 uA for matching
+* P reference, two unit cells, gate driven from p2 through the follower
+xmpr0a mpr0m vgp vdda vdda sky130_fd_pr__pfet_01v8 w=84 l=20 ad=24.36 as=24.36 pd=168.58 ps=168.58 $ stack of two L=20: W/L=2.1 gives gm/ID 5 at 10 uA for matching, 3360 um2
+xmpr0b pr0 vgp mpr0m vdda sky130_fd_pr__pfet_01v8 w=84 l=20 ad=24.36 as=24.36 pd=168.58 ps=168.58 $ as xmpr0a
 xcpr0 p2 vcp pr0 vdda sky130_fd_pr__pfet_01v8_lvt w=200 l=2 ad=58 as=58 pd=400.58 ps=400.58 $ lvt: vcp stays above ground at ss_cold, wide for 0.1 V saturation
-xmpr1 pr1 vgp vdda vdda sky130_fd_pr__pfet_01v8 w=42 l=20 ad=12.18 as=12.18 pd=84.58 ps=84.58 $ unit cell
+xmpr1a mpr1m vgp vdda vdda sky130_fd_pr__pfet_01v8 w=84 l=20 ad=24.36 as=24.36 pd=168.58 ps=168.58 $ unit cell
+xmpr1b pr1 vgp mpr1m vdda sky130_fd_pr__pfet_01v8 w=84 l=20 ad=24.36 as=24.36 pd=168.58 ps=168.58 $ as xmpr1a
 xcpr1 p2 vcp pr1 vdda sky130_fd_pr__pfet_01v8_lvt w=200 l=2 ad=58 as=58 pd=400.58 ps=400.58 $ as xcpr0
-xr1 p2 vbn vssa sky130_fd_pr__res_high_po w=0.35 l=200.1 $ makes p2 a low-impedance node for the loop
+
+* Gate line of the source cells, behind a resistor so that the P loop drives the reference cells only
+xrip vgp vgpu vssa sky130_fd_pr__res_high_po w=0.35 l=10.8 $ 10 k: 0.6 us with the 70 pF of unit gates
 
 * Source units
-xmp0 ps0 vgp vdda vdda sky130_fd_pr__pfet_01v8 w=42 l=20 ad=12.18 as=12.18 pd=84.58 ps=84.58 $ as xmpr1
+xmp0a mp0m vgpu vdda vdda sky130_fd_pr__pfet_01v8 w=84 l=20 ad=24.36 as=24.36 pd=168.58 ps=168.58 $ unit cell
+xmp0b ps0 vgpu mp0m vdda sky130_fd_pr__pfet_01v8 w=84 l=20 ad=24.36 as=24.36 pd=168.58 ps=168.58 $ as xmp0a
 xcp0 pd0 vcp ps0 vdda sky130_fd_pr__pfet_01v8_lvt w=200 l=2 ad=58 as=58 pd=400.58 ps=400.58 $ as xcpr0
-xmp1 ps1 vgp vdda vdda sky130_fd_pr__pfet_01v8 w=42 l=20 ad=12.18 as=12.18 pd=84.58 ps=84.58 $ as xmpr1
+xmp1a mp1m vgpu vdda vdda sky130_fd_pr__pfet_01v8 w=84 l=20 ad=24.36 as=24.36 pd=168.58 ps=168.58 $ unit cell
+xmp1b ps1 vgpu mp1m vdda sky130_fd_pr__pfet_01v8 w=84 l=20 ad=24.36 as=24.36 pd=168.58 ps=168.58 $ as xmp1a
 xcp1 pd1 vcp ps1 vdda sky130_fd_pr__pfet_01v8_lvt w=200 l=2 ad=58 as=58 pd=400.58 ps=400.58 $ as xcpr0
-xmp2 ps2 vgp vdda vdda sky130_fd_pr__pfet_01v8 w=42 l=20 ad=12.18 as=12.18 pd=84.58 ps=84.58 $ as xmpr1
+xmp2a mp2m vgpu vdda vdda sky130_fd_pr__pfet_01v8 w=84 l=20 ad=24.36 as=24.36 pd=168.58 ps=168.58 $ unit cell
+xmp2b ps2 vgpu mp2m vdda sky130_fd_pr__pfet_01v8 w=84 l=20 ad=24.36 as=24.36 pd=168.58 ps=168.58 $ as xmp2a
 xcp2 pd2 vcp ps2 vdda sky130_fd_pr__pfet_01v8_lvt w=200 l=2 ad=58 as=58 pd=400.58 ps=400.58 $ as xcpr0
 
-* Regulation amplifier holding p2 at vbn
-xa1 at iref vssa vssa sky130_fd_pr__nfet_01v8 w=4.8 l=20 ad=1.392 as=1.392 pd=10.18 ps=10.18 $ 1 uA tail from the reference
-xa2 a1 p2 at vssa sky130_fd_pr__nfet_01v8_lvt w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ large pair: offset over R1 is the error
-xa3 a2 vbn at vssa sky130_fd_pr__nfet_01v8_lvt w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ as xa2
-xa4 a1 a1 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt diode load: keeps the pair in saturation near vdda
-xa5 a2 a2 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xa4
-xa6 vgp a1 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 1:4 output: unity gain far below the p2 and mirror poles
-xa7 a3 a2 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ as xa6
-xa8 a3 a3 vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror diode of xa9, long for low offset
-xa9 vgp a3 vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weak inversion: saturated with vgp at 0.13 V at ss_cold
-
 * vbp and vbn
-xb1 vbp iref vssa vssa sky130_fd_pr__nfet_01v8 w=9.6 l=20 ad=2.784 as=2.784 pd=19.78 ps=19.78 $ 2 uA
+xb1a b1m iref vssa vssa sky130_fd_pr__nfet_01v8 w=16 l=20 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ stack of the unit cell's length, W/L 1/5 of it: 2 uA
+xb1b vbp iref b1m vssa sky130_fd_pr__nfet_01v8 w=16 l=20 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ as xb1a
 xb2 vbp vbp vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ vbp reference diode: the W=2 L=2 unit at 2 uA
 xc1 vbp vdda sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF: switching transients stay off vbp
 xb3 vbn vbp vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit of vbp, 2 uA into the vbn diode
@@ -60,13 +97,14 @@ xb4 vbn vbn vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps
 xc2 vbn vssa sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ as xc1
 
 * Cascode biases
-xb5 vcn vbp vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit of vbp, 2 uA into the vcn generator
-xb6 vcn vcn cn vssa sky130_fd_pr__nfet_01v8 w=24 l=4 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ cascode density, same source level
-xr2 cn vssa vssa sky130_fd_pr__res_high_po w=0.35 l=149.8 $ N main drains at 0.3 V
+xb5 vcn vbp vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ four units of vbp: 8 uA charges the 20 pF of cascode gates within 3 us at start-up
+xb6 vcn vcn cn vssa sky130_fd_pr__nfet_01v8 w=96 l=4 ad=27.84 as=27.84 pd=192.58 ps=192.58 $ cascode density, same source level
+xr2 cn vssa vssa sky130_fd_pr__res_high_po w=0.35 l=50 $ N main drains at 0.3 V with 8 uA
 xc3 vcn vssa sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 2 pF: holds vcn while the units steer
-xr3 vdda cp vssa sky130_fd_pr__res_high_po w=0.35 l=240.3 $ P main drains 0.48 V below vdda
-xb7 vcp vcp cp vdda sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ cascode density
-xb8 vcp iref vssa vssa sky130_fd_pr__nfet_01v8 w=9.6 l=20 ad=2.784 as=2.784 pd=19.78 ps=19.78 $ 2 uA from the reference, not from vbn, so p2 cannot hold vcp off
+xr3 vdda cp vssa sky130_fd_pr__res_high_po w=0.35 l=58 $ P main drains 0.48 V below vdda with 8 uA
+xb7 vcp vcp cp vdda sky130_fd_pr__pfet_01v8_lvt w=160 l=2 ad=46.4 as=46.4 pd=320.58 ps=320.58 $ cascode density at 8 uA
+xb8a b8m iref vssa vssa sky130_fd_pr__nfet_01v8 w=64 l=20 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ 8 uA from the reference, not from vbn, so p2 cannot hold vcp off; fast vcp at start-up
+xb8b vcp iref b8m vssa sky130_fd_pr__nfet_01v8 w=64 l=20 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ as xb8a
 xc4 vcp vdda sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ as xc3
 
 * Fine memory replicas at 2 uA
@@ -76,7 +114,7 @@ xc5 vfn vssa sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ as xc3
 xb11 vfp vfp vdda vdda sky130_fd_pr__pfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ Mf_p
 xb12 vfp vbw vssa vssa sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ weak inversion: saturated with vfp at 0.49 V at ss_cold
 xb13 vbw vbp vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit of vbp, 2 uA into the vfp feed bias
-xb14 vbw vbw vssa vssa sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ as xb12
+xb14 vbw vbw vssa vssa sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ as xb12; also biases the follower sink xf2
 xc6 vfp vdda sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ as xc3
 
 * vxn
@@ -162,6 +200,8 @@ xp2dp pd2 pb2 dump_b vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58
 
 cw_iref iref vssa 20f $ estimated wire load
 cw_p2 p2 vssa 10f $ estimated wire load
+cw_ngu ngu vssa 20f $ estimated wire load
+cw_vgpu vgpu vssa 20f $ estimated wire load
 cw_vgp vgp vssa 20f $ estimated wire load
 cw_dump_a dump_a vssa 10f $ estimated wire load
 cw_dump_b dump_b vssa 10f $ estimated wire load
@@ -175,4 +215,4 @@ cw_vrst_a vrst_a vssa 20f $ estimated wire load
 cw_vrst_b vrst_b vssa 20f $ estimated wire load
 cw_vin_ref vin_ref vssa 20f $ estimated wire load
 cw_vxn vxn vssa 20f $ estimated wire load
-.ends lescad_bank
+.ends lescad_bank_core

@@ -46,6 +46,14 @@ Each entry is a failure met while designing Lescad, with its cause and the fix t
 
 **Bank regulation loop rang near 0.8 MHz** after longer mirrors were added to cut offset. A 1:4 output mirror gives 54 to 65 deg of margin.
 
+**Source units carried the regulation amplifier's offset.** The amplifier held p2 at vbn through R1, so its input offset (4 mV sigma, from its lvt loads and 1:4 output mirrors) drove current through R1 into vbn instead of the feed: 0.025 % of U per millivolt, 0.10 % sigma on every source unit. The P reference gate is now driven from p2 by an nfet source follower (a level-shifted diode) that takes no current from p2, and a 40 pF MIM on p2 sets the dominant pole.
+
+**P reference took 145 us to start.** The amplifier's 0.13 uA output slewed the 35 pF of P mirror gates at about 4 mV/us, and R1 pulled vbn to 0.41 V while p2 sat at ground. The follower pulls vgp down with 20 uA and up with its own gm. A degenerated amplifier with 1:1 output mirrors was tried first and still slewed at 0.1 V/us, because its current is gm times the p2 error, and its series capacitor on p2 wound up while the P side was off.
+
+**Reference node overshot to 1.2 V at power-up.** The N cascodes stay off until vcn rises, so iref charged the mirror gates well past their level and the units then ran at up to 4 times U. Diode-connected nfets from iref to the reference mains carry iref until the cascodes conduct, and the vcn and vcp generators run at 8 uA so that the 20 pF of cascode gates charge within 3 us.
+
+**Mismatch bench read the first unit 0.005 % off.** The first steering from the operating point kicked vcn and the P loop with no opposite kick, and they had not recovered 1.5 us later. Units 2 now start on the buses, so the first slot opens with a swap like the others.
+
 ## Comparator
 
 **Sizing alone could not meet the offset row.** The best input pair (about 68 um2 per device) still gave about 11 nA of sigma once its capacitance on cin was counted. The preamplifier's loads are now zeroed during reset, which gives 3 sigma of about 20 nA.
