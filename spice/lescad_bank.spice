@@ -13,35 +13,29 @@ xfollower p2 vgp vbw vdda vssa lescad_bank_follower
 * so the P reference copies the feed exactly and no amplifier offset reaches the units.
 .subckt lescad_bank_follower p2 vgp vbw vdda vssa
 xf1 vdda p2 vgp vssa sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ lvt: p2 sits 0.6 V above vgp, 0.73 V at ss_cold, inside the feed cascode's window
-xf2 vgp vbw vssa vssa sky130_fd_pr__nfet_01v8 w=400 l=2 ad=116 as=116 pd=800.58 ps=800.58 $ 20x xb14, 40 uA: pulls the 250 pF of P gates down at start-up and keeps their pole above 0.6 MHz
-xcm p2 vssa sky130_fd_pr__cap_mim_m3_1 w=173 l=173 $ 60 pF: dominant pole of the P loop, 55 deg at every corner
+xf2 vgp vbw vssa vssa sky130_fd_pr__nfet_01v8 w=200 l=2 ad=58 as=58 pd=400.58 ps=400.58 $ 10x xb14, 20 uA: pulls the 110 pF of P gates down at start-up and puts their pole above 1 MHz
+xcm p2 vssa sky130_fd_pr__cap_mim_m3_1 w=141 l=141 $ 40 pF: dominant pole of the P loop, 60 deg at every corner
 .ends lescad_bank_follower
 
-* Mirror arrays for the layout, so that gradients cancel. Every unit cell is three series thirds,
-* a (source side), b and c (drain side). The a and c thirds sit at point-symmetric positions about
-* the array centre, and the b thirds fill the centre row in mirrored order, which leaves each cell's
-* centroid within a third of a pitch of the centre.
-* N array, 3 rows of 7 with a dummy at each row end:
+* Mirror arrays for the layout, so that gradients cancel. Every unit cell is two series halves,
+* a (source side) and b (drain side), placed at point-symmetric positions about the array centre.
+* N array, 2 rows of 7 with a dummy at each row end:
 *   row 1: r0a s0a f0a s1a f1a s2a r1a
 *   row 2: r1b s2b f1b s1b f0b s0b r0b
-*   row 3: r1c s2c f1c s1c f0c s0c r0c
-* P array, 3 rows of 5 with a dummy at each row end:
+* P array, 2 rows of 5 with a dummy at each row end:
 *   row 1: pr0a p0a p1a p2a pr1a
 *   row 2: pr1b p2b p1b p0b pr0b
-*   row 3: pr1c p2c p1c p0c pr0c
 * Cascodes sit in a row of their own above each array in the same order, and the MIM of the
 * follower covers the N array.
 .subckt lescad_bank_core iref bus_a bus_b snk0_a snk1_a snk2_a src0_a src0_b src1_b src2_b vbn vbp vcn vcp vfn vfp vxn
 + vrst_a vrst_b vin_ref park_n park_p p2 vgp vbw vdda vssa
 
 * Reference diode, two unit cells with a low-voltage cascode
-xmr0a mr0m iref vssa vssa sky130_fd_pr__nfet_01v8 w=120 l=20 ad=34.8 as=34.8 pd=240.58 ps=240.58 $ stack of three L=20: W/L=2 gives gm/ID 9 at 10 uA, 7200 um2 for matching
-xmr0b mr0n iref mr0m vssa sky130_fd_pr__nfet_01v8 w=120 l=20 ad=34.8 as=34.8 pd=240.58 ps=240.58 $ as xmr0a
-xmr0c nr0 iref mr0n vssa sky130_fd_pr__nfet_01v8 w=120 l=20 ad=34.8 as=34.8 pd=240.58 ps=240.58 $ as xmr0a
+xmr0a mr0m iref vssa vssa sky130_fd_pr__nfet_01v8 w=80 l=20 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ stack of two L=20: W/L=2 gives gm/ID 9 at 10 uA (8 at ff_hot, still saturated at 0.28 V), 3200 um2 for matching
+xmr0b nr0 iref mr0m vssa sky130_fd_pr__nfet_01v8 w=80 l=20 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ as xmr0a
 xcr0 iref vcn nr0 vssa sky130_fd_pr__nfet_01v8 w=120 l=4 ad=34.8 as=34.8 pd=240.58 ps=240.58 $ wide and long: 0.1 V saturation, high gain
-xmr1a mr1m iref vssa vssa sky130_fd_pr__nfet_01v8 w=120 l=20 ad=34.8 as=34.8 pd=240.58 ps=240.58 $ unit cell
-xmr1b mr1n iref mr1m vssa sky130_fd_pr__nfet_01v8 w=120 l=20 ad=34.8 as=34.8 pd=240.58 ps=240.58 $ as xmr1a
-xmr1c nr1 iref mr1n vssa sky130_fd_pr__nfet_01v8 w=120 l=20 ad=34.8 as=34.8 pd=240.58 ps=240.58 $ as xmr1a
+xmr1a mr1m iref vssa vssa sky130_fd_pr__nfet_01v8 w=80 l=20 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ unit cell
+xmr1b nr1 iref mr1m vssa sky130_fd_pr__nfet_01v8 w=80 l=20 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ as xmr1a
 xcr1 iref vcn nr1 vssa sky130_fd_pr__nfet_01v8 w=120 l=4 ad=34.8 as=34.8 pd=240.58 ps=240.58 $ as xcr0
 
 * Start-up path round the reference cascodes while vcn is still low. In operation iref sits
@@ -53,60 +47,49 @@ xsu1 iref iref nr1 vssa sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 
 xrin iref ngu vssa sky130_fd_pr__res_high_po w=0.35 l=5.4 $ 5 k: 0.3 us with the 70 pF of unit gates
 
 * Sink units
-xms0a ms0m ngu vssa vssa sky130_fd_pr__nfet_01v8 w=120 l=20 ad=34.8 as=34.8 pd=240.58 ps=240.58 $ unit cell
-xms0b ms0n ngu ms0m vssa sky130_fd_pr__nfet_01v8 w=120 l=20 ad=34.8 as=34.8 pd=240.58 ps=240.58 $ as xms0a
-xms0c ns0 ngu ms0n vssa sky130_fd_pr__nfet_01v8 w=120 l=20 ad=34.8 as=34.8 pd=240.58 ps=240.58 $ as xms0a
+xms0a ms0m ngu vssa vssa sky130_fd_pr__nfet_01v8 w=80 l=20 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ unit cell
+xms0b ns0 ngu ms0m vssa sky130_fd_pr__nfet_01v8 w=80 l=20 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ as xms0a
 xcs0 nd0 vcn ns0 vssa sky130_fd_pr__nfet_01v8 w=120 l=4 ad=34.8 as=34.8 pd=240.58 ps=240.58 $ as xcr0
-xms1a ms1m ngu vssa vssa sky130_fd_pr__nfet_01v8 w=120 l=20 ad=34.8 as=34.8 pd=240.58 ps=240.58 $ unit cell
-xms1b ms1n ngu ms1m vssa sky130_fd_pr__nfet_01v8 w=120 l=20 ad=34.8 as=34.8 pd=240.58 ps=240.58 $ as xms1a
-xms1c ns1 ngu ms1n vssa sky130_fd_pr__nfet_01v8 w=120 l=20 ad=34.8 as=34.8 pd=240.58 ps=240.58 $ as xms1a
+xms1a ms1m ngu vssa vssa sky130_fd_pr__nfet_01v8 w=80 l=20 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ unit cell
+xms1b ns1 ngu ms1m vssa sky130_fd_pr__nfet_01v8 w=80 l=20 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ as xms1a
 xcs1 nd1 vcn ns1 vssa sky130_fd_pr__nfet_01v8 w=120 l=4 ad=34.8 as=34.8 pd=240.58 ps=240.58 $ as xcr0
-xms2a ms2m ngu vssa vssa sky130_fd_pr__nfet_01v8 w=120 l=20 ad=34.8 as=34.8 pd=240.58 ps=240.58 $ unit cell
-xms2b ms2n ngu ms2m vssa sky130_fd_pr__nfet_01v8 w=120 l=20 ad=34.8 as=34.8 pd=240.58 ps=240.58 $ as xms2a
-xms2c ns2 ngu ms2n vssa sky130_fd_pr__nfet_01v8 w=120 l=20 ad=34.8 as=34.8 pd=240.58 ps=240.58 $ as xms2a
+xms2a ms2m ngu vssa vssa sky130_fd_pr__nfet_01v8 w=80 l=20 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ unit cell
+xms2b ns2 ngu ms2m vssa sky130_fd_pr__nfet_01v8 w=80 l=20 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ as xms2a
 xcs2 nd2 vcn ns2 vssa sky130_fd_pr__nfet_01v8 w=120 l=4 ad=34.8 as=34.8 pd=240.58 ps=240.58 $ as xcr0
 
 * Feed of the P reference, two unit cells
-xmf0a mf0m ngu vssa vssa sky130_fd_pr__nfet_01v8 w=120 l=20 ad=34.8 as=34.8 pd=240.58 ps=240.58 $ unit cell
-xmf0b mf0n ngu mf0m vssa sky130_fd_pr__nfet_01v8 w=120 l=20 ad=34.8 as=34.8 pd=240.58 ps=240.58 $ as xmf0a
-xmf0c nf0 ngu mf0n vssa sky130_fd_pr__nfet_01v8 w=120 l=20 ad=34.8 as=34.8 pd=240.58 ps=240.58 $ as xmf0a
+xmf0a mf0m ngu vssa vssa sky130_fd_pr__nfet_01v8 w=80 l=20 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ unit cell
+xmf0b nf0 ngu mf0m vssa sky130_fd_pr__nfet_01v8 w=80 l=20 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ as xmf0a
 xcf0 p2 vcn nf0 vssa sky130_fd_pr__nfet_01v8 w=120 l=4 ad=34.8 as=34.8 pd=240.58 ps=240.58 $ as xcr0
-xmf1a mf1m ngu vssa vssa sky130_fd_pr__nfet_01v8 w=120 l=20 ad=34.8 as=34.8 pd=240.58 ps=240.58 $ unit cell
-xmf1b mf1n ngu mf1m vssa sky130_fd_pr__nfet_01v8 w=120 l=20 ad=34.8 as=34.8 pd=240.58 ps=240.58 $ as xmf1a
-xmf1c nf1 ngu mf1n vssa sky130_fd_pr__nfet_01v8 w=120 l=20 ad=34.8 as=34.8 pd=240.58 ps=240.58 $ as xmf1a
+xmf1a mf1m ngu vssa vssa sky130_fd_pr__nfet_01v8 w=80 l=20 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ unit cell
+xmf1b nf1 ngu mf1m vssa sky130_fd_pr__nfet_01v8 w=80 l=20 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ as xmf1a
 xcf1 p2 vcn nf1 vssa sky130_fd_pr__nfet_01v8 w=120 l=4 ad=34.8 as=34.8 pd=240.58 ps=240.58 $ as xcr0
 
 * P reference, two unit cells, gate driven from p2 through the follower
-xmpr0a mpr0m vgp vdda vdda sky130_fd_pr__pfet_01v8 w=126 l=20 ad=36.54 as=36.54 pd=252.58 ps=252.58 $ stack of three L=20: W/L=2.1 gives gm/ID 5 at 10 uA, 7560 um2 for matching
-xmpr0b mpr0n vgp mpr0m vdda sky130_fd_pr__pfet_01v8 w=126 l=20 ad=36.54 as=36.54 pd=252.58 ps=252.58 $ as xmpr0a
-xmpr0c pr0 vgp mpr0n vdda sky130_fd_pr__pfet_01v8 w=126 l=20 ad=36.54 as=36.54 pd=252.58 ps=252.58 $ as xmpr0a
+xmpr0a mpr0m vgp vdda vdda sky130_fd_pr__pfet_01v8 w=84 l=20 ad=24.36 as=24.36 pd=168.58 ps=168.58 $ stack of two L=20: W/L=2.1 gives gm/ID 5 at 10 uA for matching, 3360 um2
+xmpr0b pr0 vgp mpr0m vdda sky130_fd_pr__pfet_01v8 w=84 l=20 ad=24.36 as=24.36 pd=168.58 ps=168.58 $ as xmpr0a
 xcpr0 p2 vcp pr0 vdda sky130_fd_pr__pfet_01v8_lvt w=200 l=2 ad=58 as=58 pd=400.58 ps=400.58 $ lvt: vcp stays above ground at ss_cold, wide for 0.1 V saturation
-xmpr1a mpr1m vgp vdda vdda sky130_fd_pr__pfet_01v8 w=126 l=20 ad=36.54 as=36.54 pd=252.58 ps=252.58 $ unit cell
-xmpr1b mpr1n vgp mpr1m vdda sky130_fd_pr__pfet_01v8 w=126 l=20 ad=36.54 as=36.54 pd=252.58 ps=252.58 $ as xmpr1a
-xmpr1c pr1 vgp mpr1n vdda sky130_fd_pr__pfet_01v8 w=126 l=20 ad=36.54 as=36.54 pd=252.58 ps=252.58 $ as xmpr1a
+xmpr1a mpr1m vgp vdda vdda sky130_fd_pr__pfet_01v8 w=84 l=20 ad=24.36 as=24.36 pd=168.58 ps=168.58 $ unit cell
+xmpr1b pr1 vgp mpr1m vdda sky130_fd_pr__pfet_01v8 w=84 l=20 ad=24.36 as=24.36 pd=168.58 ps=168.58 $ as xmpr1a
 xcpr1 p2 vcp pr1 vdda sky130_fd_pr__pfet_01v8_lvt w=200 l=2 ad=58 as=58 pd=400.58 ps=400.58 $ as xcpr0
 
 * Gate line of the source cells, behind a resistor so that the P loop drives the reference cells only
 xrip vgp vgpu vssa sky130_fd_pr__res_high_po w=0.35 l=10.8 $ 10 k: 0.6 us with the 70 pF of unit gates
 
 * Source units
-xmp0a mp0m vgpu vdda vdda sky130_fd_pr__pfet_01v8 w=126 l=20 ad=36.54 as=36.54 pd=252.58 ps=252.58 $ unit cell
-xmp0b mp0n vgpu mp0m vdda sky130_fd_pr__pfet_01v8 w=126 l=20 ad=36.54 as=36.54 pd=252.58 ps=252.58 $ as xmp0a
-xmp0c ps0 vgpu mp0n vdda sky130_fd_pr__pfet_01v8 w=126 l=20 ad=36.54 as=36.54 pd=252.58 ps=252.58 $ as xmp0a
+xmp0a mp0m vgpu vdda vdda sky130_fd_pr__pfet_01v8 w=84 l=20 ad=24.36 as=24.36 pd=168.58 ps=168.58 $ unit cell
+xmp0b ps0 vgpu mp0m vdda sky130_fd_pr__pfet_01v8 w=84 l=20 ad=24.36 as=24.36 pd=168.58 ps=168.58 $ as xmp0a
 xcp0 pd0 vcp ps0 vdda sky130_fd_pr__pfet_01v8_lvt w=200 l=2 ad=58 as=58 pd=400.58 ps=400.58 $ as xcpr0
-xmp1a mp1m vgpu vdda vdda sky130_fd_pr__pfet_01v8 w=126 l=20 ad=36.54 as=36.54 pd=252.58 ps=252.58 $ unit cell
-xmp1b mp1n vgpu mp1m vdda sky130_fd_pr__pfet_01v8 w=126 l=20 ad=36.54 as=36.54 pd=252.58 ps=252.58 $ as xmp1a
-xmp1c ps1 vgpu mp1n vdda sky130_fd_pr__pfet_01v8 w=126 l=20 ad=36.54 as=36.54 pd=252.58 ps=252.58 $ as xmp1a
+xmp1a mp1m vgpu vdda vdda sky130_fd_pr__pfet_01v8 w=84 l=20 ad=24.36 as=24.36 pd=168.58 ps=168.58 $ unit cell
+xmp1b ps1 vgpu mp1m vdda sky130_fd_pr__pfet_01v8 w=84 l=20 ad=24.36 as=24.36 pd=168.58 ps=168.58 $ as xmp1a
 xcp1 pd1 vcp ps1 vdda sky130_fd_pr__pfet_01v8_lvt w=200 l=2 ad=58 as=58 pd=400.58 ps=400.58 $ as xcpr0
-xmp2a mp2m vgpu vdda vdda sky130_fd_pr__pfet_01v8 w=126 l=20 ad=36.54 as=36.54 pd=252.58 ps=252.58 $ unit cell
-xmp2b mp2n vgpu mp2m vdda sky130_fd_pr__pfet_01v8 w=126 l=20 ad=36.54 as=36.54 pd=252.58 ps=252.58 $ as xmp2a
-xmp2c ps2 vgpu mp2n vdda sky130_fd_pr__pfet_01v8 w=126 l=20 ad=36.54 as=36.54 pd=252.58 ps=252.58 $ as xmp2a
+xmp2a mp2m vgpu vdda vdda sky130_fd_pr__pfet_01v8 w=84 l=20 ad=24.36 as=24.36 pd=168.58 ps=168.58 $ unit cell
+xmp2b ps2 vgpu mp2m vdda sky130_fd_pr__pfet_01v8 w=84 l=20 ad=24.36 as=24.36 pd=168.58 ps=168.58 $ as xmp2a
 xcp2 pd2 vcp ps2 vdda sky130_fd_pr__pfet_01v8_lvt w=200 l=2 ad=58 as=58 pd=400.58 ps=400.58 $ as xcpr0
 
 * vbp and vbn
-xb1a b1m iref vssa vssa sky130_fd_pr__nfet_01v8 w=24 l=20 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ stack of the unit cell's length, W/L 1/5 of it: 2 uA
-xb1b b1n iref b1m vssa sky130_fd_pr__nfet_01v8 w=24 l=20 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ as xb1a
-xb1c vbp iref b1n vssa sky130_fd_pr__nfet_01v8 w=24 l=20 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ as xb1a
+xb1a b1m iref vssa vssa sky130_fd_pr__nfet_01v8 w=16 l=20 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ stack of the unit cell's length, W/L 1/5 of it: 2 uA
+xb1b vbp iref b1m vssa sky130_fd_pr__nfet_01v8 w=16 l=20 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ as xb1a
 xb2 vbp vbp vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ vbp reference diode: the W=2 L=2 unit at 2 uA
 xc1 vbp vdda sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF: switching transients stay off vbp
 xb3 vbn vbp vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit of vbp, 2 uA into the vbn diode
@@ -120,9 +103,8 @@ xr2 cn vssa vssa sky130_fd_pr__res_high_po w=0.35 l=50 $ N main drains at 0.3 V 
 xc3 vcn vssa sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 2 pF: holds vcn while the units steer
 xr3 vdda cp vssa sky130_fd_pr__res_high_po w=0.35 l=58 $ P main drains 0.48 V below vdda with 8 uA
 xb7 vcp vcp cp vdda sky130_fd_pr__pfet_01v8_lvt w=160 l=2 ad=46.4 as=46.4 pd=320.58 ps=320.58 $ cascode density at 8 uA
-xb8a b8m iref vssa vssa sky130_fd_pr__nfet_01v8 w=96 l=20 ad=27.84 as=27.84 pd=192.58 ps=192.58 $ 8 uA from the reference, not from vbn, so p2 cannot hold vcp off; fast vcp at start-up
-xb8b b8n iref b8m vssa sky130_fd_pr__nfet_01v8 w=96 l=20 ad=27.84 as=27.84 pd=192.58 ps=192.58 $ as xb8a
-xb8c vcp iref b8n vssa sky130_fd_pr__nfet_01v8 w=96 l=20 ad=27.84 as=27.84 pd=192.58 ps=192.58 $ as xb8a
+xb8a b8m iref vssa vssa sky130_fd_pr__nfet_01v8 w=64 l=20 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ 8 uA from the reference, not from vbn, so p2 cannot hold vcp off; fast vcp at start-up
+xb8b vcp iref b8m vssa sky130_fd_pr__nfet_01v8 w=64 l=20 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ as xb8a
 xc4 vcp vdda sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ as xc3
 
 * Fine memory replicas at 2 uA
