@@ -38,8 +38,8 @@ def switch_vectors(copier, switch):
     return f"{device}[vgs]", f"{device}[vth]", gate
 
 
-def frame_start(frame):
-    return FRAME_START_NS + frame * FRAME_NS
+def frame_start(frame, origin_ns=FRAME_START_NS):
+    return origin_ns + frame * FRAME_NS
 
 
 def compare_windows(frame):
@@ -71,20 +71,10 @@ def supply(vdd, ripple_phase):
     ]
 
 
-def deck(header, netlist, code_in, vdd, vddd, frames=1, ripple_phase=None):
+def sources(code_in, vdd, vddd, ripple_phase=None):
+    """Supply, sensor, reference, clock and reset of a conversion from a settled supply."""
     iin_ua = measure.input_current_ua(code_in)
-    vvp = os.path.join(ROOT, "build", "lescad_seq.vvp")
-    top = os.path.join(ROOT, "spice", "lescad_adc.spice")
-    stop_ns = frame_start(frames)
-    digital = " ".join(f"d_{name}" for name in SWITCHES + OTHERS + CODE_BITS + ["valid"])
-    analog_controls = " ".join(SWITCHES + OTHERS)
-    probes = " ".join(" ".join(switch_vectors(*item)) for item in GATE_SWITCHES)
-    lines = [
-        f"* Lescad conversion of code {code_in}",
-        f".include {header}",
-        f".include {netlist}",
-        f".include {top}",
-        "",
+    return [
         "* supplies through their source resistance",
         *supply(vdd, ripple_phase),
         "rsupply supply vdda 1",
@@ -103,6 +93,27 @@ def deck(header, netlist, code_in, vdd, vddd, frames=1, ripple_phase=None):
         "* clock and reset, 200 ps edges",
         f"vclock clk 0 pulse(0 {vddd} 0 0.2n 0.2n {CYCLE_NS / 2 - 0.2}n {CYCLE_NS}n)",
         f"vreset rst_n 0 pwl(0 0 {RESET_NS}n 0 {RESET_NS + 0.2}n {vddd})",
+    ]
+
+
+def deck(header, netlist, code_in, vdd, vddd, frames=1, ripple_phase=None, stimulus=None, stop_ns=None):
+    """A conversion deck. stimulus replaces the lines of sources() and stop_ns the end of the run."""
+    vvp = os.path.join(ROOT, "build", "lescad_seq.vvp")
+    top = os.path.join(ROOT, "spice", "lescad_adc.spice")
+    if stop_ns is None:
+        stop_ns = frame_start(frames)
+    if stimulus is None:
+        stimulus = sources(code_in, vdd, vddd, ripple_phase)
+    digital = " ".join(f"d_{name}" for name in SWITCHES + OTHERS + CODE_BITS + ["valid"])
+    analog_controls = " ".join(SWITCHES + OTHERS)
+    probes = " ".join(" ".join(switch_vectors(*item)) for item in GATE_SWITCHES)
+    lines = [
+        f"* Lescad conversion of code {code_in}",
+        f".include {header}",
+        f".include {netlist}",
+        f".include {top}",
+        "",
+        *stimulus,
         "",
         "* sequencer in Icarus",
         "abridge_in [clk rst_n cmp] [d_clk d_rst_n d_cmp] bridge_in",
@@ -137,9 +148,9 @@ def deck(header, netlist, code_in, vdd, vddd, frames=1, ripple_phase=None):
     return "\n".join(lines) + "\n"
 
 
-def read_code(time_ns, waves, frame, vddd):
+def read_code(time_ns, waves, frame, vddd, origin_ns=FRAME_START_NS):
     """Code loaded in cycle 28 of a frame, read while valid is high."""
-    load_ns = frame_start(frame) + (LOAD_CYCLE + 0.5) * CYCLE_NS
+    load_ns = frame_start(frame, origin_ns) + (LOAD_CYCLE + 0.5) * CYCLE_NS
     if spicedata.value_at(time_ns, waves["valid"], load_ns) < vddd / 2:
         raise spicedata.SimulationError(f"valid is not asserted in cycle 28 of frame {frame}")
     bits = [int(spicedata.value_at(time_ns, waves[name], load_ns) > vddd / 2) for name in CODE_BITS]

@@ -48,9 +48,17 @@ Each entry is a failure met while designing Lescad, with its cause and the fix t
 
 **Source units carried the regulation amplifier's offset.** The amplifier held p2 at vbn through R1, so its input offset (4 mV sigma, from its lvt loads and 1:4 output mirrors) drove current through R1 into vbn instead of the feed: 0.025 % of U per millivolt, 0.10 % sigma on every source unit. The P reference gate is now driven from p2 by an nfet source follower (a level-shifted diode) that takes no current from p2, and a 40 pF MIM on p2 sets the dominant pole.
 
-**P reference took 145 us to start.** The amplifier's 0.13 uA output slewed the 35 pF of P mirror gates at about 4 mV/us, and R1 pulled vbn to 0.41 V while p2 sat at ground. The follower pulls vgp down with 20 uA and up with its own gm. A degenerated amplifier with 1:1 output mirrors was tried first and still slewed at 0.1 V/us, because its current is gm times the p2 error, and its series capacitor on p2 wound up while the P side was off.
+**P reference took 145 us to start.** The amplifier's 0.13 uA output slewed the 35 pF of P mirror gates at about 4 mV/us, and R1 pulled vbn to 0.41 V while p2 sat at ground. The follower pulls vgp down with 20 uA and up with its own gm, and the units now settle to 0.1 % within 9.1 us of the end of a 10 us vdda ramp and within 14.8 us of a late iref (ss_cold, the slowest corner). A degenerated amplifier with 1:1 output mirrors was tried first and still slewed at 0.1 V/us, because its current is gm times the p2 error, and its series capacitor on p2 wound up while the P side was off.
 
 **Reference node overshot to 1.2 V at power-up.** The N cascodes stay off until vcn rises, so iref charged the mirror gates well past their level and the units then ran at up to 4 times U. Diode-connected nfets from iref to the reference mains carry iref until the cascodes conduct, and the vcn and vcp generators run at 8 uA so that the 20 pF of cascode gates charge within 3 us.
+
+**First code after a late iref read 4 LSB low at ff_hot.** With codes counted from the first frame that starts 10 us after iref, the units were still 0.1 to 0.3 % off in that frame (they settle within 12.6 us at ff_hot and 14.8 us at ss_cold), and code 1000 read 996. The datasheet wait after iref is 15 us, which reads 1000, 1000 and 1001 at tt, ss_cold and ff_hot.
+
+**First valid code after the vdda ramp read 3 LSB low at tt.** A power-on reset released when vdda reached its final value left the units settling through the first valid frame, and code 1000 read 997. The power-on reset must hold rst_n for 5 us after vdda is final, which reads 1000, 1000 and 1001.
+
+**N mirrors at gm/ID 8 left saturation at ff_hot.** With W/L 1.5 the mains need 0.27 V at ff_hot and get 0.28 V behind their cascodes, so the sinks read -0.09 % at the reset level of bus_a. The cells are W/L 2 (gm/ID 9.4 at tt), which reads -0.04 % there.
+
+**Shared cells built as longer stacks read 2.5 % high.** Reference, feed and P reference cells of three L = 20 thirds beside unit cells of two halves, at the same W/L, gave the sinks +2.5 % and the sources +1.4 %. A stack's current does not scale with its W/L alone, so every cell of a ratio is the same two-half cell.
 
 **Mismatch bench read the first unit 0.005 % off.** The first steering from the operating point kicked vcn and the P loop with no opposite kick, and they had not recovered 1.5 us later. Units 2 now start on the buses, so the first slot opens with a swap like the others.
 
