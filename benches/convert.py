@@ -15,21 +15,23 @@ from lescad import spicedata  # noqa: E402
 
 CYCLE_NS = 125.0
 RESET_NS = 300.0
-# the sequencer leaves reset at the clock edge after RESET_NS in cycle 39, so c0 starts one cycle later
-FRAME_START_NS = 500.0
 FRAME_CYCLES = 40
 LOAD_CYCLE = 28
 FRAME_NS = FRAME_CYCLES * CYCLE_NS
-# the sequencer drops the code of the first frame after reset, which primes the copiers
-WARM_FRAMES = 1
+# The sequencer leaves reset at the first rising edge after RESET_NS into its refresh
+# cycles c29 to c39, so c0 starts 11 cycles after that edge.
+LEAD_CYCLES = FRAME_CYCLES - LOAD_CYCLE - 1
+FRAME_START_NS = (math.floor(RESET_NS / CYCLE_NS) + 1 + LEAD_CYCLES) * CYCLE_NS
+# the first frame after reset is valid, since the refresh cycles set every copier
+WARM_FRAMES = 0
 
-SWITCHES = [f"{copier}_s{k}" for copier in ("n1", "n2", "p1", "p2") for k in range(1, 7)]
+SWITCHES = [f"{copier}_s{k}" for copier in ("n1", "n2", "p1", "p2") for k in (1, 2, 3, 4, 6)]
 OTHERS = ["snk0_a", "snk1_a", "snk2_a", "src0_a", "src0_b", "src1_b", "src2_b", "in_a",
           "cmp_sel_a", "cmp_sel_b", "cmp_rst", "cmp_lat"]
 CODE_BITS = [f"code{k}" for k in range(9, -1, -1)]
 
 # single-type gate switches, whose overdrive with body effect sets the bus window
-GATE_SWITCHES = [(copier, switch) for copier in ("n1", "n2", "p1", "p2") for switch in ("s3", "s4", "s5")]
+GATE_SWITCHES = [(copier, switch) for copier in ("n1", "n2", "p1", "p2") for switch in ("s3", "s4")]
 
 
 def switch_vectors(copier, switch):

@@ -21,8 +21,10 @@ NOISE_SWEEP = "dec 20 1 10g"
 INTEGRATION_NS = 52.5
 # the fine loop runs from S4 opening at the falling edge to S3 opening at the next rising edge
 FINE_NS = 61.0
+# the bank's references start within about 20 us of a supply ramp
+START_US = 25
 
-SWITCHES = [f"{copier}_s{k}" for copier in ("n1", "n2", "p1", "p2") for k in range(1, 7)]
+SWITCHES = [f"{copier}_s{k}" for copier in ("n1", "n2", "p1", "p2") for k in (1, 2, 3, 4, 6)]
 OTHERS = ["snk0_a", "snk1_a", "snk2_a", "src0_a", "src0_b", "src1_b", "src2_b", "in_a",
           "cmp_sel_a", "cmp_sel_b", "cmp_rst", "cmp_lat"]
 COPIERS = ("n1", "n2", "p1", "p2")
@@ -59,11 +61,11 @@ class Naming:
 
 def copier_state(copier, mode):
     """Control levels of one copier: park, coarse, fine or deliver."""
-    state = {f"{copier}_s{k}": 0 for k in range(1, 7)}
+    state = {f"{copier}_s{k}": 0 for k in (1, 2, 3, 4, 6)}
     if mode == "park":
         state[f"{copier}_s6"] = 1
     elif mode == "coarse":
-        state.update({f"{copier}_s1": 1, f"{copier}_s4": 1, f"{copier}_s5": 1})
+        state.update({f"{copier}_s1": 1, f"{copier}_s3": 1, f"{copier}_s4": 1})
     elif mode == "fine":
         state.update({f"{copier}_s1": 1, f"{copier}_s3": 1})
     elif mode == "deliver":
@@ -159,8 +161,9 @@ def settle_run(name, common, state, held, vdd, workdir, start=None, currents=Non
     """The levels at the end of a transient, from the levels of the step before.
 
     ngspice's op on this netlist can settle on another solution, or fail, when
-    the switches change, so each step is settled in time instead: 3 us after
-    a 1 us ramp of the supply and the reference, or stop_ns from the step before.
+    the switches change, so each step is settled in time instead: START_US
+    after a 1 us ramp of the supply and the reference, or stop_ns from the
+    step before.
     """
     # While settling, a held gate is held through 100 kohm, so that it reaches its level in
     # the run's time; a sampling copier's gates are left to its own loop.
@@ -175,7 +178,7 @@ def settle_run(name, common, state, held, vdd, workdir, start=None, currents=Non
         lines = [f"vsupply vdda 0 pwl(0 0 1u {vdd})" if line.startswith("vsupply ") else
                  "ireference vdda iref pwl(0 0 1u 20u)" if line.startswith("ireference ") else line
                  for line in lines]
-        analysis = "tran 10n 4u 3.98u"
+        analysis = f"tran 10n {START_US}u {START_US - 0.02:.2f}u"
     else:
         lines += [f".ic v({node})={level:.9g}" for node, level in start.items()]
         analysis = f"tran 1n {stop_ns}n {stop_ns - 5}n uic"
@@ -185,7 +188,20 @@ def settle_run(name, common, state, held, vdd, workdir, start=None, currents=Non
     return spicedata.read_op_raw(os.path.join(workdir, f"{name}.raw"), last=True)
 
 
-def setup(case, common, naming, vdd, workdir):
+def initial_holds(vdd):
+    """Parked gates near their working levels, so that no copier starts far off."""
+    return {f"{copier}_{gate}": (0.5 if copier.startswith("n") else vdd - 1.0)
+            for copier in COPIERS for gate in ("gc", "gf")}
+
+
+def power_up(common, vdd, workdir):
+    """Every copier parked, settled from a supply ramp."""
+    print(f"noise: power-up, {START_US} us", flush=True)
+    parked = controls({c: "park" for c in COPIERS})
+    return settle_run("power_up", common, parked, initial_holds(vdd), vdd, workdir)
+
+
+def setup(case, common, naming, vdd, workdir, start):
     """Ops that set a copier's real feed and bring it to its coarse and fine steps.
 
     Each op is its own run, started from the one before as .nodeset, because
@@ -193,10 +209,9 @@ def setup(case, common, naming, vdd, workdir):
     from nothing.
     """
     sampler = case["sampler"]
-    held = {f"{copier}_{gate}": (0.5 if copier.startswith("n") else vdd - 1.0)
-            for copier in COPIERS for gate in ("gc", "gf")}
+    held = initial_holds(vdd)
     parked = {c: "park" for c in COPIERS}
-    levels = settle_run(f"{case['name']}_start", common, controls(parked), held, vdd, workdir)
+    levels = start
 
     # set each deliverer from its own coarse step on a bench current
     for deliverer in case["deliverers"]:
@@ -403,7 +418,7 @@ def step_noise(name, common, state, held, nodeset, naming, sampler, gate_name, v
     return volts / z_low, f3db
 
 
-def copy_noise(case, common, naming, vdd, workdir):
+def copy_noise(case, common, naming, vdd, workdir, start):
     """Held-current noise of one copy, in A rms.
 
     The fine step's own noise is frozen on gf when S3 opens. The coarse step's
@@ -411,7 +426,7 @@ def copy_noise(case, common, naming, vdd, workdir):
     only as far as its time constant allows in the half cycle, so its residue
     is added in power.
     """
-    held, coarse_state, coarse_op, fine_state, fine_op = setup(case, common, naming, vdd, workdir)
+    held, coarse_state, coarse_op, fine_state, fine_op = setup(case, common, naming, vdd, workdir, start)
 
     # each step starts from the setup's operating point, written as .nodeset
     sampler = case["sampler"]
@@ -467,10 +482,12 @@ def main():
     print(f"noise: estimates from .noise at {corner}", flush=True)
 
     figures = {}
+    common = common_deck(header, netlist, top, vdd, 0.0, naming, "* Lescad noise, power-up")
+    start = power_up(common, vdd, os.path.abspath(workdir))
     for case in CASES:
         print(f"noise: {case['name']}", flush=True)
         common = common_deck(header, netlist, top, vdd, case["iin"], naming, f"* Lescad noise, {case['name']}")
-        amps = copy_noise(case, common, naming, vdd, os.path.abspath(workdir))
+        amps = copy_noise(case, common, naming, vdd, os.path.abspath(workdir), start)
         figures[case["name"]] = amps
         print(f"{case['name']}_na = {amps * 1e9:.3f}")
 

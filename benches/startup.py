@@ -27,8 +27,8 @@ FINAL_DRIFT = 2e-4
 # The converter run of the late case starts from the operating point with vdda at its
 # final value and no iref, which stands for a supply that settled long before. Frames
 # that start less than the datasheet wait after iref are not counted; the units settle to
-# 0.1 % within 14.8 us of iref at ss_cold. Here iref arrives 50 ns before the sequencer's
-# priming frame, so the frame counted is the fourth after reset.
+# 0.1 % within 14.8 us of iref at ss_cold. Here iref arrives 50 ns before the first
+# frame after reset, so the frame counted is the fourth.
 WAIT_AFTER_IREF_US = 15.0
 LATE_RESET_NS = convert.RESET_NS
 LATE_IREF_NS = convert.FRAME_START_NS - 50.0
@@ -174,10 +174,9 @@ def first_frame(case):
     """(frame origin in ns, index of the frame counted, reset release in ns)."""
     if case == "ramp":
         release_ns = RAMP_RESET_NS
-        # the sequencer leaves reset at the next rising edge, and c0 starts one cycle later
+        # the sequencer leaves reset at the next rising edge into its refresh cycles
         edge_ns = np.ceil(release_ns / convert.CYCLE_NS) * convert.CYCLE_NS
-        # the first frame after reset primes the copiers, the next is the first valid one
-        return edge_ns + convert.CYCLE_NS, convert.WARM_FRAMES, release_ns
+        return edge_ns + convert.LEAD_CYCLES * convert.CYCLE_NS, convert.WARM_FRAMES, release_ns
     origin_ns = convert.FRAME_START_NS
     frame = 0
     while convert.frame_start(frame, origin_ns) < LATE_IREF_NS + WAIT_AFTER_IREF_US * 1e3:
@@ -219,11 +218,6 @@ def first_code(header, netlist, workdir, case, code_in, vdd, vddd):
     names = ["iin", "vin_ref", "bus_a", "vrst_a", "bus_b", "vrst_b", "vdda", "isupply"]
     waves = spicedata.read_wrdata(os.path.join(workdir, "waves.dat"), names + convert.CODE_BITS + ["valid"])
     time_ns = waves["time"] * 1e9
-    # valid stays low in the priming frame, or the frame count is off
-    for earlier in range(convert.WARM_FRAMES):
-        load = convert.frame_start(earlier, origin_ns) + (convert.LOAD_CYCLE + 0.5) * convert.CYCLE_NS
-        if spicedata.value_at(time_ns, waves["valid"], load) > vddd / 2:
-            raise spicedata.SimulationError(f"valid rose in the priming frame {earlier}")
     return convert.read_code(time_ns, waves, frame, vddd, origin_ns), frame
 
 

@@ -4,10 +4,10 @@ module lescad_seq (
     input  logic       clk,
     input  logic       rst_n,
     input  logic       cmp,
-    output logic       n1_s1, n1_s2, n1_s3, n1_s4, n1_s5, n1_s6,
-    output logic       n2_s1, n2_s2, n2_s3, n2_s4, n2_s5, n2_s6,
-    output logic       p1_s1, p1_s2, p1_s3, p1_s4, p1_s5, p1_s6,
-    output logic       p2_s1, p2_s2, p2_s3, p2_s4, p2_s5, p2_s6,
+    output logic       n1_s1, n1_s2, n1_s3, n1_s4, n1_s6,
+    output logic       n2_s1, n2_s2, n2_s3, n2_s4, n2_s6,
+    output logic       p1_s1, p1_s2, p1_s3, p1_s4, p1_s6,
+    output logic       p2_s1, p2_s2, p2_s3, p2_s4, p2_s6,
     output logic       snk0_a, snk1_a, snk2_a,
     output logic       src0_a, src0_b, src1_b, src2_b,
     output logic       in_a,
@@ -19,6 +19,8 @@ module lescad_seq (
     localparam int unsigned LAST_CYCLE = 39;
     localparam int unsigned LAST_COMPARE = 27;
     localparam int unsigned LOAD_CYCLE = 28;
+    localparam int unsigned REFRESH_FIRST = 29;
+    localparam int unsigned REFRESH_LAST = 36;
 
     // Cycle-level state, all on the rising edge
     typedef struct packed {
@@ -37,7 +39,8 @@ module lescad_seq (
     logic [9:0] bits;
     logic       decision;
     logic       current_bit, active, odd_next;
-    logic       primed;
+    logic [2:0] refresh_step;
+    logic       refresh_p, refresh_second;
     frame_t     now, next;
 
     // Half-cycle state, on the falling edge
@@ -66,6 +69,9 @@ module lescad_seq (
     assign active = cycle_next <= 6'(LAST_COMPARE);
     assign current_bit = (phase_next == 2'd1) ? decision : bits[0];
     assign odd_next = bit_index_next[0];
+    assign refresh_step = 3'(cycle_next - 6'(REFRESH_FIRST));
+    assign refresh_p = refresh_step[2];
+    assign refresh_second = refresh_step[0];
 
     always_comb begin
         next = '0;
@@ -111,6 +117,22 @@ module lescad_seq (
             end
         end
 
+        // Refresh every copier with U in the idle cycles, twice each and never in two
+        // cycles running, so that each frame starts from held currents in range
+        // whatever the frame before left, a gate at a rail included
+        if (cycle_next >= 6'(REFRESH_FIRST) && cycle_next <= 6'(REFRESH_LAST)) begin
+            if (!refresh_p) begin
+                next.samp_n1 = ~refresh_second;
+                next.samp_n2 = refresh_second;
+                next.src0_a = 1'b1;
+            end else begin
+                next.samp_p1 = ~refresh_second;
+                next.samp_p2 = refresh_second;
+                next.deliver_n = 1'b1;
+                next.src0_b = 1'b1;
+            end
+        end
+
         // The bus under test is reset in the second half of the cycle before its compare
         if (cycle_next == 6'(LAST_CYCLE)) begin
             next.before_a = 1'b1;
@@ -123,14 +145,14 @@ module lescad_seq (
     // Register the frame
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            cycle <= 6'(LAST_CYCLE - 1);
+            // the first cycles after reset refresh the copiers, so the first frame is valid
+            cycle <= 6'(LOAD_CYCLE);
             phase <= '0;
             bit_index <= '0;
             bits <= '0;
             now <= '0;
             code <= '0;
             valid <= 1'b0;
-            primed <= 1'b0;
         end else begin
             cycle <= cycle_next;
             phase <= phase_next;
@@ -139,15 +161,10 @@ module lescad_seq (
             if (cycle <= 6'(LAST_COMPARE) && phase == 2'd0) begin
                 bits <= {bits[8:0], decision};
             end
-            // The first frame after reset starts from whatever the copiers held at
-            // power-up, so its code is dropped and that frame only primes them.
             if (cycle_next == 6'(LOAD_CYCLE)) begin
-                primed <= 1'b1;
-                if (primed) begin
-                    code <= {bits[8:0], decision};
-                end
+                code <= {bits[8:0], decision};
             end
-            valid <= primed && cycle_next == 6'(LOAD_CYCLE);
+            valid <= cycle_next == 6'(LOAD_CYCLE);
         end
     end
 
@@ -163,29 +180,25 @@ module lescad_seq (
     // Drive the switches; each output changes on one edge only, so no gate can glitch
     assign n1_s1 = now.samp_n1;
     assign n1_s4 = now.samp_n1 & ~late.samp_n1;
-    assign n1_s5 = now.samp_n1 & ~late.samp_n1;
-    assign n1_s3 = now.samp_n1 & late.samp_n1;
+    assign n1_s3 = now.samp_n1;
     assign n1_s2 = now.deliver_n;
     assign n1_s6 = ~(now.samp_n1 | now.deliver_n);
 
     assign n2_s1 = now.samp_n2;
     assign n2_s4 = now.samp_n2 & ~late.samp_n2;
-    assign n2_s5 = now.samp_n2 & ~late.samp_n2;
-    assign n2_s3 = now.samp_n2 & late.samp_n2;
+    assign n2_s3 = now.samp_n2;
     assign n2_s2 = now.deliver_n;
     assign n2_s6 = ~(now.samp_n2 | now.deliver_n);
 
     assign p1_s1 = now.samp_p1;
     assign p1_s4 = now.samp_p1 & ~late.samp_p1;
-    assign p1_s5 = now.samp_p1 & ~late.samp_p1;
-    assign p1_s3 = now.samp_p1 & late.samp_p1;
+    assign p1_s3 = now.samp_p1;
     assign p1_s2 = now.deliver_p;
     assign p1_s6 = ~(now.samp_p1 | now.deliver_p);
 
     assign p2_s1 = now.samp_p2;
     assign p2_s4 = now.samp_p2 & ~late.samp_p2;
-    assign p2_s5 = now.samp_p2 & ~late.samp_p2;
-    assign p2_s3 = now.samp_p2 & late.samp_p2;
+    assign p2_s3 = now.samp_p2;
     assign p2_s2 = now.deliver_p;
     assign p2_s6 = ~(now.samp_p2 | now.deliver_p);
 

@@ -6,7 +6,7 @@
 // one among its low bits, so the outputs are split into two ports.
 module lescad_seq_cosim (
     input  wire [2:0]  inputs,
-    output wire [23:0] switches,
+    output wire [19:0] switches,
     output wire [22:0] others
 );
 
@@ -14,14 +14,10 @@ module lescad_seq_cosim (
         .clk(inputs[2]),
         .rst_n(inputs[1]),
         .cmp(inputs[0]),
-        .n1_s1(switches[23]), .n1_s2(switches[22]), .n1_s3(switches[21]),
-        .n1_s4(switches[20]), .n1_s5(switches[19]), .n1_s6(switches[18]),
-        .n2_s1(switches[17]), .n2_s2(switches[16]), .n2_s3(switches[15]),
-        .n2_s4(switches[14]), .n2_s5(switches[13]), .n2_s6(switches[12]),
-        .p1_s1(switches[11]), .p1_s2(switches[10]), .p1_s3(switches[9]),
-        .p1_s4(switches[8]), .p1_s5(switches[7]), .p1_s6(switches[6]),
-        .p2_s1(switches[5]), .p2_s2(switches[4]), .p2_s3(switches[3]),
-        .p2_s4(switches[2]), .p2_s5(switches[1]), .p2_s6(switches[0]),
+        .n1_s1(switches[19]), .n1_s2(switches[18]), .n1_s3(switches[17]), .n1_s4(switches[16]), .n1_s6(switches[15]),
+        .n2_s1(switches[14]), .n2_s2(switches[13]), .n2_s3(switches[12]), .n2_s4(switches[11]), .n2_s6(switches[10]),
+        .p1_s1(switches[9]), .p1_s2(switches[8]), .p1_s3(switches[7]), .p1_s4(switches[6]), .p1_s6(switches[5]),
+        .p2_s1(switches[4]), .p2_s2(switches[3]), .p2_s3(switches[2]), .p2_s4(switches[1]), .p2_s6(switches[0]),
         .snk0_a(others[22]), .snk1_a(others[21]), .snk2_a(others[20]),
         .src0_a(others[19]), .src0_b(others[18]), .src1_b(others[17]), .src2_b(others[16]),
         .in_a(others[15]),

@@ -2,9 +2,9 @@
 
 .include lescad_driver.spice
 
-.subckt lescad_bank iref bus_a bus_b snk0_a snk1_a snk2_a src0_a src0_b src1_b src2_b vbn vbp vcn vcp vfn vfp vxn
+.subckt lescad_bank iref bus_a bus_b snk0_a snk1_a snk2_a src0_a src0_b src1_b src2_b vbn vbp vcn vcp vxn
 + vrst_a vrst_b vin_ref park_n park_p vdda vssa
-xcore iref bus_a bus_b snk0_a snk1_a snk2_a src0_a src0_b src1_b src2_b vbn vbp vcn vcp vfn vfp vxn
+xcore iref bus_a bus_b snk0_a snk1_a snk2_a src0_a src0_b src1_b src2_b vbn vbp vcn vcp vxn
 + vrst_a vrst_b vin_ref park_n park_p p2 vgp vbw vdda vssa lescad_bank_core
 xfollower p2 vgp vbw vdda vssa lescad_bank_follower
 .ends lescad_bank
@@ -27,7 +27,7 @@ xcm p2 vssa sky130_fd_pr__cap_mim_m3_1 w=141 l=141 $ 40 pF: dominant pole of the
 *   row 2: pr1b p2b p1b p0b pr0b
 * Cascodes sit in a row of their own above each array in the same order, and the MIM of the
 * follower covers the N array.
-.subckt lescad_bank_core iref bus_a bus_b snk0_a snk1_a snk2_a src0_a src0_b src1_b src2_b vbn vbp vcn vcp vfn vfp vxn
+.subckt lescad_bank_core iref bus_a bus_b snk0_a snk1_a snk2_a src0_a src0_b src1_b src2_b vbn vbp vcn vcp vxn
 + vrst_a vrst_b vin_ref park_n park_p p2 vgp vbw vdda vssa
 
 * Reference diode, two unit cells with a low-voltage cascode
@@ -107,15 +107,9 @@ xb8a b8m iref vssa vssa sky130_fd_pr__nfet_01v8 w=64 l=20 ad=18.56 as=18.56 pd=1
 xb8b vcp iref b8m vssa sky130_fd_pr__nfet_01v8 w=64 l=20 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ as xb8a
 xc4 vcp vdda sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ as xc3
 
-* Fine memory replicas at 2 uA
-xb9 vfn vbp vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit of vbp, 2 uA into the Mf_n replica
-xb10 vfn vfn vssa vssa sky130_fd_pr__nfet_01v8_lvt w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ Mf_n
-xc5 vfn vssa sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ as xc3
-xb11 vfp vfp vdda vdda sky130_fd_pr__pfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ Mf_p
-xb12 vfp vbw vssa vssa sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ weak inversion: saturated with vfp at 0.49 V at ss_cold
-xb13 vbw vbp vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit of vbp, 2 uA into the vfp feed bias
-xb14 vbw vbw vssa vssa sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ as xb12; also biases the follower sink xf2
-xc6 vfp vdda sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ as xc3
+* Follower sink bias
+xb13 vbw vbp vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit of vbp, 2 uA into the follower's sink bias
+xb14 vbw vbw vssa vssa sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ weak inversion: biases the follower sink xf2 at 10x its current
 
 * vxn
 xb15 vxn vbp vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit of vbp, 2 uA through the vxn resistor
@@ -130,7 +124,7 @@ xc8 vin_ref vdda sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ as xc1
 * vrst_a and the gate of the bus_a dump follower
 xb17 vgfa vbp vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit of vbp, 2 uA into the dump follower replica
 xb18 vgfa vgfa vrst_a vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ replica of xb20 at 2 uA
-xb19 vrst_a vrst_a vssa vssa sky130_fd_pr__nfet_01v8_lvt w=2.53 l=1 ad=0.734 as=0.734 pd=5.64 ps=5.64 $ N memories, W=19 L=1 at 15 uA, scaled to 2 uA
+xb19 vrst_a vrst_a vssa vssa sky130_fd_pr__nfet_01v8_lvt w=2.93 l=4 ad=0.85 as=0.85 pd=6.44 ps=6.44 $ N memories, W=22 L=4 at 15 uA, scaled to 2 uA
 xc9 vrst_a vssa sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ as xc3
 xc10 vgfa vssa sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ as xc1
 
@@ -139,12 +133,12 @@ xb20 vdda vgfa dump_a vssa sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 
 xb21 dump_a vbn vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 uA floor
 
 * vrst_b
-xb22 vrst_b vrst_b vdda vdda sky130_fd_pr__pfet_01v8 w=6.13 l=0.5 ad=1.78 as=1.78 pd=12.84 ps=12.84 $ P memories, W=46 L=0.5 at 15 uA, scaled to 2 uA
+xb22 vrst_b vrst_b vdda vdda sky130_fd_pr__pfet_01v8 w=5.6 l=0.5 ad=1.62 as=1.62 pd=11.78 ps=11.78 $ P memories, W=42 L=0.5 at 15 uA, scaled to 2 uA
 xb23 vrst_b vbn vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xb21
 xc11 vrst_b vdda sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ as xc3
 
 * Gate of the bus_b dump follower
-xb24 mb mb vdda vdda sky130_fd_pr__pfet_01v8 w=6.13 l=0.5 ad=1.78 as=1.78 pd=12.84 ps=12.84 $ matches xb22
+xb24 mb mb vdda vdda sky130_fd_pr__pfet_01v8 w=5.6 l=0.5 ad=1.62 as=1.62 pd=11.78 ps=11.78 $ matches xb22
 xb25 vgfb vgfb mb vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ replica of xb27 at 2 uA
 xb26 vgfb vbn vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ goes to triode at ss_cold, the dump then sits higher
 xc12 vgfb vdda sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ as xc1
@@ -209,8 +203,6 @@ cw_vbn vbn vssa 20f $ estimated wire load
 cw_vbp vbp vssa 20f $ estimated wire load
 cw_vcn vcn vssa 20f $ estimated wire load
 cw_vcp vcp vssa 20f $ estimated wire load
-cw_vfn vfn vssa 20f $ estimated wire load
-cw_vfp vfp vssa 20f $ estimated wire load
 cw_vrst_a vrst_a vssa 20f $ estimated wire load
 cw_vrst_b vrst_b vssa 20f $ estimated wire load
 cw_vin_ref vin_ref vssa 20f $ estimated wire load

@@ -1,6 +1,6 @@
 * Lescad switch drivers
 
-* Gate switches S3, S4, S5
+* Gate switches S3, S4
 .subckt lescad_drv_gate in out outb vdda vssa
 xp1 n1 in vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ short: opens in class 1
 xn1 n1 in vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=6.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ L=6.5: closes in class 3
@@ -67,21 +67,19 @@ xn2 out outb vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 p
 .ends lescad_drv_fast
 
 * Drivers of one N copier
-.subckt lescad_drv_copier_n s1 s2 s3 s4 s5 s6 g1 g1b g2 g2b g3 g3b g4 g4b g5 g6 vdda vssa
+.subckt lescad_drv_copier_n s1 s2 s3 s4 s6 g1 g1b g2 g2b g3 g3b g4 g4b g6 vdda vssa
 xd1 s1 g1 g1b vdda vssa lescad_drv_samp
 xd2 s2 g2 g2b vdda vssa lescad_drv_bus
 xd3 s3 g3 g3b vdda vssa lescad_drv_gate
 xd4 s4 g4 g4b vdda vssa lescad_drv_gate
-xd5 s5 g5 g5b vdda vssa lescad_drv_gate
 xd6 s6 g6 g6b vdda vssa lescad_drv_park
 .ends lescad_drv_copier_n
 
 * Drivers of one P copier
-.subckt lescad_drv_copier_p s1 s2 s3 s4 s5 s6 g1 g1b g2 g2b g3 g3b g4 g4b g5 g6 g6b vdda vssa
+.subckt lescad_drv_copier_p s1 s2 s3 s4 s6 g1 g1b g2 g2b g3 g3b g4 g4b g6 g6b vdda vssa
 xd1 s1 g1 g1b vdda vssa lescad_drv_samp
 xd2 s2 g2 g2b vdda vssa lescad_drv_bus
 xd3 s3 g3 g3b vdda vssa lescad_drv_gate
 xd4 s4 g4 g4b vdda vssa lescad_drv_gate
-xd5 s5 g5 g5b vdda vssa lescad_drv_gate
 xd6 s6 g6 g6b vdda vssa lescad_drv_park
 .ends lescad_drv_copier_p
