@@ -11,6 +11,7 @@ ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
 sys.path.insert(0, ROOT)
 
 from lescad import measure  # noqa: E402
+from lescad import sequencer  # noqa: E402
 from lescad import spicedata  # noqa: E402
 
 CYCLE_NS = 125.0
@@ -71,9 +72,8 @@ def supply(vdd, ripple_phase):
     ]
 
 
-def deck(header, netlist, code_in, vdd, vddd, frames=1, ripple_phase=None):
+def deck(header, netlist, code_in, vdd, vddd, frames=1, ripple_phase=None, sim_args=sequencer.LINK):
     iin_ua = measure.input_current_ua(code_in)
-    vvp = os.path.join(ROOT, "build", "lescad_seq.vvp")
     top = os.path.join(ROOT, "spice", "lescad_adc.spice")
     stop_ns = frame_start(frames)
     digital = " ".join(f"d_{name}" for name in SWITCHES + OTHERS + CODE_BITS + ["valid"])
@@ -108,7 +108,7 @@ def deck(header, netlist, code_in, vdd, vddd, frames=1, ripple_phase=None):
         "abridge_in [clk rst_n cmp] [d_clk d_rst_n d_cmp] bridge_in",
         f".model bridge_in adc_bridge in_low={vddd / 2} in_high={vddd / 2} rise_delay=10p fall_delay=10p",
         f"asequencer [d_clk d_rst_n d_cmp] [{digital}] sequencer",
-        f".model sequencer d_cosim simulation=\"ivlng\" sim_args=[\"{vvp}\"]",
+        sequencer.model_line("sequencer", sim_args),
         f"abridge_out [{' '.join(f'd_{name}' for name in SWITCHES + OTHERS)}] [{analog_controls}] bridge_out",
         f"abridge_code [{' '.join(f'd_{name}' for name in CODE_BITS + ['valid'])}] "
         f"[{' '.join(CODE_BITS + ['valid'])}] bridge_out",
@@ -183,9 +183,10 @@ def main():
     vddd = float(os.environ.get("SIGNOFF_VDDD", vdd))
 
     print(f"{args.bench}: code {code_in} at {os.environ.get('SIGNOFF_CORNER', '?')}, {frames} frames", flush=True)
+    sim_args = sequencer.link(os.path.join(ROOT, "build", "lescad_seq.vvp"), workdir)
     path = os.path.join(workdir, f"{args.bench}.sp")
     with open(path, "w") as handle:
-        handle.write(deck(header, netlist, code_in, vdd, vddd, frames, ripple_phase))
+        handle.write(deck(header, netlist, code_in, vdd, vddd, frames, ripple_phase, sim_args))
     result = subprocess.run(["ngspice", "-b", path], cwd=workdir, capture_output=True, text=True)
     with open(os.path.join(workdir, "ngspice.log"), "w") as handle:
         handle.write(result.stdout + result.stderr)
@@ -226,4 +227,7 @@ def main():
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        main()
+    except (spicedata.SimulationError, sequencer.SequencerError, measure.MeasurementError) as error:
+        raise SystemExit(f"convert.py: {error}")

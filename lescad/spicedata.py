@@ -9,6 +9,9 @@ class SimulationError(RuntimeError):
 
 FATAL = ("error", "singular matrix", "timestep too small", "aborted", "simulation interrupted")
 
+# d_cosim goes on without its Verilog when it cannot load the compiled file
+NO_SEQUENCER = "unable to open input file"
+
 
 def check_log(returncode, text):
     """Fail on a non-zero exit or any error line from ngspice."""
@@ -16,6 +19,8 @@ def check_log(returncode, text):
         raise SimulationError(f"ngspice exited with {returncode}")
     for line in text.splitlines():
         lowered = line.lower()
+        if NO_SEQUENCER in lowered:
+            raise SimulationError(f"the sequencer did not load in d_cosim, so no control line moved: {line.strip()}")
         if any(word in lowered for word in FATAL) and "no error" not in lowered:
             raise SimulationError(f"ngspice reported: {line.strip()}")
 
