@@ -7,9 +7,12 @@ import os
 import subprocess
 import sys
 
+import numpy as np
+
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
 sys.path.insert(0, ROOT)
 
+from lescad import buses  # noqa: E402
 from lescad import measure  # noqa: E402
 from lescad import sequencer  # noqa: E402
 from lescad import spicedata  # noqa: E402
@@ -29,29 +32,68 @@ OTHERS = ["snk0_a", "snk1_a", "snk2_a", "src0_a", "src0_b", "src1_b", "src2_b", 
           "cmp_sel_a", "cmp_sel_b", "cmp_rst", "cmp_lat"]
 CODE_BITS = [f"code{k}" for k in range(9, -1, -1)]
 
-# single-type gate switches, whose overdrive with body effect sets the bus window
-GATE_SWITCHES = [(copier, switch) for copier in ("n1", "n2", "p1", "p2") for switch in ("s3", "s4", "s5")]
+COPIERS = ("n1", "n2", "p1", "p2")
+# single-type gate switches and the two nodes each one joins; the lower is its source
+GATE_SWITCHES = {"s3": ("gf", "d"), "s4": ("gc", "d"), "s5": ("gf", "vf")}
+HELD_GATES = ("gc", "gf")
 
-
-def switch_vectors(copier, switch):
-    device = f"@m.xadc.xquad.x{copier}.x{switch}.msky130_fd_pr__nfet_01v8_lvt"
-    gate = f"v(xadc.{copier}_g{switch[1]})"
-    return f"{device}[vgs]", f"{device}[vth]", gate
+# the clamp takes up to about 15 ns to turn on from idle at ss_cold
+CLAMP_SETTLE_NS = 20.0
+# idle cycles of a frame, where no compare disturbs the reset levels
+QUIET_CYCLES = (30, 39)
 
 
 def frame_start(frame):
     return FRAME_START_NS + frame * FRAME_NS
 
 
-def compare_windows(frame):
-    """(bus, start, end) of the integration in every compare cycle of a frame, in ns."""
-    windows = []
+def compare_cycles(frame):
+    """(bit, bus, start) of every compare cycle of a frame, in ns."""
+    cycles = []
     for bit in range(1, 11):
         start = frame_start(frame) + 3 * (bit - 1) * CYCLE_NS
-        bus = "a" if bit % 2 else "b"
-        # from the reset release, about 8 ns after the edge at ss, to the falling edge
-        windows.append((bus, start + 10.0, start + CYCLE_NS / 2))
-    return windows
+        cycles.append((bit, "a" if bit % 2 else "b", start))
+    return cycles
+
+
+def gate_switch_sizes():
+    """W and L of every gate switch, read from the copier netlists."""
+    sizes = {}
+    for kind in ("n", "p"):
+        path = os.path.join(ROOT, "spice", f"lescad_copier_{kind}.spice")
+        with open(path) as handle:
+            for line in handle:
+                words = line.split()
+                if words and words[0].lower() in ("xs3", "xs4", "xs5"):
+                    values = dict(word.split("=", 1) for word in words if "=" in word)
+                    if "w" not in values or "l" not in values or words[5] != "sky130_fd_pr__nfet_01v8_lvt":
+                        raise SystemExit(f"{path}: gate switch {words[0]} is not an lvt nfet with W and L")
+                    sizes[(kind, words[0].lower()[1:])] = (values["w"], values["l"])
+    if len(sizes) != 6:
+        raise SystemExit(f"expected three gate switches in each copier netlist, found {sorted(sizes)}")
+    return sizes
+
+
+def replica_lines(sizes, vdd, stop_ns):
+    """Gate-switch replicas outside the quad, their source swept slowly from 0 to vdd."""
+    lines = [
+        "* gate-switch replicas: threshold against source level, swept slowly over the run",
+        f"vreplica_s replica_s 0 pwl(0 0 {stop_ns}n {vdd})",
+        "vreplica_d replica_d replica_s 0.01",
+    ]
+    names = []
+    for index, (w, l) in enumerate(sorted(set(sizes.values()))):
+        area = float(w) * 0.29
+        lines.append(f"xreplica{index} replica_d vdda replica_s 0 sky130_fd_pr__nfet_01v8_lvt w={w} l={l} "
+                     f"ad={area:.4g} as={area:.4g} pd={2 * float(w) + 0.58:.4g} ps={2 * float(w) + 0.58:.4g}")
+        names.append(((w, l), f"@m.xreplica{index}.msky130_fd_pr__nfet_01v8_lvt[vth]"))
+    return lines, dict(names)
+
+
+def node(copier, name):
+    if name == "vf":
+        return f"v(xadc.vf{copier[0]})"
+    return f"v(xadc.xquad.x{copier}.{name})"
 
 
 RIPPLE_MVPP = 50.0
@@ -72,13 +114,24 @@ def supply(vdd, ripple_phase):
     ]
 
 
+def internal_vectors():
+    """Node probes inside the quad, which also exist once it is extracted."""
+    names = []
+    for copier in COPIERS:
+        names += [node(copier, name) for name in ("gc", "gf", "d")]
+    return names + ["v(xadc.vfn)", "v(xadc.vfp)"]
+
+
 def deck(header, netlist, code_in, vdd, vddd, frames=1, ripple_phase=None, sim_args=sequencer.LINK):
     iin_ua = measure.input_current_ua(code_in)
     top = os.path.join(ROOT, "spice", "lescad_adc.spice")
     stop_ns = frame_start(frames)
     digital = " ".join(f"d_{name}" for name in SWITCHES + OTHERS + CODE_BITS + ["valid"])
     analog_controls = " ".join(SWITCHES + OTHERS)
-    probes = " ".join(" ".join(switch_vectors(*item)) for item in GATE_SWITCHES)
+    replicas, thresholds = replica_lines(gate_switch_sizes(), vdd, stop_ns)
+    nodes = " ".join(vector for vector in internal_vectors())
+    drives = " ".join(f"v(xadc.{copier}_g{switch[1]})" for copier in COPIERS for switch in GATE_SWITCHES)
+    vths = " ".join(thresholds[size] for size in sorted(thresholds))
     lines = [
         f"* Lescad conversion of code {code_in}",
         f".include {header}",
@@ -121,16 +174,21 @@ def deck(header, netlist, code_in, vdd, vddd, frames=1, ripple_phase=None, sim_a
         "* converter",
         f"xadc iin iref cmp {analog_controls} vdda vssa lescad_adc",
         "",
+        *replicas,
+        "",
         ".control",
         "set num_threads=1",
         "save v(iin) v(vdda) i(vsupply) v(xadc.bus_a) v(xadc.bus_b) v(xadc.vrst_a) v(xadc.vrst_b)",
         "+ v(xadc.vin_ref) " + " ".join(f"v({name})" for name in CODE_BITS + ["valid"]),
-        f"+ {probes}",
+        f"+ {nodes}",
+        f"+ {drives}",
+        f"+ v(replica_s) {vths}",
         # a step limit of 1 ns instead of the 0.1 ns print step runs 5x faster at reltol 1e-4
         f"tran 0.1n {stop_ns}n 0 1n",
         "wrdata waves.dat v(iin) v(xadc.vin_ref) v(xadc.bus_a) v(xadc.vrst_a) v(xadc.bus_b) v(xadc.vrst_b)"
         " v(vdda) i(vsupply) " + " ".join(f"v({name})" for name in CODE_BITS + ["valid"]),
-        f"wrdata switches.dat {probes}",
+        f"wrdata nodes.dat {nodes} {drives}",
+        f"wrdata replicas.dat v(replica_s) {vths}",
         ".endc",
         ".end",
     ]
@@ -146,23 +204,84 @@ def read_code(time_ns, waves, frame, vddd):
     return measure.bits_to_code(bits)
 
 
-def smallest_overdrive(workdir, vddd, start_ns):
-    """Least vgs - vth, body effect included, of any gate switch while its gate is high."""
+def read_nodes(workdir):
     names = []
-    for copier, switch in GATE_SWITCHES:
-        names += [f"{copier}_{switch}_vgs", f"{copier}_{switch}_vth", f"{copier}_{switch}_gate"]
-    data = spicedata.read_wrdata(os.path.join(workdir, "switches.dat"), names)
+    for copier in COPIERS:
+        names += [f"{copier}_{name}" for name in ("gc", "gf", "d")]
+    names += ["vfn", "vfp"]
+    names += [f"{copier}_drive_{switch}" for copier in COPIERS for switch in GATE_SWITCHES]
+    return spicedata.read_wrdata(os.path.join(workdir, "nodes.dat"), names)
+
+
+def read_thresholds(workdir):
+    sizes = sorted(set(gate_switch_sizes().values()))
+    data = spicedata.read_wrdata(os.path.join(workdir, "replicas.dat"),
+                                 ["level"] + [f"vth{index}" for index in range(len(sizes))])
+    return {size: buses.threshold_table(data["level"], data[f"vth{index}"]) for index, size in enumerate(sizes)}
+
+
+def smallest_overdrive(data, tables, vddd, start_ns):
+    """Least gate-source voltage above threshold of any gate switch while its gate is high."""
+    sizes = gate_switch_sizes()
     worst = None
-    for copier, switch in GATE_SWITCHES:
-        key = f"{copier}_{switch}"
-        # skip the gate's own edges: judge only where it has settled at the rail
-        on = (data[f"{key}_gate"] > 0.98 * vddd) & (data["time"] * 1e9 >= start_ns)
-        if not on.any():
-            raise spicedata.SimulationError(f"gate switch {key} never closed")
-        value = float(min(data[f"{key}_vgs"][on] - data[f"{key}_vth"][on]))
-        if worst is None or value < worst[0]:
-            worst = (value, f"{copier.upper()} {switch.upper()}")
+    time_ns = data["time"] * 1e9
+    for copier in COPIERS:
+        terminal = {name: data[f"{copier}_{name}"] for name in ("gc", "gf", "d")}
+        terminal["vf"] = data[f"vf{copier[0]}"]
+        for switch, (node_a, node_b) in GATE_SWITCHES.items():
+            drive = data[f"{copier}_drive_{switch}"]
+            # skip the gate's own edges: judge only where it has settled at the rail
+            on = (drive > 0.98 * vddd) & (time_ns >= start_ns)
+            try:
+                value = buses.overdrive(drive, terminal[node_a], terminal[node_b], tables[sizes[(copier[0], switch)]], on)
+            except buses.BusError as error:
+                raise spicedata.SimulationError(f"{copier.upper()} {switch.upper()}: {error}") from error
+            if worst is None or value < worst[0]:
+                worst = (value, f"{copier.upper()} {switch.upper()}")
     return worst
+
+
+def hold_windows(data, vddd, frame):
+    """For every held gate, the span of each compare cycle over which it holds.
+
+    A copier that sampled in the cycle before holds from the moment its S3
+    opens, so that its own injection does not count.
+    """
+    time_ns = data["time"] * 1e9
+    windows = {}
+    for copier in COPIERS:
+        drive = data[f"{copier}_drive_s3"]
+        spans = []
+        for _, _, start in compare_cycles(frame):
+            begin = start
+            if spicedata.value_at(time_ns, drive, start) > 0.1 * vddd:
+                after = (time_ns > start) & (drive < 0.1 * vddd)
+                if not after.any():
+                    raise spicedata.SimulationError(f"{copier.upper()} S3 never opens after {start} ns")
+                begin = float(time_ns[after][0]) + 0.2
+            spans.append((begin, start + CYCLE_NS - 0.5))
+        for gate in HELD_GATES:
+            windows[f"{copier}_{gate}"] = spans
+    return windows
+
+
+def bus_figures(time_ns, waves, frame):
+    """Largest deviation of each compared bus from its quiet reset level, clamped and from the edge."""
+    quiet = {bus: buses.quiet_level(time_ns, waves[f"vrst_{bus}"],
+                                    frame_start(frame) + QUIET_CYCLES[0] * CYCLE_NS,
+                                    frame_start(frame) + QUIET_CYCLES[1] * CYCLE_NS, f"vrst_{bus}")
+             for bus in ("a", "b")}
+    clamped = peak = None
+    for bit, bus, start in compare_cycles(frame):
+        for kind, begin in (("clamped", start + CLAMP_SETTLE_NS), ("peak", start)):
+            deviation, _, at = buses.excursion(time_ns, waves[f"bus_{bus}"], quiet[bus],
+                                               [(begin, start + CYCLE_NS)], f"bus_{bus}")
+            item = (deviation, bit, bus, at - start)
+            if kind == "clamped" and (clamped is None or abs(deviation) > abs(clamped[0])):
+                clamped = item
+            if kind == "peak" and (peak is None or abs(deviation) > abs(peak[0])):
+                peak = item
+    return clamped, peak
 
 
 def main():
@@ -202,24 +321,34 @@ def main():
         print(f"code_shift_lsb = {max(abs(code - codes[0]) for code in codes[1:])}")
         return
     code_out = codes[0]
-    overdrive, worst_switch = smallest_overdrive(workdir, vddd, frame_start(WARM_FRAMES))
+    measured = WARM_FRAMES
+
+    # switch overdrive, bus excursion and held gates from node voltages only
+    data = read_nodes(workdir)
+    if not np.array_equal(data["time"], waves["time"]):
+        raise spicedata.SimulationError("nodes.dat and waves.dat are on different time scales")
+    overdrive, worst_switch = smallest_overdrive(data, read_thresholds(workdir), vddd, frame_start(measured))
+    clamped, peak = bus_figures(time_ns, waves, measured)
+    gates = {name: data[name] for name in hold_windows(data, vddd, measured)}
+    change, gate_name, compare = buses.held_change(time_ns, gates, hold_windows(data, vddd, measured))
 
     # average the supply power over the measured frame
-    measured = WARM_FRAMES
     current = spicedata.average(time_ns, -waves["isupply"], frame_start(measured), frame_start(measured + 1))
     power_uw = current * vdd * 1e6
-
-    excursion = 0.0
-    for bus, start, end in compare_windows(measured):
-        deviation = spicedata.extreme(time_ns, waves[f"bus_{bus}"] - waves[f"vrst_{bus}"], start, end)
-        excursion = max(excursion, abs(deviation))
 
     print(f"code = {code_out}")
     for cycle in (1, 2):
         end_ns = frame_start(measured) + (cycle + 1) * CYCLE_NS - 0.5
         offset = spicedata.value_at(time_ns, waves["iin"] - waves["vin_ref"], end_ns)
         print(f"iin_dev_c{cycle}_mv = {offset * 1e3:.4f}")
-    print(f"bus_excursion_mv = {excursion * 1e3:.2f}")
+    deviation, bit, bus, at = clamped
+    print(f"# largest clamped excursion in bit {bit} on bus_{bus}, {at:.1f} ns into the compare")
+    print(f"bus_excursion_mv = {abs(deviation) * 1e3:.2f}")
+    deviation, bit, bus, at = peak
+    print(f"# largest excursion from the edge in bit {bit} on bus_{bus}, {at:.1f} ns into the compare")
+    print(f"bus_peak_mv = {abs(deviation) * 1e3:.2f}")
+    print(f"# largest held-gate change on {gate_name.replace('_', ' ')} across the compare of bit {compare + 1}")
+    print(f"held_gate_change_mv = {abs(change) * 1e3:.4f}")
     print(f"# smallest gate-switch overdrive on {worst_switch}")
     print(f"min_overdrive_mv = {overdrive * 1e3:.1f}")
     print(f"error_lsb = {measure.code_error(code_out, code_in)}")
@@ -229,5 +358,5 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (spicedata.SimulationError, sequencer.SequencerError, measure.MeasurementError) as error:
+    except (spicedata.SimulationError, sequencer.SequencerError, measure.MeasurementError, buses.BusError) as error:
         raise SystemExit(f"convert.py: {error}")
