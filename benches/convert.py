@@ -329,7 +329,9 @@ def main():
         raise spicedata.SimulationError("nodes.dat and waves.dat are on different time scales")
     overdrive, worst_switch = smallest_overdrive(data, read_thresholds(workdir), vddd, frame_start(measured))
     clamped, peak = bus_figures(time_ns, waves, measured)
-    gates = {name: data[name] for name in hold_windows(data, vddd, measured)}
+    # a P memory holds its source-gate voltage, so its gate is read against vdda
+    gates = {name: (waves["vdda"] - data[name]) if name.startswith("p") else data[name]
+             for name in hold_windows(data, vddd, measured)}
     change, gate_name, compare = buses.held_change(time_ns, gates, hold_windows(data, vddd, measured))
 
     # average the supply power over the measured frame

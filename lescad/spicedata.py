@@ -61,11 +61,3 @@ def average(time, values, start, end):
     t = np.concatenate(([start], time[inside], [end]))
     v = np.concatenate(([np.interp(start, time, values)], values[inside], [np.interp(end, time, values)]))
     return float(np.sum((v[1:] + v[:-1]) / 2 * np.diff(t)) / (end - start))
-
-
-def extreme(time, values, start, end):
-    """The value of largest magnitude within start..end, with its sign."""
-    _window(time, start, end)
-    inside = (time >= start) & (time <= end)
-    v = np.concatenate(([np.interp(start, time, values)], values[inside], [np.interp(end, time, values)]))
-    return float(v[np.argmax(np.abs(v))])
