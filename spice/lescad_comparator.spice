@@ -86,7 +86,7 @@ xs10 qn q vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd
 xs11 cmp qn vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as xs1
 xs12 cmp qn vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xs10
 
-* Clamp tail, 7.5 units
+* Clamp tail, 10 units
 xc1_0 tail_clamp tail_bias vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ L=4: tail current holds against its drain swing
 xc1_1 tail_clamp tail_bias vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as xc1_0
 xc1_2 tail_clamp tail_bias vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as xc1_0
@@ -94,26 +94,35 @@ xc1_3 tail_clamp tail_bias vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32
 xc1_4 tail_clamp tail_bias vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as xc1_0
 xc1_5 tail_clamp tail_bias vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as xc1_0
 xc1_6 tail_clamp tail_bias vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as xc1_0
-xc1_7 tail_clamp tail_bias vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ half unit sets the deadband current
+xc1_7 tail_clamp tail_bias vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as xc1_0
+xc1_8 tail_clamp tail_bias vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as xc1_0
+xc1_9 tail_clamp tail_bias vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as xc1_0
 cw_tail_clamp tail_clamp vssa 3f $ estimated wire load
 
 * Clamp pair, referred to the selected reset level
 xc2 clamp_in cin tail_clamp vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ WL=8: 5 mV sigma on the deadband
 xc3 clamp_ref vrsel tail_clamp vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ body at vdda: raises the tail for drain headroom at ff_hot
 
-* Deadband sinks, 5 units each
-* Each side sinks about 2 uA more than its half of the tail, so both diodes stay off until the pair is
-* steered by about 45 mV.
-xc4_0 clamp_in vbn vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ units of vbn: ratio to the tail holds over corners
-xc4_1 clamp_in vbn vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xc4_0
-xc4_2 clamp_in vbn vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xc4_0
-xc4_3 clamp_in vbn vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xc4_0
-xc4_4 clamp_in vbn vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xc4_0
-xc5_0 clamp_ref vbn vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xc4_0
-xc5_1 clamp_ref vbn vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xc4_0
-xc5_2 clamp_ref vbn vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xc4_0
-xc5_3 clamp_ref vbn vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xc4_0
-xc5_4 clamp_ref vbn vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xc4_0
+* Deadband sinks
+* The sinks are units of a tail unit, so the deadband follows the tail over
+* corners. Each side sinks a little more than its half of the tail, and both
+* diodes stay off until the pair is steered by about 40 mV. The source side
+* sinks half a unit less, which makes up for the pull-up on source_gate.
+xc18 deadband deadband vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ diode of the sink units, one tail unit through it
+xc19 deadband tail_bias vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as xc1_0
+xc4_0 clamp_in deadband vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xc18: 5.5 units on the source side
+xc4_1 clamp_in deadband vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xc4_0
+xc4_2 clamp_in deadband vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xc4_0
+xc4_3 clamp_in deadband vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xc4_0
+xc4_4 clamp_in deadband vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xc4_0
+xc4_5 clamp_in deadband vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half unit
+xc5_0 clamp_ref deadband vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xc18: 6 units on the sink side
+xc5_1 clamp_ref deadband vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xc5_0
+xc5_2 clamp_ref deadband vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xc5_0
+xc5_3 clamp_ref deadband vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xc5_0
+xc5_4 clamp_ref deadband vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xc5_0
+xc5_5 clamp_ref deadband vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xc5_0
+cw_deadband deadband vssa 2f $ estimated wire load
 cw_clamp_in clamp_in vssa 2f $ estimated wire load
 cw_clamp_ref clamp_ref vssa 2f $ estimated wire load
 

@@ -12,6 +12,8 @@ Each entry is a failure met while designing Lescad, with its cause and the fix t
 
 **Class 2 overtook class 3 at ss_cold.** The first driver sizing timed the sampler's S1 opening with a pfet (L = 0.75 um) and the class-3 closings with an nfet (L = 6). A pfet-timed edge moves about 3x from ff_hot to ss_cold, an nfet-timed one about 2x, so at ss_cold S1 opened at 3.4 ns and the next sampler closed at 3.2 ns. The fix lengthens the class-3 nfet to 6.5 um and shortens the class-2 pfet to 0.55 um, which leaves at least 0.6 ns between classes at every corner, and times the comparator's reset release with an nfet behind an input inverter.
 
+**No sequencer under a path with a capital letter.** ngspice lowercases the text of a `.model` line, so d_cosim looked for the compiled sequencer under a lowercased path, printed "Unable to open input file" and ran on without it; the bench then only reported that valid was not asserted. The convert bench now links `build/lescad_seq.vvp` into its run folder as `lescad_seq.vvp` and gives d_cosim that relative name, refuses a missing or empty file before the run, and fails on that log line. The Icarus shim sometimes hangs instead of going on when it cannot open the file, so a wrong path can also end in a time-out, never in a pass.
+
 **Convert bench ran 88 s per conversion.** The transient's print step of 0.1 ns is also ngspice's default step limit, so it took a point every 0.1 ns. A step limit of 1 ns and the KLU solver bring one conversion at tt to about 72 s on one core with the same codes and bus waveforms within 0.4 mV.
 
 ## Copiers
@@ -31,6 +33,10 @@ Each entry is a failure met while designing Lescad, with its cause and the fix t
 **P deliverer lost regulation on bus_a at ss_cold.** S2 dropped 0.27 V at 0.73 V. It is now a W = 3 transmission gate.
 
 **Bench input switched ahead of S3.** A copy-bench source that changed at the clock edge, before S3 opened, moved the fine memory by 250 nA, which is the hazard of design-review finding O1. Every source in the bench now steers through a bus driver.
+
+## Benches
+
+**Regulation loop of the N deliverer read 77 deg where it has 91.** The stability bench took the N deliverer's loop gain from the response of x to an injection on vx. The vx path runs through the amplifier's mirror and its pole, while the loop from x runs straight through xpb, so the mirror's phase was charged to the loop. The bench now injects a current beside xpb and takes the return ratio against its gm. It also sets each deliverer at 10 and 20 uA from its own coarse step and holds the gates through 10 Mohm, since a gate held by a source in an AC run is a short at the loop frequencies, and loads each deliverer with a real sampler of the other type.
 
 ## Input stage and bank
 
@@ -57,3 +63,7 @@ Each entry is a failure met while designing Lescad, with its cause and the fix t
 **Clamp lost headroom at ff_hot.** With vrst_a at 0.45 V the source clamp ran the bus to the rail. The clamp pair's body is tied to vdda.
 
 **Clamp oscillated at 10 uA.** The first clamp had a mirror gain of about 16 and swung ±80 mV. A gain of about 6 and smaller nodes settle it.
+
+**Bus left the window in compares at ff_hot and ss_cold.** The convert bench saw 931 mV on bus_b in bit 10 of code 512 at ff_hot. Three causes add up. First, the difference current was not constant: bit 1 of code 512 was decided 0 (about 40 nA of systematic offset at ff_hot from the class 3 step on bus_a, which settles for about 15 ns after the reset release), so the residue sat just above 2U and its excess doubled each bit. The N copies of P1 + P2 - 2U near 2U at ff_hot also came out 0.15 to 0.2 uA high, because their fine step had not settled when S3 opened (bus_a at 0.48 V, near the compliance of the sink units). The difference reached 43 uA in bit 10 against a source clamp of about 40 uA, and the bus collapsed. Second, the clamp's internal nodes idle at the rails, so it takes 8 to 15 ns to turn on, during which 10 uA moves the bus 200 to 260 mV. Third, its deadband depended on the ratio of vbn units to tail units, which moved over corners, and 10 uA held the bus at 95 to 115 mV. The clamp tail is now 10 units and the deadband sinks are units of a tail unit: 10 uA holds the bus at 70 to 90 mV, 40 uA at 150 to 260 mV instead of collapsing, and the turn-on peak is 135 to 200 mV (comparator alone with the bank, 230 fF on each bus). The first two causes lie outside the comparator and stand as findings.
+
+**Sink clamp rang with a 30 uA tail.** Doubling the tail to 15 units doubles the pair's gm, and near its onset the sink clamp then swung between 15 and 130 mV at ss_cold with a period of about 5 ns, because the diode node of the output mirror carries almost no current there and its pole falls far below the loop's crossover. The tail was kept at 10 units, where the ripple near onset stays within 20 to 40 mV.

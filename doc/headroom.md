@@ -67,4 +67,10 @@ Switch overdrive with body effect at ss_cold, from the same operating point:
 | S2 transmission gate | nfet 0.35 V | nfet 0.19 V at a 0.60 V bus, lvt pfet adds about 0.1 V at 0.69 V |
 | S6 | nfet about 0.1 V | nfet and pfet about 0.08 V each |
 
-The convert bench prints the smallest overdrive of any gate switch while its gate is high (`min_overdrive_mv`) for every input at every corner.
+The convert bench prints the smallest overdrive of any gate switch while its gate is high (`min_overdrive_mv`) for every input at every corner. It takes the overdrive from node voltages, with the lower of the two terminals as the source and the threshold at that source level read from replicas of the gate switches outside the quad, so it also runs on the extracted quad. Where a switch is settled this agrees with the device's own threshold within 1 mV.
+
+## Compare excursion
+
+The row `bus_excursion` holds the compared bus within 100 mV of its reset level. The limit is the room that the tightest device keeps in a compare: at ss_cold vrst_b sits at the P memory gate, about 0.53 V, and at vrst_b - 0.1 V the N deliverer's cascode is at the edge of triode (above). Note that bus_a has less room going down at ff_hot, where vrst_a sits near 0.48 V and the sink units need 0.40 V; there a unit near its compliance lowers its own current in a compare that it already decides, and the row does not hold that side to a tighter limit.
+
+The bench measures each bus against its reset level averaged over the idle cycles c30 to c39, so a reset level that a compare pulls away counts as excursion. It judges each compare from 20 ns after its rising edge to the end of the cycle, because the clamp takes up to about 15 ns to turn on from idle at ss_cold. The turn-on peak from the edge is printed apart (`bus_peak_mv`), together with the largest change of any held gate across a compare (`held_gate_change_mv`).
