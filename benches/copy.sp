@@ -9,8 +9,8 @@ Lescad copy bench
 .include ../spice/lescad_copier_n.spice
 .include ../spice/lescad_copier_p.spice
 
-* KLU runs this netlist about 20 % faster with the same figures
-.options method=gear klu
+* no KLU: with it the operating point at ss_cold fails and the run starts from a dead bank
+.options method=gear
 
 * supply through its source resistance
 vsupply supply 0 {vdd}
@@ -186,6 +186,14 @@ meas tran t_bunit when v(xbank.pb0)=$&vh rise=1 from=1124n to=1140n
 let gap_p = 1e9*(t_p1s1 - t_s3p)
 let next_p = min(min(t_p2s1, t_n2s2), min(t_bout, t_bunit))
 let gap3_p = 1e9*(next_p - t_p1s1)
+
+* stop when the input never reached the copiers, as after a failed operating point
+if abs(in_n - 20u) > 0.2u
+  echo "Error: N1 sampled $&in_n A instead of 20 uA"
+end
+if abs(in_p - 20u) > 0.4u
+  echo "Error: P1 sampled $&in_p A instead of 20 uA"
+end
 
 * print the figures; errors are in % of Iref
 let error_n_pct = 100*(out_n - in_n)/20u

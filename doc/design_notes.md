@@ -38,6 +38,8 @@ Each entry is a failure met while designing Lescad, with its cause and the fix t
 
 **Regulation loop of the N deliverer read 77 deg where it has 91.** The stability bench took the N deliverer's loop gain from the response of x to an injection on vx. The vx path runs through the amplifier's mirror and its pole, while the loop from x runs straight through xpb, so the mirror's phase was charged to the loop. The bench now injects a current beside xpb and takes the return ratio against its gm. It also sets each deliverer at 10 and 20 uA from its own coarse step and holds the gates through 10 Mohm, since a gate held by a source in an AC run is a short at the loop frequencies, and loads each deliverer with a real sampler of the other type.
 
+**Copy bench at ss_cold read 99.996 %.** With the bank, the input stage and the comparator in the copy bench, the transient's operating point failed at ss_cold under KLU (gmin and source stepping both failed), so the run started from a dead bank and nothing reached the copiers. The same point converges without KLU, and a plain `op` converges with it. The bench runs without KLU and stops with an error when the sampled input is not within 1 % of 20 uA.
+
 ## Input stage and bank
 
 **Loop amplifier could not reach the common gate's gate at ss_cold.** A five-transistor amplifier with an lvt common gate ran out of swing at ss_cold and had a gain of 48 at ff_hot (8.6 mV of input error). A symmetric amplifier and a pfet_01v8 common gate fixed both.
