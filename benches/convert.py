@@ -128,10 +128,14 @@ def deck(header, netlist, code_in, vdd, vddd, frames=1, ripple_phase=None, sim_a
     stop_ns = frame_start(frames)
     digital = " ".join(f"d_{name}" for name in SWITCHES + OTHERS + CODE_BITS + ["valid"])
     analog_controls = " ".join(SWITCHES + OTHERS)
-    replicas, thresholds = replica_lines(gate_switch_sizes(), vdd, stop_ns)
+    # the ripple bench reads codes only
+    inner = ripple_phase is None
+    replicas, thresholds = replica_lines(gate_switch_sizes(), vdd, stop_ns) if inner else ([], {})
     nodes = " ".join(vector for vector in internal_vectors())
     drives = " ".join(f"v(xadc.{copier}_g{switch[1]})" for copier in COPIERS for switch in GATE_SWITCHES)
     vths = " ".join(thresholds[size] for size in sorted(thresholds))
+    saves = [f"+ {nodes}", f"+ {drives}", f"+ v(replica_s) {vths}"] if inner else []
+    writes = [f"wrdata nodes.dat {nodes} {drives}", f"wrdata replicas.dat v(replica_s) {vths}"] if inner else []
     lines = [
         f"* Lescad conversion of code {code_in}",
         f".include {header}",
@@ -180,15 +184,12 @@ def deck(header, netlist, code_in, vdd, vddd, frames=1, ripple_phase=None, sim_a
         "set num_threads=1",
         "save v(iin) v(vdda) i(vsupply) v(xadc.bus_a) v(xadc.bus_b) v(xadc.vrst_a) v(xadc.vrst_b)",
         "+ v(xadc.vin_ref) " + " ".join(f"v({name})" for name in CODE_BITS + ["valid"]),
-        f"+ {nodes}",
-        f"+ {drives}",
-        f"+ v(replica_s) {vths}",
+        *saves,
         # a step limit of 1 ns instead of the 0.1 ns print step runs 5x faster at reltol 1e-4
         f"tran 0.1n {stop_ns}n 0 1n",
         "wrdata waves.dat v(iin) v(xadc.vin_ref) v(xadc.bus_a) v(xadc.vrst_a) v(xadc.bus_b) v(xadc.vrst_b)"
         " v(vdda) i(vsupply) " + " ".join(f"v({name})" for name in CODE_BITS + ["valid"]),
-        f"wrdata nodes.dat {nodes} {drives}",
-        f"wrdata replicas.dat v(replica_s) {vths}",
+        *writes,
         ".endc",
         ".end",
     ]
