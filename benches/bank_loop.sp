@@ -32,8 +32,6 @@ cl_vbn vbn vssa 200f
 cl_vbp vbp vdda 200f
 cl_vcn vcn vssa 50f
 cl_vcp vcp vdda 50f
-cl_vfn vfn vssa 100f
-cl_vfp vfp vdda 100f
 cl_vxn vxn vssa 50f
 cl_vin_ref vin_ref vdda 50f
 cl_park_n park_n vssa 50f
@@ -41,7 +39,7 @@ cl_park_p park_p vssa 50f
 
 * The bank as its two parts, with the loop opened at the follower's gate: p2c is the
 * cascode side (return), p2f the follower and compensation side (forward)
-xcore iref bus_a bus_b snk0_a snk1_a snk2_a src0_a src0_b src1_b src2_b vbn vbp vcn vcp vfn vfp vxn
+xcore iref bus_a bus_b snk0_a snk1_a snk2_a src0_a src0_b src1_b src2_b vbn vbp vcn vcp vxn
 + vrst_a vrst_b vin_ref park_n park_p p2c vgp vbw vdda vssa lescad_bank_core
 xfollower p2f vgp vbw vdda vssa lescad_bank_follower
 vprobe p2c p2f dc 0 ac 0

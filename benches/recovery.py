@@ -11,6 +11,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 import convert  # noqa: E402
 from lescad import measure  # noqa: E402
+from lescad import sequencer  # noqa: E402
 from lescad import spicedata  # noqa: E402
 
 # the second frame converts 0.4 of full scale
@@ -58,9 +59,11 @@ def main():
     if sum(line.startswith("isensor ") for line in stimulus) != 1:
         raise SystemExit("recovery: the conversion sources hold no single sensor line")
     stop_ns = convert.frame_start(1) + (convert.LOAD_CYCLE + 1) * convert.CYCLE_NS
+    sim_args = sequencer.link(os.path.join(ROOT, "build", "lescad_seq.vvp"), workdir)
     path = os.path.join(workdir, "recovery.sp")
     with open(path, "w") as handle:
-        handle.write(convert.deck(header, netlist, SECOND_CODE, vdd, vddd, stimulus=stimulus, stop_ns=stop_ns))
+        handle.write(convert.deck(header, netlist, SECOND_CODE, vdd, vddd, sim_args=sim_args, stimulus=stimulus,
+                                  stop_ns=stop_ns, inner=False))
     result = subprocess.run(["ngspice", "-b", path], cwd=workdir, capture_output=True, text=True)
     with open(os.path.join(workdir, "ngspice.log"), "w") as handle:
         handle.write(result.stdout + result.stderr)

@@ -13,6 +13,7 @@ sys.path.insert(0, os.path.join(ROOT, "benches"))
 
 import convert  # noqa: E402
 from lescad import measure  # noqa: E402
+from lescad import sequencer  # noqa: E402
 from lescad import spicedata  # noqa: E402
 
 RAMP_US = 10.0
@@ -106,14 +107,12 @@ def bank_deck(header, netlist, case, vdd, vddd, slot):
         "cl_vbp vbp vdda 200f",
         "cl_vcn vcn vssa 50f",
         "cl_vcp vcp vdda 50f",
-        "cl_vfn vfn vssa 100f",
-        "cl_vfp vfp vdda 100f",
         "cl_vxn vxn vssa 50f",
         "cl_vin_ref vin_ref vdda 50f",
         "cl_park_n park_n vssa 50f",
         "cl_park_p park_p vssa 50f",
         "",
-        "xbank iref bus_a bus_b snk0_a snk1_a snk2_a src0_a src0_b src1_b src2_b vbn vbp vcn vcp vfn vfp vxn",
+        "xbank iref bus_a bus_b snk0_a snk1_a snk2_a src0_a src0_b src1_b src2_b vbn vbp vcn vcp vxn",
         "+ vrst_a vrst_b vin_ref park_n park_p vdda vssa lescad_bank",
         "",
         ".control",
@@ -213,7 +212,9 @@ def first_code(header, netlist, workdir, case, code_in, vdd, vddd):
     print(f"startup: converter, {case}, reset released at {release_ns / 1e3:.3f} us, "
           f"frame {frame} from {convert.frame_start(frame, origin_ns) / 1e3:.3f} us counted", flush=True)
     stimulus = converter_stimulus(case, code_in, vdd, vddd, release_ns)
-    text = convert.deck(header, netlist, code_in, vdd, vddd, stimulus=stimulus, stop_ns=load_ns)
+    sim_args = sequencer.link(os.path.join(ROOT, "build", "lescad_seq.vvp"), workdir)
+    text = convert.deck(header, netlist, code_in, vdd, vddd, sim_args=sim_args, stimulus=stimulus,
+                        stop_ns=load_ns, inner=False)
     run_ngspice(workdir, f"convert_{case}", text)
     names = ["iin", "vin_ref", "bus_a", "vrst_a", "bus_b", "vrst_b", "vdda", "isupply"]
     waves = spicedata.read_wrdata(os.path.join(workdir, "waves.dat"), names + convert.CODE_BITS + ["valid"])

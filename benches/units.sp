@@ -47,14 +47,12 @@ cl_vbn vbn vssa 200f
 cl_vbp vbp vdda 200f
 cl_vcn vcn vssa 50f
 cl_vcp vcp vdda 50f
-cl_vfn vfn vssa 100f
-cl_vfp vfp vdda 100f
 cl_vxn vxn vssa 50f
 cl_vin_ref vin_ref vdda 50f
 cl_park_n park_n vssa 50f
 cl_park_p park_p vssa 50f
 
-xbank iref bus_a bus_b snk0_a snk1_a snk2_a src0_a src0_b src1_b src2_b vbn vbp vcn vcp vfn vfp vxn
+xbank iref bus_a bus_b snk0_a snk1_a snk2_a src0_a src0_b src1_b src2_b vbn vbp vcn vcp vxn
 + vrst_a vrst_b vin_ref park_n park_p vdda vssa lescad_bank
 
 .control
