@@ -130,8 +130,8 @@ vlat cmp_lat 0 pwl(0 0 812.5n 0 812.7n {vdd} 875n {vdd} 875.2n 0 1437.5n 0 1437.
 set num_threads=1
 option reltol=1e-4
 save i(vam_a) i(vam_b) i(vm_px) i(vm_nx) v(bus_a) v(bus_b) v(vrst_a) v(vrst_b) v(vdda)
-+ v(n1_g3) v(n1_g1b) v(n2_g1) v(p2_g2) v(xinput.x1.on) v(xbank.pa0)
-+ v(p1_g3) v(p1_g1b) v(p2_g1) v(n2_g2) v(nx_g2) v(xbank.pb0)
++ v(n1_g3) v(n1_g1b) v(n2_g1) v(p2_g2) v(xinput.x1.on) v(xbank.xcore.pa0)
++ v(p1_g3) v(p1_g1b) v(p2_g1) v(n2_g2) v(nx_g2) v(xbank.xcore.pb0)
 tran 0.5n 3000n 0 2n
 let vh = v(vdda)[0]/2
 
@@ -159,7 +159,7 @@ meas tran t_n1s1 when v(n1_g1b)=$&vh rise=1 from=499n to=515n
 meas tran t_n2s1 when v(n2_g1)=$&vh rise=1 from=499n to=515n
 meas tran t_p2s2 when v(p2_g2)=$&vh rise=1 from=499n to=515n
 meas tran t_ain when v(xinput.x1.on)=$&vh fall=1 from=499n to=515n
-meas tran t_aunit when v(xbank.pa0)=$&vh rise=1 from=499n to=515n
+meas tran t_aunit when v(xbank.xcore.pa0)=$&vh rise=1 from=499n to=515n
 let gap_n = 1e9*(t_n1s1 - t_s3n)
 let next_n = min(min(t_n2s1, t_p2s2), min(t_ain, t_aunit))
 let gap3_n = 1e9*(next_n - t_n1s1)
@@ -170,7 +170,7 @@ meas tran t_p1s1 when v(p1_g1b)=$&vh rise=1 from=1124n to=1140n
 meas tran t_p2s1 when v(p2_g1)=$&vh rise=1 from=1124n to=1140n
 meas tran t_n2s2 when v(n2_g2)=$&vh rise=1 from=1124n to=1140n
 meas tran t_bout when v(nx_g2)=$&vh fall=1 from=1124n to=1140n
-meas tran t_bunit when v(xbank.pb0)=$&vh rise=1 from=1124n to=1140n
+meas tran t_bunit when v(xbank.xcore.pb0)=$&vh rise=1 from=1124n to=1140n
 let gap_p = 1e9*(t_p1s1 - t_s3p)
 let next_p = min(min(t_p2s1, t_n2s2), min(t_bout, t_bunit))
 let gap3_p = 1e9*(next_p - t_p1s1)
