@@ -14,7 +14,7 @@ xfollower p2 vgp vbw vdda vssa lescad_bank_follower
 .subckt lescad_bank_follower p2 vgp vbw vdda vssa
 xf1 vdda p2 vgp vssa sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ lvt: p2 sits 0.6 V above vgp, 0.73 V at ss_cold, inside the feed cascode's window
 xf2 vgp vbw vssa vssa sky130_fd_pr__nfet_01v8 w=200 l=2 ad=58 as=58 pd=400.58 ps=400.58 $ 10x xb14, 20 uA: pulls the 110 pF of P gates down at start-up and puts their pole above 1 MHz
-xcm p2 vssa sky130_fd_pr__cap_mim_m3_1 w=141 l=141 $ 40 pF: dominant pole of the P loop, 60 deg at every corner
+xcm p2 vdda sky130_fd_pr__cap_mim_m3_1 w=141 l=141 $ 40 pF to vdda: dominant pole of the P loop, and p2 and the P gates follow supply ripple
 .ends lescad_bank_follower
 
 * Mirror arrays for the layout, so that gradients cancel. Every unit cell is two series halves,
@@ -74,7 +74,7 @@ xmpr1b pr1 vgp mpr1m vdda sky130_fd_pr__pfet_01v8 w=84 l=20 ad=24.36 as=24.36 pd
 xcpr1 p2 vcp pr1 vdda sky130_fd_pr__pfet_01v8_lvt w=200 l=2 ad=58 as=58 pd=400.58 ps=400.58 $ as xcpr0
 
 * Gate line of the source cells, behind a resistor so that the P loop drives the reference cells only
-xrip vgp vgpu vssa sky130_fd_pr__res_high_po w=0.35 l=10.8 $ 10 k: 0.6 us with the 70 pF of unit gates
+xrip vgp vgpu vssa sky130_fd_pr__res_high_po w=0.35 l=32.4 $ 30 k: with the 70 pF of unit gates to vdda, keeps the units' gates on vdda above 0.1 MHz
 
 * Source units
 xmp0a mp0m vgpu vdda vdda sky130_fd_pr__pfet_01v8 w=84 l=20 ad=24.36 as=24.36 pd=168.58 ps=168.58 $ unit cell
