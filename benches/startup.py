@@ -34,10 +34,10 @@ WAIT_AFTER_IREF_US = 15.0
 LATE_RESET_NS = convert.RESET_NS
 LATE_IREF_NS = convert.FRAME_START_NS - 50.0
 
-# The power-on reset holds rst_n for 5 us after vdda reaches its final value; the bank
+# The power-on reset holds rst_n for 10 us after vdda reaches its final value; the bank
 # settles to 0.1 % within 9.1 us of the end of the ramp at ss_cold. The 30 ns keep the
 # release off a clock edge.
-POR_HOLD_US = 5.0
+POR_HOLD_US = 10.0
 RAMP_RESET_NS = (RAMP_US + POR_HOLD_US) * 1e3 + 30.0
 
 # Sensor and reference cannot drive a node above vdda: both fade out over the last few

@@ -20,7 +20,8 @@ module lescad_seq (
     localparam int unsigned LAST_COMPARE = 27;
     localparam int unsigned LOAD_CYCLE = 28;
     localparam int unsigned REFRESH_FIRST = 29;
-    localparam int unsigned REFRESH_LAST = 36;
+    localparam int unsigned REFRESH_LAST = 38;
+    localparam int unsigned REFRESH_P_FIRST = 33;
 
     // Cycle-level state, all on the rising edge
     typedef struct packed {
@@ -39,7 +40,7 @@ module lescad_seq (
     logic [9:0] bits;
     logic       decision;
     logic       current_bit, active, odd_next;
-    logic [2:0] refresh_step;
+    logic [3:0] refresh_step;
     logic       refresh_p, refresh_second;
     frame_t     now, next;
 
@@ -69,8 +70,8 @@ module lescad_seq (
     assign active = cycle_next <= 6'(LAST_COMPARE);
     assign current_bit = (phase_next == 2'd1) ? decision : bits[0];
     assign odd_next = bit_index_next[0];
-    assign refresh_step = 3'(cycle_next - 6'(REFRESH_FIRST));
-    assign refresh_p = refresh_step[2];
+    assign refresh_step = 4'(cycle_next - 6'(REFRESH_FIRST));
+    assign refresh_p = cycle_next >= 6'(REFRESH_P_FIRST);
     assign refresh_second = refresh_step[0];
 
     always_comb begin
@@ -117,9 +118,11 @@ module lescad_seq (
             end
         end
 
-        // Refresh every copier with U in the idle cycles, twice each and never in two
-        // cycles running, so that each frame starts from held currents in range
-        // whatever the frame before left, a gate at a rail included
+        // Refresh every copier with U in the idle cycles, never in two cycles running,
+        // so that each frame starts from held currents in range whatever the frame
+        // before left, a gate at a rail included. N1 and N2 sample twice each, then P1
+        // and P2 three times each from what N1 and N2 deliver, because a P copier that
+        // overshoots in its first refresh can leave bus_b far from its level.
         if (cycle_next >= 6'(REFRESH_FIRST) && cycle_next <= 6'(REFRESH_LAST)) begin
             if (!refresh_p) begin
                 next.samp_n1 = ~refresh_second;
