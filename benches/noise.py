@@ -466,7 +466,6 @@ CASES = [
     dict(name="p_from_n_20u", sampler="p1", deliverers=["n1", "n2"], held=15e-6, units=["src0_b"], iin=0.0),
     dict(name="p_from_n_10u", sampler="p1", deliverers=["n1", "n2"], held=10e-6, units=["src0_b"], iin=0.0),
     dict(name="n_from_input_20u", sampler="n1", deliverers=[], held=0.0, units=["in_a"], iin=20e-6),
-    dict(name="n_from_input_10u", sampler="n1", deliverers=[], held=0.0, units=["in_a"], iin=10e-6),
     dict(name="n_from_input_unit_10u", sampler="n1", deliverers=[], held=0.0, units=["in_a", "src0_a"], iin=0.0),
 ]
 
