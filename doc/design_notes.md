@@ -6,7 +6,7 @@ Each entry is a failure met while designing Lescad, with its cause and the fix t
 
 **Conversion hung at time zero.** ngspice stopped after the initial transient solution and spun at full load. The cause is ngspice's Icarus shim (ivlng): an output port wider than 32 bits hangs it whenever one of the bits from (width - 32) to 31 is high, which the park lines are in reset. A 47-bit constant reproduces it, a 32-bit one does not. The fix is two output ports of 24 and 23 bits in `rtl/lescad_seq_cosim.sv`.
 
-**First conversion after reset read 4 to 6 LSB high at ff_hot.** The operating point at power-up leaves the P copiers' held gates near 0.2 V, so until their first sample in c4 they carry far more than 2U into the park load (supply power 640 uW against 447 uW). The first frame then read 27 for code 23 and 1006 for code 1000, while the frames after it read within 1 LSB, and the same first frame read 23 once the held gates were preset to in-range levels. How the excess current reaches the N copies of that frame was not traced. The fix is in the sequencer: the first frame after reset runs the whole sequence, which leaves every copier with an in-range value, but loads no code and raises no valid. The convert and ripple benches read from the second frame on.
+**First conversion after reset read 4 to 6 LSB high at ff_hot.** The operating point at power-up leaves the P copiers' held gates near 0.2 V, so until their first sample in c4 they carry far more than 2U into the park load (supply power 640 uW against 447 uW). The first frame then read 27 for code 23 and 1006 for code 1000, while the frames after it read within 1 LSB, and the same first frame read 23 once the held gates were preset to in-range levels. A priming frame that loaded no code was the first fix. It is replaced by the refresh of every copier with U in the idle cycles c29 to c38, which the sequencer also runs after reset: every gate is in range before c0, the first frame after reset is valid, and with an operating-point start at ff_hot code 23 reads 24 and code 1000 reads 1000. The path by which the P copiers' excess current moved the N copies of the first frame was not traced to its end; with the refresh it no longer arises.
 
 ## Switch drivers
 
@@ -31,6 +31,14 @@ Each entry is a failure met while designing Lescad, with its cause and the fix t
 **Parked P copier lost regulation at ss_cold.** An nfet S6 into park_p at 0.75 V let d rise to 1.56 V. S6 is a W = 2 transmission gate and park_p is a W = 20 nfet diode that stays below 0.7 V with 40 uA.
 
 **P deliverer lost regulation on bus_a at ss_cold.** S2 dropped 0.27 V at 0.73 V. It is now a W = 3 transmission gate.
+
+**Sampled noise three times the budget.** The noise bench (an estimate from .noise) gave 21 to 26 nA rms per copy and 19 nA input-referred at tt. N1's coarse memory gave 30 to 77 % of the noise power, the feeding copiers and units most of the rest, and the fine loop, at 14 to 30 MHz, set the bandwidth. That bandwidth was needed to settle the kick when S3 joined gf, held at vf, to d at the coarse gate level. Mf is now diode-connected through S3 for the whole sampling cycle, beside Mc in the coarse step, so there is no kick. It is a tenth of Mc in N and a twentieth in P, and the fine loop runs at 2 to 12 MHz. The N memory is W = 20 L = 4, at gm/ID 12 instead of 17 for nearly the same gate level at ss_cold. S5, vf and the bank's vf replicas are gone. The input-referred figure is 8 to 10 nA, still over the 7.5 nA budget; the attempts are in doc/attempts/noise.md.
+
+**A copier with Mf in its coarse step did not recover from a gate at vssa.** With Mc off, the N regulation amplifier drives gk to ground, and while it slews back (about 50 ns) the diode loop charges both gates well past their level. The fine step can only lower the current by Mf's own share, so the copy ended up to 50 % high. The idle cycles now refresh every copier with U, N1 and N2 twice each from source unit 0, then P1 and P2 three times each from what N1 and N2 deliver, so every frame starts from held currents in range. The third P refresh was added because a P copier that overshoots in its first refresh can leave bus_b at 1.4 V for the next.
+
+**A 0.4 pF fine gate made the fine loop too slow.** It cut the noise by under 1 nA but left 14 to 25 nA of the coarse error at 10 uA, because the bus capacitance is inside the fine loop. The fine gate stays at 0.1 pF.
+
+**S3's dummy at S3's width over-compensated.** With S3 at the minimum 0.42 um and its dummy also 0.42 um, opening S3 left +5 to +13 nA (N) and -8 to -16 nA (P). S3 is 0.84 um again, with a dummy of 0.47 um (N) and 0.44 um (P).
 
 **Bench input switched ahead of S3.** A copy-bench source that changed at the clock edge, before S3 opened, moved the fine memory by 250 nA, which is the hazard of design-review finding O1. Every source in the bench now steers through a bus driver.
 
@@ -62,7 +70,9 @@ Each entry is a failure met while designing Lescad, with its cause and the fix t
 
 **First code after a late iref read 4 LSB low at ff_hot.** With codes counted from the first frame that starts 10 us after iref, the units were still 0.1 to 0.3 % off in that frame (they settle within 12.6 us at ff_hot and 14.8 us at ss_cold), and code 1000 read 996. The datasheet wait after iref is 15 us, which reads 1000, 1000 and 1001 at tt, ss_cold and ff_hot.
 
-**First valid code after the vdda ramp read 3 LSB low at tt.** A power-on reset released when vdda reached its final value left the units settling through the first valid frame, and code 1000 read 997. The power-on reset must hold rst_n for 5 us after vdda is final, which reads 1000, 1000 and 1001.
+**First valid code after the vdda ramp read 3 LSB low at tt.** A power-on reset released when vdda reached its final value left the units settling through the first valid frame, and code 1000 read 997. A hold of 5 us was enough while a priming frame followed reset. Without it the first frame starts 6.5 us after vdda is final, and code 1000 read 994 at ss_cold, so the power-on reset must hold rst_n for 10 us after vdda is final.
+
+**Supply ripple moved the source units by 9 uA per volt.** The follower's 40 pF on p2 went to vssa, so at 1.1 MHz p2, and with it the P reference and unit gates, stayed put while vdda moved, and every source unit's current followed the ripple. The ripple bench read 16 LSB at ss_cold. The capacitor now goes to vdda, so p2 and the gates ride on the supply, and the unit gates' filter is 30 kohm against their 70 pF to vdda: about 0.9 uA per volt at ss_cold, and the ripple bench reads 4 LSB.
 
 **N mirrors at gm/ID 8 left saturation at ff_hot.** With W/L 1.5 the mains need 0.27 V at ff_hot and get 0.28 V behind their cascodes, so the sinks read -0.09 % at the reset level of bus_a. The cells are W/L 2 (gm/ID 9.4 at tt), which reads -0.04 % there.
 
@@ -96,7 +106,7 @@ Each entry is a failure met while designing Lescad, with its cause and the fix t
 
 **Two vias of one net 0.15 um apart.** Stubs of one net that reach the same track from both sides within 0.41 um gave two via1s that broke via.2 and m1.2. They now share one via, bridged in met1.
 
-**LVS refuses the quad schematic.** `spice/lescad_quad.spice` still holds six estimated wire loads (cw_bus_a and others), and signoff's LVS refuses a schematic with ideal elements. The layout script skips them and says so. With the six lines removed from a scratch copy of the schematic, LVS matches. Open until the loads leave the drawn block's schematic.
+**LVS refused the quad schematic.** `spice/lescad_quad.spice` held six estimated wire loads (cw_bus_a and others), and signoff's LVS refuses a schematic with ideal elements. The drawn quad lost them, since its extraction gives its wiring.
 
 **Bus left the window in compares at ff_hot and ss_cold.** The convert bench saw 931 mV on bus_b in bit 10 of code 512 at ff_hot. Three causes add up. First, the difference current was not constant: bit 1 of code 512 was decided 0 (about 40 nA of systematic offset at ff_hot from the class 3 step on bus_a, which settles for about 15 ns after the reset release), so the residue sat just above 2U and its excess doubled each bit. The N copies of P1 + P2 - 2U near 2U at ff_hot also came out 0.15 to 0.2 uA high, because their fine step had not settled when S3 opened (bus_a at 0.48 V, near the compliance of the sink units). The difference reached 43 uA in bit 10 against a source clamp of about 40 uA, and the bus collapsed. Second, the clamp's internal nodes idle at the rails, so it takes 8 to 15 ns to turn on, during which 10 uA moves the bus 200 to 260 mV. Third, its deadband depended on the ratio of vbn units to tail units, which moved over corners, and 10 uA held the bus at 95 to 115 mV. The clamp tail is now 10 units and the deadband sinks are units of a tail unit: 10 uA holds the bus at 70 to 90 mV, 40 uA at 150 to 260 mV instead of collapsing, and the turn-on peak is 135 to 200 mV (comparator alone with the bank, 230 fF on each bus). The first two causes lie outside the comparator and stand as findings.
 
