@@ -4,7 +4,7 @@ The bus window is tightest at ss_cold: vdda = 1.62 V, -40 C, slow devices. It wa
 
 ## Gate switches set the ceiling
 
-A gate switch (S3, S4, S5) is a 0.42 um nfet_01v8_lvt with its gate driven to vdda. Its threshold grows with the level of the node it passes (body effect), so at ss_cold it stops conducting well below the supply. From `switch.csv`, 50 mV across the switch:
+A gate switch (S3, S4) is an nfet_01v8_lvt with its gate driven to vdda. Its threshold grows with the level of the node it passes (body effect), so at ss_cold it stops conducting well below the supply. From `switch.csv`, 50 mV across the switch:
 
 | Source level (V) | Vth with body effect (V) | Overdrive at 1.62 V (V) | On-resistance |
 |---|---|---|---|
@@ -21,7 +21,8 @@ The memory gate is the sampling node. It sits at the memory's Vgs, so the device
 
 | Memory | Choice from the tables (gmid_ss_cold.csv) | Gate at ss_cold | Window |
 |---|---|---|---|
-| N (Mc, Mf) | nfet_01v8_lvt, L = 1, gm/ID 15 to 18 at 15 uA | 0.63 to 0.67 V | at the top of the switch window |
+| N (Mc, Mf) | nfet_01v8_lvt, L = 4, gm/ID 12 at 20 uA | 0.64 to 0.68 V | at the top of the switch window |
+| N, landed first | nfet_01v8_lvt, L = 1, gm/ID 15 to 18 at 15 uA | 0.63 to 0.67 V | noisier: gm 1.4 times higher |
 | N, rejected | nfet_01v8, L = 1, gm/ID 15 | 0.77 V | switch overdrive below zero |
 | P (Mc, Mf) | pfet_01v8, L = 0.5, gm/ID 12 to 18 | vdda - 1.13 to 1.22 V = 0.40 to 0.49 V | 0.35 V of switch overdrive |
 | P, rejected | pfet_01v8_lvt, L = 2, gm/ID 15 | vdda - 0.73 V = 0.89 V | switch off |
@@ -30,7 +31,7 @@ The high threshold of pfet_01v8 (about 1.08 V at L = 0.5) is what lets nfet gate
 
 ## Regulated cascode
 
-The N memory's drain node x must leave room for the cascode Mk below the cell node d, which equals the gate in sampling. A common-source amplifier would hold x at its own Vgs (0.59 to 0.61 V for an lvt device in weak inversion), which leaves nothing for Mk. The N copier therefore regulates x to vxn = 0.30 V with a small pfet-input amplifier. Mc's saturation voltage at gm/ID 15 to 18 is 0.08 to 0.10 V, so it keeps 0.2 V of margin. For the P copier a plain pfet common-source amplifier (lvt, weak inversion) puts x at vdda - 0.74 V = 0.88 V, 0.4 V above the P gate.
+The N memory's drain node x must leave room for the cascode Mk below the cell node d, which equals the gate in sampling. A common-source amplifier would hold x at its own Vgs (0.59 to 0.61 V for an lvt device in weak inversion), which leaves nothing for Mk. The N copier therefore regulates x to vxn = 0.30 V with a small pfet-input amplifier. Mc's saturation voltage at gm/ID 12 is about 0.13 V, so it keeps 0.17 V of margin. For the P copier a plain pfet common-source amplifier (lvt, weak inversion) puts x at vdda - 0.74 V = 0.88 V, 0.4 V above the P gate.
 
 ## Bus window at ss_cold
 
@@ -49,7 +50,7 @@ The N deliverer on bus_b is the tightest point of the design: the P memory's gat
 
 ## Levels in simulation
 
-These are operating points of the sized copiers at 20 uA in the coarse step, from the copier testbench at each corner.
+These are operating points of the first landed copiers (L = 1 memories, S5 to vf) at 20 uA in the coarse step, from the copier testbench at each corner. The present N memory (W = 20, L = 4) sits higher at 20 uA by 45 mV at tt, 31 mV at ss_cold and 59 mV at ff_hot, and bus_a at ss_cold reaches 0.73 V (0.82 V at 25 uA), against the input cascode's 0.75 V, measured in the review of that change.
 
 | Level (V) | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -58,7 +59,7 @@ These are operating points of the sized copiers at 20 uA in the coarse step, fro
 | d delivering, N / P | 0.74 / 0.58 | 0.44 / 0.66 | 1.11 / 0.50 |
 | d parked, N / P | 0.93 / 0.66 | 0.67 / 0.76 | 1.22 / 0.59 |
 
-Switch overdrive with body effect at ss_cold, from the same operating point:
+Switch overdrive with body effect at ss_cold, from the same operating point (S5 has since gone):
 
 | Switch | N copier | P copier |
 |---|---|---|
@@ -66,6 +67,8 @@ Switch overdrive with body effect at ss_cold, from the same operating point:
 | S1 transmission gate | nfet 0.13 V | nfet 0.38 V |
 | S2 transmission gate | nfet 0.35 V | nfet 0.19 V at a 0.60 V bus, lvt pfet adds about 0.1 V at 0.69 V |
 | S6 | nfet about 0.1 V | nfet and pfet about 0.08 V each |
+
+With the present N memory, S3 and S4 keep 105 to 114 mV of overdrive at 20 uA (85 mV at 25 uA) at fs and -40 C, 1.62 V, where the landed copier kept 139 to 169 mV.
 
 The convert bench prints the smallest overdrive of any gate switch while its gate is high (`min_overdrive_mv`) for every input at every corner. It takes the overdrive from node voltages, with the lower of the two terminals as the source and the threshold at that source level read from replicas of the gate switches outside the quad, so it also runs on the extracted quad. Where a switch is settled this agrees with the device's own threshold within 1 mV.
 
