@@ -32,11 +32,17 @@ convert: sim
 pytest:
 	$(PYTHON) -m unittest discover -s tests -v
 
-signoff: sim
+signoff: sim layout
+	signoff run signoff/lescad_quad.toml
 	signoff run signoff/lescad.toml
 
-test: sim pytest
-	@status=0; signoff run signoff/lescad.toml || status=$$?; \
+# Each run rewrites spec/, so the drawn quad's table is kept beside the whole converter's
+test: sim layout pytest
+	@status=0; \
+	signoff run signoff/lescad_quad.toml || status=$$?; \
+	mkdir -p $(BUILD)/tables; cp spec/table.md $(BUILD)/tables/lescad_quad.md || status=1; \
+	signoff run signoff/lescad.toml || status=$$?; \
+	cp spec/table.md $(BUILD)/tables/lescad.md || status=1; \
 	echo; echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 clean:
