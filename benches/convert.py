@@ -16,6 +16,7 @@ from lescad import buses  # noqa: E402
 from lescad import measure  # noqa: E402
 from lescad import sequencer  # noqa: E402
 from lescad import spicedata  # noqa: E402
+from lescad.quadnet import QuadNets  # noqa: E402
 
 CYCLE_NS = 125.0
 RESET_NS = 300.0
@@ -92,8 +93,8 @@ def replica_lines(sizes, vdd, stop_ns):
     return lines, dict(names)
 
 
-def node(copier, name):
-    return f"v(xadc.xquad.x{copier}.{name})"
+def node(copier, name, nets):
+    return f"v({nets.net(copier, name)})"
 
 
 RIPPLE_MVPP = 50.0
@@ -114,11 +115,11 @@ def supply(vdd, ripple_phase):
     ]
 
 
-def internal_vectors():
-    """Node probes inside the quad, which also exist once it is extracted."""
+def internal_vectors(nets):
+    """Node probes inside the quad, under the names of the schematic or the extraction."""
     names = []
     for copier in COPIERS:
-        names += [node(copier, name) for name in ("gc", "gf", "d")]
+        names += [node(copier, name, nets) for name in ("gc", "gf", "d")]
     return names
 
 
@@ -162,7 +163,7 @@ def deck(header, netlist, code_in, vdd, vddd, frames=1, ripple_phase=None, sim_a
     if inner is None:
         inner = ripple_phase is None
     replicas, thresholds = replica_lines(gate_switch_sizes(), vdd, stop_ns) if inner else ([], {})
-    nodes = " ".join(vector for vector in internal_vectors())
+    nodes = " ".join(internal_vectors(QuadNets(netlist))) if inner else ""
     drives = " ".join(f"v(xadc.{copier}_g{switch[1]})" for copier in COPIERS for switch in GATE_SWITCHES)
     vths = " ".join(thresholds[size] for size in sorted(thresholds))
     saves = [f"+ {nodes}", f"+ {drives}", f"+ v(replica_s) {vths}"] if inner else []

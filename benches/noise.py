@@ -13,6 +13,7 @@ ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
 sys.path.insert(0, ROOT)
 
 from lescad import spicedata  # noqa: E402
+from lescad.quadnet import QuadNets  # noqa: E402
 
 U = 10e-6
 HOLD_OHMS = "10meg"
@@ -40,23 +41,6 @@ WEIGHT_N = sum(2 * 0.25 ** k for k in (3, 5, 7, 9))
 # Comparator noise enters each decision: b1 on the input itself, bit k on 2H, which
 # stands for the input times 2^(k-1).
 WEIGHT_COMPARATOR = sum(0.25 ** (k - 1) for k in range(1, 11))
-
-
-class Naming:
-    """Inner net names of the quad, schematic or extracted."""
-
-    def __init__(self, netlist_path):
-        with open(netlist_path) as handle:
-            text = handle.read().lower()
-        match = re.search(r"^\.subckt\s+lescad_quad\s.*?^\.ends", text, re.S | re.M)
-        if not match:
-            raise spicedata.SimulationError(f"{netlist_path} defines no lescad_quad")
-        # a flat extracted quad names x1/n as x1_n
-        self.flat = re.search(r"^x\S*\s.*\blescad_copier_[np]\b", match.group(0), re.M) is None
-
-    def net(self, copier, name):
-        separator = "_" if self.flat else "."
-        return f"xadc.xquad.x{copier}{separator}{name}"
 
 
 def copier_state(copier, mode):
@@ -476,7 +460,7 @@ def main():
     workdir = os.environ.get("SIGNOFF_DIR", ".")
     vdd = float(os.environ["SIGNOFF_VDD"])
     top = os.path.join(ROOT, "spice", "lescad_adc.spice")
-    naming = Naming(netlist)
+    naming = QuadNets(netlist)
     corner = os.environ.get("SIGNOFF_CORNER", "?")
     print(f"noise: estimates from .noise at {corner}", flush=True)
 

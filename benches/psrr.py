@@ -43,7 +43,7 @@ def main():
     workdir = os.path.abspath(os.environ.get("SIGNOFF_DIR", "."))
     vdd = float(os.environ["SIGNOFF_VDD"])
     top = os.path.join(ROOT, "spice", "lescad_adc.spice")
-    naming = noise.Naming(netlist)
+    naming = noise.QuadNets(netlist)
     print(f"psrr: {RIPPLE_HZ / 1e6:g} MHz on vdda at {os.environ.get('SIGNOFF_CORNER', '?')}", flush=True)
 
     common = noise.common_deck(header, netlist, top, vdd, 0.0, naming, "* Lescad supply ripple, power-up")
