@@ -2,10 +2,12 @@ Design review of Lescad
 =======================
 
 The plan was reviewed before design work by readers who had no part in it, each working concrete
-failing cases through it. A second reading of the plan and the specification added two cases. This
-table keeps every finding, the fix the design carries, and the bench or run of this project that
-covers it. A finding whose run belongs to a part that is not built yet says so; those parts are
-listed in ``signoff/pending``.
+failing cases through it. A second reading of the plan and the specification added two cases, a
+review of the landed design added V1 to V9, and each change of architecture made for them was read
+by a reviewer who had no part in it before it was built (W1 to W8 for the first form of the copier
+change, X1 to X6 for the form that was built). This table keeps every finding, the fix the design
+carries, and the bench or run of this project that covers it. A finding whose run belongs to a part
+that is not built yet says so; those parts are listed in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -116,6 +118,191 @@ listed in ``signoff/pending``.
      - Found in this project's convert runs: at ff_hot the power-up operating point leaves the P
        copiers' held gates near 0.2 V, and the first conversion after reset reads 4 to 6 LSB high.
      - major
-     - The sequencer runs a priming frame after reset that loads no code and raises no valid. This
-       change to the frame has not had an independent review.
-     - ``convert`` and ``ripple`` read from the second frame after reset at every corner.
+     - First a priming frame that loaded no code; now the refresh of every copier with U in the
+       idle cycles, which the sequencer also runs after reset (V5, X1). The refresh was reviewed
+       (X1 to X6).
+     - ``convert`` reads the first frame after reset at every corner; ``startup`` and ``recovery``.
+   * - V1
+     - Sampled noise, estimated from .noise, of 21 to 26 nA rms per copy and 19 nA input-referred at
+       tt on the landed copiers, against 7.5 nA. N1's coarse memory gives 30 to 77 % of the noise
+       power, and the fine loop's 14 to 30 MHz, needed to settle the kick when S3 joined gf at vf to
+       d, sets the bandwidth.
+     - critical
+     - Mf diode-connected through S3 for the whole sampling cycle (S5 and vf gone), a tenth of Mc in
+       N and a twentieth in P, so the fine step corrects only the coarse step's injection and noise
+       and runs at 2 to 12 MHz; N memory W = 20 L = 4 at gm/ID 12. The input-referred total is still
+       over 7.5 nA after three recorded attempts (``doc/attempts/noise.md``), so the row stays on
+       ``signoff/pending``.
+     - ``noise`` at every corner (row ``noise_input_referred``), with the fine step's noise, the
+       coarse step's residue and the largest sources of each copy printed.
+   * - V2
+     - In the convert runs of bb1d04e the compared bus left its reset level by 931 mV (bit 10 of
+       code 512, ff_hot), 389 mV (511, ff_hot) and 326 mV (1000, ss_cold) against 100 mV. Bit 1 at
+       the midscale boundary is decided on a bus still settling from the class 3 step, the residue
+       leaves U to 2U and doubles each bit, N copies near 2U at ff_hot land 0.15 to 0.2 uA high,
+       and the difference reached 43 uA against a source clamp of about 40 uA. The clamp also
+       needed 8 to 15 ns to turn on and held 10 uA only at 95 to 115 mV.
+     - major
+     - Clamp tail of 10 units with deadband sinks that are units of a tail unit: 10 uA held at 70 to
+       90 mV, 40 uA at 150 to 260 mV instead of collapsing. The limit of 100 mV follows from the N
+       deliverer's cascode at ss_cold (``doc/headroom.md``). Not met everywhere: the turn-on
+       overshoot lasts past 20 ns, the comparator's reset moves vrst by up to 60 mV, and the source
+       units kick bus_b at ss_cold.
+     - ``convert`` at the eight inputs at every corner (row ``bus_excursion``, with ``bus_peak_mv``
+       and ``held_gate_change_mv``, the largest change of a held gate across a compare).
+   * - V3
+     - Unit mismatch: the first bank read -0.67 % (source unit 4) as mean +- 3 sigma of 30 samples
+       against 0.1 %; the regulation amplifier's 4 mV offset through R1 alone gave every source
+       unit 0.10 % sigma.
+     - major
+     - P reference gate driven from p2 by a source follower with no DC path from p2; N cells at
+       gm/ID 9.4 and every cell as two L = 20 halves in the common-centroid arrangement stated for
+       the layout: -0.28 % at tt. Three attempts and a Pelgrom analysis (``doc/attempts/unit_mismatch.md``)
+       show that 0.1 % needs about 345 000 um2 of mirror gates, so the row stays missed and listed.
+     - ``units`` with 30 samples at tt (row ``unit_mismatch``), printing ``gain_pct`` and
+       ``spread_pct``; ``bank_loop`` at every corner (row ``stability_bank``).
+   * - V4
+     - Supply ripple moved the code by 2 LSB at ss_cold on the landed schematic. The .ac transfer
+       from vdda showed the bias lines far over their budget (vxn 13 %, vcn 6 %, vcp 6 %, vin_ref
+       6 % against 0.1 and 0.2 %), and, once the bank's P reference was driven by a follower with
+       its 40 pF to vssa, every source unit moving by 9 uA per volt of ripple (16 LSB).
+     - major
+     - The follower's capacitor goes to vdda and the unit gates' filter is 30 kohm, so a source unit
+       moves by 0.9 uA per volt at ss_cold (the bench reads 4 LSB at ss_cold). The remaining paths
+       (the source units' cascode nodes, vxn, vcn, vrst) are not mended; the row stays on
+       ``signoff/pending`` with its attempts in ``doc/attempts/supply_ripple.md``.
+     - ``ripple`` at both phases at every corner, extracted quad; ``psrr`` (.ac transfer at 1.1 MHz
+       to the held gates, bias lines and iin) at every corner.
+   * - V5
+     - A P copier does not recover in one coarse step from a gate at vdda, and an input that falls
+       through U between the b1 compare and the end of sampling sends the residues below zero, so
+       copies of zero or negative current leave gates at the rails. The first frame after reset
+       also read 4 to 6 LSB high (R3).
+     - major
+     - The idle cycles c29 to c38 refresh every copier with U (N1, N2 twice each, P1, P2 three
+       times each), and reset enters at c28, so every frame starts from held currents in range and
+       the first frame after reset is valid.
+     - ``recovery`` at every corner: 30 uA (must read 1023), 0 A (must read 0) and 11 uA stepped to
+       9 uA after b1, each followed by code 409 (rows ``recovery_code`` and ``overrange_code``).
+   * - V6
+     - Start-up: the first bank's P reference needed about 145 us after a vdda ramp, because its
+       amplifier slewed 35 pF of mirror gates with 0.13 uA, and iref overshot to 1.2 V while the N
+       cascodes were off.
+     - major
+     - Follower-driven P reference, a start-up path round the reference cascodes, 8 uA cascode
+       bias generators. The power-on reset must hold rst_n 10 us after vdda is final (X1), and after
+       a late iref codes are valid from the first frame that starts 15 us later.
+     - ``startup`` at every corner in both cases (row ``startup_code``), unit settling from
+       bank-only runs.
+   * - V7
+     - The copy bench took its biases, dumps and clamp from ideal stand-ins, and the stability bench
+       held the deliverers' gates at fixed voltages, so neither judged a block beside its real
+       neighbours nor a loop at the currents that it carries.
+     - minor
+     - Both benches bias from ``lescad_bank``. Copy takes its input through ``lescad_input`` and its
+       clamp from ``lescad_comparator``. Stability sets each deliverer at 10 and 20 uA from its own
+       coarse step, holds the gates through 10 Mohm, loads it with a real sampler and takes the N
+       regulation loop against the output device's gm.
+     - ``copy`` and ``stability`` at every corner.
+   * - V8
+     - A checkout under a path with a capital letter loaded no sequencer, because ngspice lowercases
+       the d_cosim path, and the convert bench reported only that valid was not asserted.
+     - minor
+     - The bench links the compiled sequencer into its run folder under a lowercase name, refuses a
+       missing or empty file and fails on "Unable to open input file".
+     - ``tests/test_sequencer.py``.
+   * - V9
+     - The ideal-sine known answer was given as 61.9 dB, the full-scale figure; at -0.5 dBFS it is
+       61.46 dB.
+     - minor
+     - The test holds the quantizer to 61.46 +- 0.3 dB with the same input.
+     - ``tests/test_measure.py``.
+   * - W1
+     - With Mf diode-connected in the coarse step, an N copier with its gates at vssa held +3.7 uA
+       (tt) to +26 uA (ss_cold) after sampling 10 uA: with Mc off the N amplifier drives gk to
+       ground, the diode loop overshoots while it slews back, and the fine step can lower the
+       current only by Mf's share. P copiers from a gate at 0 V held -0.3 to -1.3 uA.
+     - critical
+     - The refresh in the idle cycles (V5) brings every copier back to U before each frame; a copier
+       is never asked to recover from a rail within a frame.
+     - ``recovery`` at every corner.
+   * - W2
+     - A 0.4 pF fine gate left 14 to 25 nA of the coarse error at 10 uA (the bus is inside the fine
+       loop), and code 23 read 24 at ff_hot.
+     - critical
+     - The fine gate stays at 0.1 pF.
+     - ``copy`` at 10 uA at every corner (``error_10u_pct``).
+   * - W3
+     - The noise stays over budget with the change (9.1 nA at ff_hot), and the noise bench failed at
+       its first operating point at ss_cold.
+     - major
+     - Each step of the noise bench's set-up is settled in time from the one before, after a supply
+       ramp, and the sampler's held coarse gate is trimmed so that the DC fine gate matches the
+       set-up. The noise row stays listed with its attempts.
+     - ``noise`` at every corner.
+   * - W4
+     - On the extracted quad, d's swing between the fine step and delivery couples into the held
+       gates through the gate switches' own drain-to-source capacitance and the wiring: +0.10 %
+       (N, tt) and +0.17 % (N, ff_hot) copy error after the change.
+     - major
+     - Held-gate tracks shielded by the memory's supply and kept away from moving nets in the
+       layout script; what remains is recorded with the extracted copy figures.
+     - ``copy`` on the extracted quad at every corner (``signoff/lescad_quad.toml``).
+   * - W5
+     - S3 at minimum width with a dummy of the same width over-compensated: +5 to +13 nA (N),
+       -8 to -16 nA (P).
+     - major
+     - S3 0.84 um with a 0.47 um (N) or 0.44 um (P) dummy.
+     - ``copy`` at every corner.
+   * - W6
+     - The long N memory raised its gate by 31 to 59 mV; bus_a at ss_cold reaches 0.73 V (0.82 V
+       at 25 uA) against the input cascode's 0.75 V, and S3 and S4 keep 105 to 114 mV of overdrive
+       at fs and -40 C.
+     - minor
+     - Recorded in ``doc/headroom.md``; code 1000 converts at fs and sf at -40 C.
+     - ``convert`` prints ``min_overdrive_mv``; the crossing runs (``doc/crossings.md``).
+   * - W7, W8
+     - S5 duplicated S3, and the vf replicas, the reset-level replicas and the benches still
+       followed the landed copier.
+     - minor
+     - S5 removed (S3 follows S1's phase), vf replicas removed, reset-level replicas rescaled to the
+       new memories, benches updated.
+     - ``convert``, ``copy``, ``stability`` at every corner.
+   * - X1
+     - Without the priming frame, the first code after a vdda ramp read 994 for code 1000 at
+       ss_cold: the first frame started 6.5 us after vdda was final, while the units need 9.1 us.
+     - critical
+     - The power-on reset holds rst_n 10 us after vdda is final (a rule of the datasheet).
+     - ``startup`` at every corner (row ``startup_code``).
+   * - X2
+     - The bank benches and the start-up bench still connected vfn and vfp, and the planted copier
+       fault no longer applied.
+     - major
+     - Benches updated; the planted fault regenerated against the present copier.
+     - ``bank_loop``, ``units``, ``startup``; the ``faults`` check.
+   * - X3
+     - The fine loop now removes the coarse error only 7 to 9 times (unity gain 5 to 8 MHz N, 3 to
+       14 MHz P), against the plan's 200; a coarse step that just met its own 1 % budget would leave
+       0.1 % at ss_cold. Today's copies settle because the coarse error and S4's injection are small.
+     - major
+     - The coarse step, S4's injection included, must stay within 0.2 % at every corner; the copy
+       bench measures the outcome. A bench case with a deliberate 1 % coarse offset is not built.
+     - ``copy`` at 10 and 20 uA at every corner.
+   * - X4
+     - After a frame whose input steps from 11 to 9 uA, P2's first refresh overshoots at ss_cold and
+       leaves bus_b at 1.39 V for P1's second refresh; the next frame read 25 for code 23.
+     - minor
+     - A third refresh of each P copier in c37 and c38, where bus_b is idle.
+     - ``recovery`` at every corner.
+   * - X5
+     - The quad's estimated wire loads were deleted with its schematic's ideal elements, so runs on
+       the schematic see a lighter bus.
+     - minor
+     - The quad is simulated as extracted in both configurations, so its wiring comes from the
+       extraction; the inter-block loads stay in ``lescad_adc``.
+     - Every bench of ``signoff/lescad.toml``.
+   * - X6
+     - Design notes, the bus window and the README still described the landed copier.
+     - minor
+     - Updated with this change.
+     - Reading.
