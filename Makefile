@@ -4,7 +4,7 @@ PYTHON ?= python3
 BUILD := build
 CODE_IN ?= 409
 
-.PHONY: all sim tables layout convert test pytest signoff clean
+.PHONY: all sim tables layout convert crossings test pytest signoff clean
 
 all: sim
 
@@ -28,6 +28,12 @@ convert: sim
 	@mkdir -p $(BUILD)
 	-signoff sim signoff/lescad.toml convert --corner tt --at code_in=$(CODE_IN) | tee $(BUILD)/convert.log
 	@grep -q "code=[0-9]" $(BUILD)/convert.log || { echo "convert: no code was printed"; exit 1; }
+
+# Each block's shortest bench at every crossing, outside CI: about two hours of CPU, two runs at a time
+CROSSINGS_OUT ?= build/crossings/runs
+
+crossings: sim
+	$(PYTHON) tools/crossings.py --out $(CROSSINGS_OUT)
 
 pytest:
 	$(PYTHON) -m unittest discover -s tests -v
