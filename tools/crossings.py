@@ -55,13 +55,14 @@ SHOWN = {
 }
 
 # Runs without mismatch leave the 3-sigma rows out, and the noise bench has no row. Their
-# nominal figures are held to the row's limit or the noise budget, and say so.
+# nominal figures are held to the row's limit or the noise budget, and the copy bench's
+# edge gaps to the 0.5 ns between driver classes; the table says which.
 REFERENCE = {
-    "units": [(f"error_u{unit}_pct", -0.1, 0.1, "unit_mismatch limit, nominal units") for unit in range(6)],
-    "offset": [("offset_na", -29.0, 29.0, "comparator_offset limit, nominal comparator"),
-               ("offset_b_na", -29.0, 29.0, "comparator_offset limit, nominal comparator")],
-    "noise": [("input_referred_na", None, 7.5, "input-referred noise budget"),
-              ("comparator_na", None, 2.0, "comparator noise budget")],
+    "copy": [(["s3_gap_ns", "class3_gap_ns"], 0.5, None, "edge-class rule")],
+    "units": [([f"error_u{unit}_pct" for unit in range(6)], -0.1, 0.1, "unit_mismatch limit, nominal units")],
+    "offset": [(["offset_na", "offset_b_na"], -29.0, 29.0, "comparator_offset limit, nominal comparator")],
+    "noise": [(["input_referred_na"], None, 7.5, "input-referred noise budget"),
+              (["comparator_na"], None, 2.0, "comparator noise budget")],
 }
 
 ROW_LINE = re.compile(r"^row (\S+), ([^:]+): (.*)$")
@@ -192,16 +193,17 @@ def judge_rows(stdout, rows, pending):
 
 def judge_reference(bench, figures):
     checks = []
-    for figure, low, high, about in REFERENCE.get(bench, []):
-        if figure not in figures:
+    for names, low, high, about in REFERENCE.get(bench, []):
+        present = [name for name in names if name in figures]
+        if not present:
             continue
-        value = figures[figure]
-        inside = (low is None or value >= low) and (high is None or value <= high)
-        checks.append(dict(figure=figure, value=value, low=low, high=high, about=about, inside=inside))
+        outside = [name for name in present
+                   if (low is not None and figures[name] < low) or (high is not None and figures[name] > high)]
+        checks.append(dict(figures=present, low=low, high=high, about=about, outside=outside))
     return checks
 
 
-def simulate(run, crossing, out_root, rows, pending, commit):
+def simulate(run, crossing, out_root, commit):
     key = run_key(run, crossing)
     folder = os.path.join(out_root, key.replace("@", "_at_"))
     command = ["signoff", "sim", CONFIG, run["bench"], "--corner", crossing, "-j", "1", *run["options"],
@@ -210,48 +212,43 @@ def simulate(run, crossing, out_root, rows, pending, commit):
     say(f"crossings: start {key}")
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     minutes = (datetime.datetime.now(datetime.timezone.utc) - started).total_seconds() / 60
-    with open(os.path.join(out_root, key.replace("@", "_at_") + ".out"), "w") as handle:
+    with open(folder + ".out", "w") as handle:
         handle.write(result.stdout + result.stderr)
-
     figures, notes = read_figures(folder)
-    judged = judge_rows(result.stdout, rows, pending)
-    problems = [f"no figure {name} was printed" for name in SHOWN[run["bench"]] if name not in figures]
-    problems += [f"row {item['row']} not measured: {item['detail']}" for item in judged
-                 if item["state"] == "not measured"]
-    explained = any(item["state"] in ("pending", "missed", "stretch missed") for item in judged)
-    if result.returncode != 0 and not explained:
-        tail = (result.stdout + result.stderr).strip().splitlines()[-3:]
-        problems.append(f"signoff sim exited with {result.returncode}: " + " / ".join(tail))
-
-    record = dict(
+    return dict(
         key=key, bench=run["bench"], crossing=crossing, options=run["options"],
         command=" ".join(command[:command.index("-j")] + run["options"]),
         date=started.strftime("%Y-%m-%d"), minutes=round(minutes, 2), commit=commit[0], dirty=commit[1],
-        returncode=result.returncode, figures=figures, notes=notes, rows=judged,
-        reference=judge_reference(run["bench"], figures), problems=problems,
+        returncode=result.returncode, output=result.stdout + result.stderr, figures=figures, notes=notes,
     )
-    record["outcome"] = outcome(record)
-    say(f"crossings: done {key} in {minutes:.1f} min: {record['outcome']}")
+
+
+def judge(record, rows, pending):
+    """Rows, nominal limits and problems of one run, and its outcome."""
+    judged = judge_rows(record["output"], rows, pending)
+    figures = record["figures"]
+    problems = [f"no figure {name} was printed" for name in SHOWN[record["bench"]] if name not in figures]
+    problems += [f"row {item['row']} not measured: {item['detail']}" for item in judged
+                 if item["state"] == "not measured"]
+    explained = any(item["state"] in ("pending", "missed", "stretch missed") for item in judged)
+    if record["returncode"] != 0 and not explained:
+        lines = [line for line in record["output"].strip().splitlines() if not line.startswith("Not a sign-off")]
+        reason = re.sub(r"; see /\S+$", "", lines[-1]) if lines else "no output"
+        problems.insert(0, f"signoff sim exited with {record['returncode']}: {reason}")
+    record.update(rows=judged, reference=judge_reference(record["bench"], figures), problems=problems)
+    missed = [item for item in judged if item["state"] == "missed"]
+    missed += [item for item in record["reference"] if item["outside"]]
+    record["outcome"] = "failed to run" if problems else "missed" if missed else "met"
     return record
-
-
-def outcome(record):
-    if record["problems"]:
-        return "failed to run"
-    missed = [item for item in record["rows"] if item["state"] == "missed"]
-    missed += [item for item in record["reference"] if not item["inside"]]
-    return "missed" if missed else "met"
 
 
 def broken(run, crossing, commit, error):
     """Record of a run whose results could not be read."""
-    key = run_key(run, crossing)
-    say(f"crossings: {key} could not be read: {error}")
-    return dict(key=key, bench=run["bench"], crossing=crossing, options=run["options"],
+    return dict(key=run_key(run, crossing), bench=run["bench"], crossing=crossing, options=run["options"],
                 command=" ".join(["signoff", "sim", CONFIG, run["bench"], "--corner", crossing, *run["options"]]),
                 date=datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d"), minutes=0,
-                commit=commit[0], dirty=commit[1], returncode=None, figures={}, notes={}, rows=[],
-                reference=[], problems=[f"results could not be read: {error}"], outcome="failed to run")
+                commit=commit[0], dirty=commit[1], returncode=-1,
+                output=f"results could not be read: {error}", figures={}, notes={})
 
 
 def number(value):
@@ -278,7 +275,7 @@ def limit_text(low, high):
 
 def met_cell(record):
     if record["problems"]:
-        return "failed to run: " + "; ".join(record["problems"])
+        return "**failed to run**: " + record["problems"][0]
     parts = []
     for item in record["rows"]:
         if item["state"] == "missed":
@@ -290,15 +287,20 @@ def met_cell(record):
         elif item["state"] == "stretch missed":
             parts.append(f"stretch {item['row']} missed")
     for item in record["reference"]:
-        verdict = "within" if item["inside"] else "**outside**"
-        parts.append(f"{item['figure']} {verdict} {limit_text(item['low'], item['high'])} ({item['about']})")
+        limit = limit_text(item["low"], item["high"])
+        if item["outside"]:
+            parts.append(f"**outside** {limit}: {', '.join(item['outside'])} ({item['about']})")
+        else:
+            parts.append(f"within {limit} ({item['about']})")
     return "; ".join(parts) if parts else "no row applies"
 
 
 def table(records):
-    order = {crossing["name"]: index for index, crossing in enumerate(CROSSINGS)}
-    records = sorted(records, key=lambda item: (list(SHOWN).index(item["bench"]), item["key"].split("@")[0],
-                                                order.get(item["crossing"], 99)))
+    crossings = [crossing["name"] for crossing in CROSSINGS]
+    runs = [run_key(run, "") for run in RUNS]
+    benches = list(SHOWN)
+    records = sorted(records, key=lambda item: (benches.index(item["bench"]), runs.index(item["key"].split("@")[0] + "@"),
+                                                crossings.index(item["crossing"])))
     lines = ["| Bench | Crossing | Figures | Met | Run |", "|---|---|---|---|---|"]
     for record in records:
         bench = record["bench"] + "".join(f" {option}" for option in record["options"] if "=" in option)
@@ -367,6 +369,7 @@ def main():
         with open(results_path) as handle:
             saved = {record["key"]: record for record in json.load(handle)}
 
+    rows, pending = load_rows(), load_pending()
     if not args.doc_only:
         names = [crossing["name"] for crossing in CROSSINGS]
         for name in args.crossing or []:
@@ -379,7 +382,6 @@ def main():
 
         # write and validate the scratch configuration
         write_config()
-        rows, pending = load_rows(), load_pending()
         commit = design_commit()
         out_root = os.path.abspath(args.out)
         os.makedirs(out_root, exist_ok=True)
@@ -390,22 +392,22 @@ def main():
 
         # run, saving each result as it arrives
         with ThreadPoolExecutor(max_workers=args.jobs) as pool:
-            futures = {pool.submit(simulate, run, name, out_root, rows, pending, commit): (run, name)
-                       for run, name in jobs}
+            futures = {pool.submit(simulate, run, name, out_root, commit): (run, name) for run, name in jobs}
             for future in as_completed(futures):
                 run, name = futures[future]
                 try:
                     record = future.result()
                 except (OSError, ValueError, KeyError) as error:
                     record = broken(run, name, commit, error)
-                with print_lock:
-                    saved[record["key"]] = record
-                    with open(results_path, "w") as handle:
-                        json.dump(list(saved.values()), handle, indent=1)
+                judge(record, rows, pending)
+                say(f"crossings: done {record['key']} in {record['minutes']:.1f} min: {record['outcome']}")
+                saved[record["key"]] = record
+                with open(results_path, "w") as handle:
+                    json.dump(list(saved.values()), handle, indent=1)
 
     if not saved:
         raise SystemExit("crossings: no results to write")
-    records = list(saved.values())
+    records = [judge(record, rows, pending) for record in saved.values()]
     write_doc(records)
     failed = [record["key"] for record in records if record["outcome"] == "failed to run"]
     missed = [record["key"] for record in records if record["outcome"] == "missed"]
