@@ -20,13 +20,20 @@ DOC = "doc/crossings.md"
 
 # Passives stay typical unless a crossing names them.
 CROSSINGS = [
-    dict(name="ss_hot_1v62", process="ss", vdd=1.62, temp=125),
-    dict(name="ff_hot_1v62", process="ff", vdd=1.62, temp=125),
-    dict(name="ff_cold_1v98", process="ff", vdd=1.98, temp=-40),
-    dict(name="sf_cold_1v62", process="sf", vdd=1.62, temp=-40),
-    dict(name="fs_cold_1v62", process="fs", vdd=1.62, temp=-40),
-    dict(name="ss_cold_rc_low", process="ss", vdd=1.62, temp=-40, res="low", cap="low"),
-    dict(name="ff_hot_rc_high", process="ff", vdd=1.98, temp=125, res="high", cap="high"),
+    dict(name="ss_hot_1v62", process="ss", vdd=1.62, temp=125,
+         about="least switch overdrive with the most leakage"),
+    dict(name="ff_hot_1v62", process="ff", vdd=1.62, temp=125,
+         about="lowest bus levels with the least supply"),
+    dict(name="ff_cold_1v98", process="ff", vdd=1.98, temp=-40,
+         about="fastest edges, so the least time between driver classes"),
+    dict(name="sf_cold_1v62", process="sf", vdd=1.62, temp=-40,
+         about="N and P windows on each bus pulled apart"),
+    dict(name="fs_cold_1v62", process="fs", vdd=1.62, temp=-40,
+         about="N and P windows on each bus pulled apart the other way"),
+    dict(name="ss_cold_rc_low", process="ss", vdd=1.62, temp=-40, res="low", cap="low",
+         about="ss_cold with the passives of ff_hot"),
+    dict(name="ff_hot_rc_high", process="ff", vdd=1.98, temp=125, res="high", cap="high",
+         about="ff_hot with the passives of ss_cold"),
 ]
 
 # The longest runs go first, so that the two workers finish together.
@@ -84,11 +91,15 @@ def git(*args):
     return result.stdout.strip()
 
 
+DESIGN_PATHS = ["spice", "benches", "rtl", "signoff", "lescad"]
+
+
 def design_commit():
-    """HEAD, and whether the design's sources differ from it."""
+    """HEAD, the last commit that changed the design, and whether the worktree differs from HEAD there."""
     head = git("rev-parse", "--short=12", "HEAD")
-    changed = git("status", "--porcelain", "--", "spice", "benches", "rtl", "signoff", "lescad")
-    return head, bool(changed)
+    last = git("log", "-1", "--format=%h", "--", *DESIGN_PATHS)
+    changed = git("status", "--porcelain", "--", *DESIGN_PATHS)
+    return head, bool(changed), last
 
 
 def load_rows():
@@ -131,6 +142,8 @@ def write_config():
     for crossing in CROSSINGS:
         lines.append("[[corner]]")
         for key, value in crossing.items():
+            if key == "about":
+                continue
             lines.append(f"{key} = {toml_value(value)}")
         lines.append(f"params = {{vddd = {crossing['vdd']}}}")
         lines.append("")
@@ -219,7 +232,7 @@ def simulate(run, crossing, out_root, commit):
         key=key, bench=run["bench"], crossing=crossing, options=run["options"],
         command=" ".join(command[:command.index("-j")] + run["options"]),
         date=started.strftime("%Y-%m-%d"), minutes=round(minutes, 2), commit=commit[0], dirty=commit[1],
-        returncode=result.returncode, output=result.stdout + result.stderr, figures=figures, notes=notes,
+        design=commit[2], returncode=result.returncode, output=result.stdout + result.stderr, figures=figures, notes=notes,
     )
 
 
@@ -247,7 +260,7 @@ def broken(run, crossing, commit, error):
     return dict(key=run_key(run, crossing), bench=run["bench"], crossing=crossing, options=run["options"],
                 command=" ".join(["signoff", "sim", CONFIG, run["bench"], "--corner", crossing, *run["options"]]),
                 date=datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d"), minutes=0,
-                commit=commit[0], dirty=commit[1], returncode=-1,
+                commit=commit[0], dirty=commit[1], design=commit[2], returncode=-1,
                 output=f"results could not be read: {error}", figures={}, notes={})
 
 
@@ -310,18 +323,19 @@ def table(records):
 
 
 def crossing_table():
-    lines = ["| Crossing | Process | vdda and vddd (V) | Temperature (C) | Resistors and capacitors |",
-             "|---|---|---|---|---|"]
+    lines = ["| Crossing | Process | vdda and vddd (V) | Temperature (C) | Resistors and capacitors | Stresses |",
+             "|---|---|---|---|---|---|"]
     for crossing in CROSSINGS:
         passives = crossing.get("res", "typical")
         lines.append(f"| {crossing['name']} | {crossing['process']} | {crossing['vdd']} | {crossing['temp']} | "
-                     f"{passives} |")
+                     f"{passives} | {crossing['about']} |")
     return "\n".join(lines)
 
 
 def results_section(records):
-    commits = sorted({(record["commit"], record["dirty"]) for record in records})
-    described = ", ".join(f"{commit}{' with uncommitted changes' if dirty else ''}" for commit, dirty in commits)
+    commits = sorted({(record["commit"], record["dirty"], record["design"]) for record in records})
+    described = ", ".join(f"{commit} (design last changed in {design}{', with uncommitted changes' if dirty else ''})"
+                          for commit, dirty, design in commits)
     dates = sorted({record["date"] for record in records})
     span = dates[0] if len(dates) == 1 else f"{dates[0]} to {dates[-1]}"
     failed = sum(record["outcome"] == "failed to run" for record in records)
