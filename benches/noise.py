@@ -22,8 +22,8 @@ NOISE_SWEEP = "dec 20 1 10g"
 INTEGRATION_NS = 52.5
 # the fine loop runs from S4 opening at the falling edge to S3 opening at the next rising edge
 FINE_NS = 61.0
-# the bank's references start within about 20 us of a supply ramp
-START_US = 25
+# settling after the operating point of the parked converter
+START_US = 1
 
 SWITCHES = [f"{copier}_s{k}" for copier in ("n1", "n2", "p1", "p2") for k in (1, 2, 3, 4, 6)]
 OTHERS = ["snk0_a", "snk1_a", "snk2_a", "src0_a", "src0_b", "src1_b", "src2_b", "in_a",
@@ -146,7 +146,7 @@ def settle_run(name, common, state, held, vdd, workdir, start=None, currents=Non
 
     ngspice's op on this netlist can settle on another solution, or fail, when
     the switches change, so each step is settled in time instead: START_US
-    after a 1 us ramp of the supply and the reference, or stop_ns from the
+    after the operating point of the parked converter, or stop_ns from the
     step before.
     """
     # While settling, a held gate is held through 100 kohm, so that it reaches its level in
@@ -158,10 +158,6 @@ def settle_run(name, common, state, held, vdd, workdir, start=None, currents=Non
             holders[f"{copier}_{gate}"] = "1t" if sampling else "100k"
     lines = fixed_deck(common, state, held, None, vdd, currents, holders)
     if start is None:
-        # ramp the supply and the reference, so that the first point is the trivial one at zero
-        lines = [f"vsupply vdda 0 pwl(0 0 1u {vdd})" if line.startswith("vsupply ") else
-                 "ireference vdda iref pwl(0 0 1u 20u)" if line.startswith("ireference ") else line
-                 for line in lines]
         analysis = f"tran 10n {START_US}u {START_US - 0.02:.2f}u"
     else:
         lines += [f".ic v({node})={level:.9g}" for node, level in start.items()]
@@ -179,10 +175,17 @@ def initial_holds(vdd):
 
 
 def power_up(common, vdd, workdir):
-    """Every copier parked, settled from a supply ramp."""
-    print(f"noise: power-up, {START_US} us", flush=True)
+    """Every copier parked, settled from the operating point, with the bank checked to be running."""
+    print(f"noise: parked converter, {START_US} us from its operating point", flush=True)
     parked = controls({c: "park" for c in COPIERS})
-    return settle_run("power_up", common, parked, initial_holds(vdd), vdd, workdir)
+    levels = settle_run("power_up", common, parked, initial_holds(vdd), vdd, workdir)
+    # the P reference's follower must conduct and the bias diodes must carry current
+    follower = levels["xadc.xbank.p2"] - levels["xadc.xbank.vgp"]
+    if follower < 0.3 or levels["xadc.vbn"] < 0.4 or levels["xadc.vbp"] > vdd - 0.4:
+        raise spicedata.SimulationError(
+            f"the bank did not start: p2 - vgp {follower:.3f} V, vbn {levels['xadc.vbn']:.3f} V, "
+            f"vbp {levels['xadc.vbp']:.3f} V")
+    return levels
 
 
 def setup(case, common, naming, vdd, workdir, start):
