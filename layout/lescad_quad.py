@@ -44,7 +44,9 @@ TRUNK = 0.34         # met3 trunk
 TRUNK_PITCH = 0.72
 STACK_M3 = 0.50      # met3 pad under a capacitor's via3, 0.24 um2 at least
 TAB_M4 = 0.48
-TAB_CLEAR = 1.5      # trunk to a held capacitor's tab
+HELD_CLEAR = 1.5     # trunk of another net to a cell that holds a held net
+PASS_CLEAR = 1.20    # held trunk to the cells beside its passage, with a guard between
+EDGE = 4             # spare trunk columns beyond the widest row
 MARGIN = 0.40        # row edge to the nearest track edge
 CAP_MARGIN = 1.50    # capacitor edge to the nearest track: capm.2b_a keeps other met3 1.2 um from a bottom plate
 MIN_CHANNEL = 1.40   # nwell spacing across an empty channel
@@ -55,6 +57,7 @@ MIN_ALLC = 0.26      # below this length the kit interleaves gate contacts, so f
 GAP_N = 0.60         # between two nfet cells
 GAP_WELL = 1.40      # next to a cell with its own nwell
 GAP_CAP = 1.40       # between two capacitors: bottom plates 1.2 um apart
+PASSAGE = 3.60       # between two memories: room for a held trunk and its guards on any column
 
 
 def snap(value):
@@ -157,13 +160,25 @@ def flatten(circuits, top):
 # Floorplan. A row lists the left half from the axis outward; "mirror" puts the other member's
 # devices on the right, "centroid" the same ones, which interleaves split devices ABBA. A device
 # named in several places is split among them. A flipped pair has its gates below its diffusions,
-# so the quad is symmetric about the channel that holds the buses.
+# so the quad is symmetric about the channel that holds the buses; a flipped row turns over once more.
+# Capacitors face the side where their row's diffusions leave. Cells line up on that side too, or on
+# their gate side in a row beside taller capacitors, where the moving nets then leave on short stubs.
+# Cells with their guard rings towards the axis put a body stub between the members' held stubs.
+#
+# The memories' gates leave into the outer channel of each pair, which holds nothing but held gates,
+# and the gate switches turn their held diffusions and the capacitors' tabs towards the memories, so
+# the cascode drain d and the gate lines leave on the far side. Each held net crosses the memory row
+# once, in a passage between two cells, so no moving net shares a channel with a held one.
 
 @dataclass
 class Row:
     name: str
     mode: str
     left: str
+    flip: bool = False
+    passages: bool = False
+    gate_side: bool = False
+    rings_in: bool = False
 
 
 @dataclass
@@ -174,24 +189,22 @@ class Plan:
 
 FLOORPLAN = {
     "lescad_copier_n": Plan(False, [
-        Row("capacitors", "mirror", "1.xcgf 1.xcgc 1.xcgk"),
-        Row("gate switches", "mirror", "1.xs3 1.xs3d 1.xs5 1.xlf 1.xs4d 1.xs4 1.xlc"),
-        Row("memories", "centroid", "2.xmf 1.xmf 2.xmc 1.xmc"),
-        Row("amplifier", "mirror", "1.xmk 1.xnb 1.xna 1.xpb 1.xpa 1.xpt"),
+        Row("memories", "centroid", "2.xmf 1.xmf 2.xmc 1.xmc", passages=True),
+        Row("gate switches", "mirror", "1.xs3 1.xs3d 1.xlf 1.xcgf 1.xs4 1.xs4d 1.xlc 1.xcgc", flip=True, gate_side=True, rings_in=True),
+        Row("amplifier", "mirror", "1.xmk 1.xnb 1.xna 1.xpb 1.xpa 1.xpt 1.xcgk"),
         Row("bus switches", "mirror", "1.xs1n 1.xs1p 1.xs2n 1.xs2p 1.xs6n"),
     ]),
     "lescad_copier_p": Plan(True, [
         Row("bus switches", "mirror", "1.xs2n 1.xs2p 1.xs1n 1.xs1p 1.xs6n 1.xs6p"),
-        Row("amplifier", "mirror", "1.xmk 1.xma 1.xnl"),
-        Row("memories", "centroid", "2.xmf 1.xmf 2.xmc 1.xmc"),
-        Row("gate switches", "mirror", "1.xs3 1.xs3d 1.xs5 1.xlf 1.xs4d 1.xs4 1.xlc"),
-        Row("capacitors", "mirror", "1.xcgf 1.xcgc 1.xcgk"),
+        Row("amplifier", "mirror", "1.xmk 1.xma 1.xnl 1.xcgk"),
+        Row("gate switches", "mirror", "1.xs3 1.xs3d 1.xlf 1.xcgf 1.xs4 1.xs4d 1.xlc 1.xcgc", flip=True, gate_side=True, rings_in=True),
+        Row("memories", "centroid", "2.xmf 1.xmf 2.xmc 1.xmc", passages=True),
     ]),
 }
 
 # Held gates: the top plates of these capacitors. A few tenths of a femtofarad from a moving net shift
-# a 20 uA copy by 0.1 %, so a held net runs between tracks of its capacitor's bottom-plate net, its
-# tab comes straight down to the channel with the rest of the net, and other trunks go round it.
+# a 20 uA copy by 0.1 %, so a held net runs between tracks of its capacitor's bottom-plate net, and
+# trunks of other nets keep clear of every cell that holds it.
 HELD = ("xcgc", "xcgf")
 
 
@@ -383,20 +396,25 @@ def spacing(one, other):
     return GAP_WELL if one.well or other.well else GAP_N
 
 
-def place_row(row_slots, devices, geometries, parts, flipped):
+def place_row(row_slots, devices, geometries, parts, flipped, passages=False, rings_in=False):
     """Cells of one row with x set, as [Placed]; y is set later."""
     left, right = [], []
     for member, name, mirrored in row_slots:
         device = devices[member][name]
         for shape in shapes_of(device, parts[member, name]):
-            (right if mirrored else left).append(Placed(geometries[shape], 0.0, 0.0, mirrored, flipped and not device.is_cap, device))
-    edge = spacing(left[-1].geometry, right[0].geometry) / 2 if left and right else 0.0
+            one = Placed(geometries[shape], 0.0, 0.0, mirrored != rings_in, flipped and not device.is_cap, device)
+            (right if mirrored else left).append(one)
+
+    def gap(one, other):
+        return max(spacing(one, other), PASSAGE) if passages else spacing(one, other)
+
+    edge = gap(left[-1].geometry, right[0].geometry) / 2 if left and right else 0.0
 
     # Walk outward from the axis on each side
     reach, previous = edge, None
     for one in right:
         if previous:
-            reach += spacing(previous, one.geometry)
+            reach += gap(previous, one.geometry)
         x0, _, x1, _ = one.rect(one.geometry.box)
         one.x = snap(reach - x0)
         reach = one.x + x1
@@ -404,7 +422,7 @@ def place_row(row_slots, devices, geometries, parts, flipped):
     reach, previous = edge, None
     for one in reversed(left):
         if previous:
-            reach += spacing(previous, one.geometry)
+            reach += gap(previous, one.geometry)
         x0, _, x1, _ = one.rect(one.geometry.box)
         one.x = snap(-reach - x1)
         reach = -(one.x + x0)
@@ -486,26 +504,53 @@ class Channel:
         return max(MIN_CHANNEL, self.extra_top + self.extra_bottom + 2 * MARGIN + self.count * PITCH)
 
 
-def free_column(columns, preferred, net, first, last, trunks, channels, quiet, supplies, avoid):
-    """The free column nearest the preferred x, or None."""
+def clashes(x, net, first, last, taken, channels, quiet, supplies):
+    """Whether a trunk of net at x over channels first to last meets another trunk or a capacitor stack."""
     reach = TRUNK / 2 + 0.3
+    for other, (ox, ofirst, olast) in taken:
+        # A held gate's trunk keeps its neighbouring columns free of all but the supplies
+        apart = 2 * TRUNK_PITCH if (net in quiet or other in quiet) and not {net, other} & supplies else TRUNK_PITCH
+        if abs(x - ox) < apart - 1e-6 and ofirst <= last and first <= olast:
+            return True
+    return any(x0 - reach < x < x1 + reach for index in range(first, last + 1) for x0, x1 in channels[index].blocked)
+
+
+def free_column(columns, preferred, net, first, last, trunks, guards, channels, quiet, supplies, avoid):
+    """The free column nearest the preferred x, or None. A held trunk also needs both columns beside it
+    for its guards."""
+    taken = list(trunks.items()) + [(supply, (x, gfirst, glast)) for x, gfirst, glast, supply, _ in guards]
     for x in sorted(columns, key=lambda column: (abs(column - preferred), column)):
-        if any(x0 < x < x1 for x0, x1 in avoid):
+        if any(x0 < x < x1 for x0, x1 in avoid) or clashes(x, net, first, last, taken, channels, quiet, supplies):
             continue
-        clash = False
-        for other, (ox, ofirst, olast) in trunks.items():
-            # A held gate's trunk keeps its neighbouring columns free of all but the supplies
-            apart = 2 * TRUNK_PITCH if (net in quiet or other in quiet) and not {net, other} & supplies else TRUNK_PITCH
-            if abs(x - ox) < apart - 1e-6 and ofirst <= last and first <= olast:
-                clash = True
-        if clash or any(x0 - reach < x < x1 + reach for index in range(first, last + 1) for x0, x1 in channels[index].blocked):
+        beside = [x - TRUNK_PITCH, x + TRUNK_PITCH] if net in quiet else []
+        if any(clashes(column, "", first, last, taken, channels, (), ()) for column in beside):
             continue
         return x
     return None
 
 
-def place_trunks(channels, left, right, quiet, supplies):
-    """{net: (x, first channel, last channel)} for every net in more than one channel, and for every shield net."""
+def keep_out(net, rows, quiet, supplies):
+    """x-intervals that a trunk of net may not take through the rows it passes. Every trunk keeps clear of
+    the capacitors. A held trunk passes only between cells; any other trunk but a supply's keeps clear of
+    the cells that hold a held net."""
+    avoid = []
+    for cells in rows:
+        for x0, x1, nets, is_cap in cells:
+            if is_cap:
+                clear = CAP_MARGIN
+            elif net in quiet:
+                clear = PASS_CLEAR
+            elif net not in supplies and nets & quiet:
+                clear = HELD_CLEAR
+            else:
+                continue
+            avoid.append((x0 - clear - TRUNK / 2, x1 + clear + TRUNK / 2))
+    return avoid
+
+
+def place_trunks(channels, columns, quiet, supplies, obstacles):
+    """{net: (x, first channel, last channel)} for every net in more than one channel, and for every shield net,
+    and the guards [(x, first channel, last channel, supply, held net)] that flank each held trunk."""
     where = {}
     for index, channel in enumerate(channels):
         for pin in channel.pins:
@@ -515,27 +560,33 @@ def place_trunks(channels, left, right, quiet, supplies):
     shields = {shield for channel in channels for shield in channel.shielded.values()}
     wanted = sorted(((net, found) for net, found in where.items() if len(found) > 1 or net in shields),
                     key=lambda item: (item[0] not in quiet, -(max(item[1]) - min(item[1])), item[0]))
-    columns = [snap(n * TRUNK_PITCH) for n in range(math.ceil(left / TRUNK_PITCH), math.floor(right / TRUNK_PITCH) + 1)]
-    trunks = {}
+    trunks, guards = {}, []
     for net, found in wanted:
         first, last = min(found), max(found)
         preferred = statistics.median(x for xs in found.values() for x in xs)
 
-        # A moving net's trunk goes round the held tracks where it can
-        held = []
+        # A held trunk starts beside its own switches and capacitor, not at the axis of its split memory
+        if net in quiet:
+            preferred = statistics.median(min(found.values(), key=lambda xs: max(xs) - min(xs)))
+        avoid = keep_out(net, obstacles[first:last], quiet, supplies)
+
+        # A moving net's trunk goes round the held tracks too
         if net not in quiet and net not in supplies:
             for index in range(first, last + 1):
                 xs = [pin.x for pin in channels[index].pins if pin.net in quiet]
                 if xs:
-                    held.append((min(xs) - 1.0, max(xs) + 1.0))
-        for avoid in (held, []):
-            x = free_column(columns, preferred, net, first, last, trunks, channels, quiet, supplies, avoid)
-            if x is not None:
-                trunks[net] = (x, first, last)
-                break
-        else:
+                    avoid.append((min(xs) - 1.0, max(xs) + 1.0))
+        x = free_column(columns, preferred, net, first, last, trunks, guards, channels, quiet, supplies, avoid)
+        if x is None:
             sys.exit(f"layout: no column is free for the trunk of {net}")
-    return trunks
+        trunks[net] = (x, first, last)
+
+        # Flank a held trunk with trunks of its supply, which take the fringe field that would
+        # otherwise reach the gates of the cells beside its passage
+        if net in quiet:
+            supply = next(channel.shielded[net] for channel in channels if net in channel.shielded)
+            guards += [(snap(x + side * TRUNK_PITCH), first, last, supply, net) for side in (-1, 1)]
+    return trunks, guards
 
 
 def assign_tracks(channel, trunks, index, columns, quiet):
@@ -645,13 +696,13 @@ def order_tracks(channel, through):
             channel.tracks[key] = number
     channel.count = len(final)
 
-    # A shield covers the held tracks beside it and reaches its own trunk
+    # A shield covers the held tracks beside it, and the guards of their trunks, and reaches its own trunk
     for number, track in enumerate(final):
         if isinstance(track, tuple):
             beside = [spans[key] for key, other in channel.tracks.items() if abs(other - number) == 1 and key[0] in channel.shielded]
             x = through[track[1]]
-            x0 = min([x] + [span[0] - 0.6 for span in beside])
-            x1 = max([x] + [span[1] + 0.6 for span in beside])
+            x0 = min([x] + [span[0] - 0.6 - TRUNK_PITCH for span in beside])
+            x1 = max([x] + [span[1] + 0.6 + TRUNK_PITCH for span in beside])
             channel.shields.append((number, track[1], x0, x1))
     return set()
 
@@ -702,20 +753,12 @@ def draw_pin(cell, pin, y, vias):
 
 
 def routed_pins(placed_rows, quiet, cap_up):
-    """[(channel index, Pin)]. A held gate's capacitor sends its met4 tab past the rows between to the
-    channel that holds the rest of that net, so the held net needs no trunk."""
-    found, tabs = [], []
+    """[(channel index, Pin)], each pin in the channel on its own side of its row."""
+    found = []
     for index, placed in enumerate(placed_rows):
         for one in placed:
             for pin in pins_of(one, cap_up(index), quiet):
-                target = index if pin.up else index + 1
-                (tabs if pin.kind == "tab" else found).append((target, pin))
-    for target, pin in tabs:
-        if pin.net in quiet:
-            reached = [index for index, other in found if other.net == pin.net and (index < target if pin.up else index > target)]
-            if reached:
-                target = max(set(reached), key=lambda index: (reached.count(index), -abs(index - target)))
-        found.append((target, pin))
+                found.append((index if pin.up else index + 1, pin))
     return found
 
 
@@ -731,7 +774,7 @@ def build(top, out, scratch):
     rows = []
     for copier, pair in pairs.items():
         flipped = copier in FLOORPLAN and FLOORPLAN[copier].flipped
-        rows += [(copier, row, found, flipped) for row, found in rows_of(copier, pair)]
+        rows += [(copier, row, found, flipped != row.flip) for row, found in rows_of(copier, pair)]
     parts = {}
     for copier, row, found, _ in rows:
         for member, name, _ in found:
@@ -771,11 +814,12 @@ def build(top, out, scratch):
     placed_rows = []
     for copier, row, found, flipped in rows:
         local = {(member, name): count for (c, member, name), count in parts.items() if c == copier}
-        placed_rows.append(place_row(found, pairs[copier], geometries, local, flipped))
-    last = len(placed_rows) - 1
+        placed_rows.append(place_row(found, pairs[copier], geometries, local, flipped, row.passages, row.rings_in))
+    turned = [flipped for _, _, _, flipped in rows]
+    gate_side = [row.gate_side for _, row, _, _ in rows]
 
     def cap_up(index):
-        return index == last and index > 0
+        return turned[index]
 
     # Collect pins by channel: channel i lies above row i
     channels = [Channel() for _ in range(len(placed_rows) + 1)]
@@ -787,23 +831,21 @@ def build(top, out, scratch):
         if pin.kind == "tab":
             channel.blocked.append((pin.x - STACK_M3 / 2, pin.x + STACK_M3 / 2))
 
-            # Keep trunks well clear of a held tab all along its way down
-            if pin.net in quiet:
-                row = next(row for row, placed in enumerate(placed_rows) for one in placed
-                           if one.device.is_cap and one.device.nets["top"] == pin.net)
-                passed = range(index + 1, row + 1) if pin.up else range(row + 1, index)
-                for other in passed:
-                    channels[other].blocked.append((pin.x - pin.width / 2 - TAB_CLEAR, pin.x + pin.width / 2 + TAB_CLEAR))
+    # Keep met3 in both channels beside a row of capacitors clear of their bottom plates
     for index, placed in enumerate(placed_rows):
         if any(one.device.is_cap for one in placed):
-            if cap_up(index):
-                channels[index].extra_bottom = CAP_MARGIN
-            else:
-                channels[index + 1].extra_top = CAP_MARGIN
-    left = min(one.rect(one.geometry.box)[0] for placed in placed_rows for one in placed)
-    right = max(one.rect(one.geometry.box)[2] for placed in placed_rows for one in placed)
-    trunks = place_trunks(channels, left, right, set(quiet), supplies)
+            channels[index].extra_bottom = CAP_MARGIN
+            channels[index + 1].extra_top = CAP_MARGIN
+
+    # Cells that a trunk passing each row must respect
+    obstacles = [[(*one.rect(one.geometry.box)[::2], set(one.device.nets.values()), one.device.is_cap) for one in placed]
+                 for placed in placed_rows]
+
+    # Columns reach a few pitches past the cells, so that a trunk can go round a whole row
+    left = min(one.rect(one.geometry.box)[0] for placed in placed_rows for one in placed) - EDGE * TRUNK_PITCH
+    right = max(one.rect(one.geometry.box)[2] for placed in placed_rows for one in placed) + EDGE * TRUNK_PITCH
     columns = [snap(n * TRUNK_PITCH) for n in range(math.ceil(left / TRUNK_PITCH), math.floor(right / TRUNK_PITCH) + 1)]
+    trunks, guards = place_trunks(channels, columns, set(quiet), supplies, obstacles)
     for index, channel in enumerate(channels):
         assign_tracks(channel, trunks, index, columns, quiet)
 
@@ -818,7 +860,7 @@ def build(top, out, scratch):
             if one.device.is_cap:
                 upward = cap_up(index)
             else:
-                upward = one.flipped
+                upward = one.flipped != gate_side[index]
             one.y = snap(y - y1 if upward else y - height - y0)
         y -= height
     channels[-1].top = y
@@ -855,6 +897,17 @@ def build(top, out, scratch):
         ys += [channels[index].at(track) for index in range(first, last_channel + 1)
                for track, shield, _, _ in channels[index].shields if shield == net]
         rect(layout, MET3, x - TRUNK / 2, min(ys) - 0.2, x + TRUNK / 2, max(ys) + 0.2)
+        for y in ys:
+            square(layout, VIA2, x, y, 0.2)
+
+    # Guards run the length of their held trunk and reach every shield track of their supply that they cross
+    for x, first, last_channel, supply, held in guards:
+        ends = channels[first].levels(held) + channels[last_channel].levels(held)
+        ys = [channels[index].at(track) for index in range(first, last_channel + 1)
+              for track, shield, x0, x1 in channels[index].shields if shield == supply and x0 - TRACK_END + 0.2 <= x <= x1 + TRACK_END - 0.2]
+        if not ys:
+            sys.exit(f"layout: the guard at x = {x} beside {held} reaches no track of {supply}")
+        rect(layout, MET3, x - TRUNK / 2, min(ys + ends) - 0.2, x + TRUNK / 2, max(ys + ends) + 0.2)
         for y in ys:
             square(layout, VIA2, x, y, 0.2)
 
