@@ -160,15 +160,15 @@ def flatten(circuits, top):
 # Floorplan. A row lists the left half from the axis outward; "mirror" puts the other member's
 # devices on the right, "centroid" the same ones, which interleaves split devices ABBA. A device
 # named in several places is split among them. A flipped pair has its gates below its diffusions,
-# so the quad is symmetric about the channel that holds the buses; a flipped row turns over once more.
-# Capacitors face the side where their row's diffusions leave. Cells line up on that side too, or on
-# their gate side in a row beside taller capacitors, where the moving nets then leave on short stubs.
-# Cells with their guard rings towards the axis put a body stub between the members' held stubs.
+# so the quad is symmetric about the channel that holds the buses, and a flipped row turns over once
+# more. Capacitors face the side where their row's diffusions leave, and the cells line up on that
+# side, or on their gate side where gate_side is set. rings_in turns every cell's guard ring towards
+# the axis, and passages widens every gap so that a held trunk and its guards fit between two cells.
 #
-# The memories' gates leave into the outer channel of each pair, which holds nothing but held gates,
-# and the gate switches turn their held diffusions and the capacitors' tabs towards the memories, so
-# the cascode drain d and the gate lines leave on the far side. Each held net crosses the memory row
-# once, in a passage between two cells, so no moving net shares a channel with a held one.
+# The memories' gates leave into the outer channel of the pair, which holds nothing but held gates.
+# The gate switches and capacitors turn their held side towards the memories, so d and the gate lines
+# leave on short stubs on the far side, and each held net crosses the memory row once. At the axis,
+# a body stub separates the two members' held stubs.
 
 @dataclass
 class Row:

@@ -88,15 +88,31 @@ Each entry is a failure met while designing Lescad, with its cause and the fix t
 
 ## Copier quad layout
 
-**Extracted copy error of 1 % from wiring into the held gates.** The first floorplan put the capacitors at the top and the memories four rows below them, so the coarse and fine gate nets ran through four channels beside the cascode drain d and the other copier's gates. The extracted quad copied 20 uA with +0.99 % (N) and +0.59 % (P) error at tt, against -0.008 % and -0.01 % on the schematic. Moving only the held-gate coupling capacitors of the extracted netlist to the supply brought the error back to 0.02 %, so the wiring alone was at fault. Five changes to `layout/lescad_quad.py` bring it to +0.13 % (N) and 0.00 % (P) at tt. The gate switches now sit between the capacitors and the memories, and the P pair is flipped. Each held gate's capacitor reaches its channel with a met4 tab, so a held net needs no trunk. Held tracks run between tracks of the memory's supply, with nested spans that cross none of each other's stubs. Moving nets' trunks go round the held tracks. A switch on a held gate has bare li strips, contacted at their far ends, and its other diffusion leaves beside its gate.
+**Extracted copy error of 1 % from wiring into the held gates.** The first floorplan put the capacitors at the top and the memories four rows below them, so the coarse and fine gate nets ran through four channels beside the cascode drain d and the other copier's gates. The extracted quad copied 20 uA with +0.99 % (N) and +0.59 % (P) error at tt, against -0.008 % and -0.01 % on the schematic. Moving only the held-gate coupling capacitors of the extracted netlist to the supply brought the error back to 0.02 %, so the wiring alone was at fault. Five changes to `layout/lescad_quad.py` brought it to +0.13 % (N) and 0.00 % (P) at tt. The gate switches moved between the capacitors and the memories, and the P pair was flipped. Each held gate's capacitor reached its channel with a met4 tab. Held tracks ran between tracks of the memory's supply, with nested spans that cross none of each other's stubs, and moving nets' trunks went round them. A switch on a held gate got bare li strips, contacted at their far ends, with its other diffusion leaving beside its gate. The shielded tracks, the trunks round them and the bare switches are kept, and the floorplan was replaced after the copier change below.
 
-**Copy error still over the row at ff_hot after extraction.** The extracted quad copies 20 uA with +0.27 % (N) and +0.21 % (P) error at ff_hot. In ff_hot, d moves about 0.6 V between the fine step and delivery, and 0.11 fF (fine gate) and 0.13 fF (coarse gate) of coupling from d remain in N1. About half of it lies inside S3 and S4: Magic finds 0.058 fF from drain to source in the kit generator's 0.84/0.15 cell on its own. Moving only the couplings from d to the supply brings ff_hot to +0.05 % (N) and -0.03 % (P). Layout cannot remove a switch's own drain-to-source capacitance, so the fix belongs to the copier circuit, for example a T-switch for S3 and S4 whose middle node is held during the hold, or a d that stays at its sampling level until delivery. Open.
+**Copy error over the row again after the copier change.** With the fine memory diode-connected through S3 for the whole sampling cycle, the extracted quad copied 20 uA with 0.102 % error at tt (N), 0.142 % at ss_cold (P), and 0.172 % (N) and 0.144 % (P) at ff_hot. The drain trunks ran down the edges of the quad over the outer memories, so N1's coarse gate took 0.33 fF from N2's d and 0.18 fF from its own, and the capacitors' tabs crossed the d tracks on their way to the held-gate channel. Moving only the held gates' couplings to any d onto the supply brought ff_hot to 0.058 % (N) and -0.040 % (P). The quad is now drawn so that no moving net shares a channel with a held gate. The memories' gates leave into an outer channel that holds only held tracks and their shields. The gate switches and the capacitors share one flipped row with their held side towards the memories, so d and the gate lines leave the switches on the far side. Each held net crosses the memory row once, in a 3.6 um passage, and trunks of other nets keep 1.5 um from every cell that holds a held net. Each held gate now sees 68 to 72 aF from its own d, none from any other d or bus, at most 16 aF from gk, 2 to 94 aF from the other member's gates and 55 aF from its own gate lines.
+
+| Corner | Before | After | Schematic |
+|---|---|---|---|
+| tt | 0.102 % (N) | 0.013 % (P) | 0.022 % (N) |
+| ss_cold | 0.142 % (P) | 0.054 % (P) | 0.050 % (N) |
+| ff_hot | 0.172 % (N) | 0.069 % (P) | 0.009 % (N) |
+
+The figures are copy.error_pct, the larger of the N and P errors, with the copier that sets it in parentheses.
+
+**Each switch's own drain-to-source capacitance remains.** Magic finds 58 aF between the li strips of the kit generator's 0.84/0.15 cell on its own, and the contacts and stubs of S3 and S4 add 10 to 14 aF. Moving these couplings onto the supply in the extracted netlist brings ff_hot to -0.003 % (N) and -0.008 % (P) and ss_cold to -0.026 % (N) and -0.014 % (P). They cost about 0.04 % (N) and 0.08 % (P) at ff_hot and 0.03 % (N) and 0.04 % (P) at ss_cold, which keeps both corners above the stretch row of 0.05 %. Layout cannot remove them. A T-switch for S3 and S4 whose middle node is held during the hold, or a d that stays at its sampling level until delivery, would, and either is a change to the copier circuit.
+
+**Gate lines coupled 2 fF into d in the tall switch row.** With the switches lined up on the capacitors' held side, their d and gate stubs ran 19 um side by side down to the next channel, and N1's S3 gate line took 2.2 fF from d. The extracted N copy read -0.072 % at ff_hot, and -0.155 % with every held-gate coupling moved onto the supply, so the fault was not in the held gates. The switches now line up on their gate side, where d and the gate lines leave on short stubs. S3's gate line takes 0.38 fF from d, and the extracted N copy reads +0.037 % at ff_hot.
+
+**Held trunks coupled into the other member's memory.** Magic counts fringe coupling up to 8 um from an edge (sidehalo in the kit's tech file). A held trunk in a passage beside the other member's memory took 0.12 to 0.15 fF from that memory's gate, so N1's and N2's coarse gates saw 0.38 fF between them and P1's and P2's 0.39 fF. Each held trunk is now flanked by two trunks of its supply, one pitch away, which bring these to 0.05 fF and 0.09 fF. A second shield track between the nested held tracks of the outer channel changed nothing.
+
+**Fine-gate stubs of the two members side by side at the axis.** N1's and N2's S3 cells meet at the axis, and in the tall row their fine-gate stubs ran 17 um side by side, with 0.41 fF between N1's and N2's fine gates. The switch cells now turn their guard rings towards the axis, so a body stub runs between the two, and with the guards 0.04 fF (N) and 0.09 fF (P) remain.
 
 **Track cycles in the bus channel and the held-gate channel.** With the P bus switches in the N order, bus_a and bus_b each needed a track above the other. The ABBA memories under mirrored gate switches gave a similar cycle among the four P held gates. The P row now lists S2 before S1, so each bus meets itself at one x. A net left in a cycle gets one track for each side, joined by its trunk or by a short trunk in that channel.
 
 **Two vias of one net 0.15 um apart.** Stubs of one net that reach the same track from both sides within 0.41 um gave two via1s that broke via.2 and m1.2. They now share one via, bridged in met1.
 
-**LVS refuses the quad schematic.** `spice/lescad_quad.spice` still holds six estimated wire loads (cw_bus_a and others), and signoff's LVS refuses a schematic with ideal elements. The layout script skips them and says so. With the six lines removed from a scratch copy of the schematic, LVS matches. Open until the loads leave the drawn block's schematic.
+**LVS refused the quad schematic.** `spice/lescad_quad.spice` held six estimated wire loads (cw_bus_a and others), and signoff's LVS refuses a schematic with ideal elements. The loads now sit in `spice/lescad_adc.spice` and the benches, outside the drawn block, and LVS matches the schematic as it is. The layout script still skips an ideal element and says so.
 
 **Bus left the window in compares at ff_hot and ss_cold.** The convert bench saw 931 mV on bus_b in bit 10 of code 512 at ff_hot. Three causes add up. First, the difference current was not constant: bit 1 of code 512 was decided 0 (about 40 nA of systematic offset at ff_hot from the class 3 step on bus_a, which settles for about 15 ns after the reset release), so the residue sat just above 2U and its excess doubled each bit. The N copies of P1 + P2 - 2U near 2U at ff_hot also came out 0.15 to 0.2 uA high, because their fine step had not settled when S3 opened (bus_a at 0.48 V, near the compliance of the sink units). The difference reached 43 uA in bit 10 against a source clamp of about 40 uA, and the bus collapsed. Second, the clamp's internal nodes idle at the rails, so it takes 8 to 15 ns to turn on, during which 10 uA moves the bus 200 to 260 mV. Third, its deadband depended on the ratio of vbn units to tail units, which moved over corners, and 10 uA held the bus at 95 to 115 mV. The clamp tail is now 10 units and the deadband sinks are units of a tail unit: 10 uA holds the bus at 70 to 90 mV, 40 uA at 150 to 260 mV instead of collapsing, and the turn-on peak is 135 to 200 mV (comparator alone with the bank, 230 fF on each bus). The first two causes lie outside the comparator and stand as findings.
 
