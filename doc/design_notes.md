@@ -122,7 +122,7 @@ The figures are copy.error_pct, the larger of the N and P errors, with the copie
 
 **Two vias of one net 0.15 um apart.** Stubs of one net that reach the same track from both sides within 0.41 um gave two via1s that broke via.2 and m1.2. They now share one via, bridged in met1.
 
-**LVS refused the quad schematic.** `spice/lescad_quad.spice` held six estimated wire loads (cw_bus_a and others), and signoff's LVS refuses a schematic with ideal elements. The loads now sit in `spice/lescad_adc.spice` and the benches, outside the drawn block, and LVS matches the schematic as it is. The layout script still skips an ideal element and says so.
+**LVS refused the quad schematic.** `spice/lescad_quad.spice` held six estimated wire loads (cw_bus_a and others), and signoff's LVS refuses a schematic with ideal elements. The drawn quad's schematic no longer holds them, because its extraction gives its wiring, and LVS matches; the wiring between the blocks stays in `spice/lescad_adc.spice`. The layout script still skips an ideal element and says so.
 
 **Bus left the window in compares at ff_hot and ss_cold.** The convert bench saw 931 mV on bus_b in bit 10 of code 512 at ff_hot. Three causes add up. First, the difference current was not constant: bit 1 of code 512 was decided 0 (about 40 nA of systematic offset at ff_hot from the class 3 step on bus_a, which settles for about 15 ns after the reset release), so the residue sat just above 2U and its excess doubled each bit. The N copies of P1 + P2 - 2U near 2U at ff_hot also came out 0.15 to 0.2 uA high, because their fine step had not settled when S3 opened (bus_a at 0.48 V, near the compliance of the sink units). The difference reached 43 uA in bit 10 against a source clamp of about 40 uA, and the bus collapsed. Second, the clamp's internal nodes idle at the rails, so it takes 8 to 15 ns to turn on, during which 10 uA moves the bus 200 to 260 mV. Third, its deadband depended on the ratio of vbn units to tail units, which moved over corners, and 10 uA held the bus at 95 to 115 mV. The clamp tail is now 10 units and the deadband sinks are units of a tail unit: 10 uA holds the bus at 70 to 90 mV, 40 uA at 150 to 260 mV instead of collapsing, and the turn-on peak is 135 to 200 mV (comparator alone with the bank, 230 fF on each bus). The first two causes lie outside the comparator and stand as findings.
 
