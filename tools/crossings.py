@@ -370,7 +370,7 @@ def write_doc(records):
 def main():
     parser = argparse.ArgumentParser(description="Run each block's shortest bench at every crossing")
     parser.add_argument("--out", default="build/crossings/runs", help="folder for the runs")
-    parser.add_argument("--jobs", type=int, default=2, choices=[1, 2])
+    parser.add_argument("--jobs", type=int, default=2, choices=[1, 2, 3, 4])
     parser.add_argument("--crossing", action="append", help="only this crossing (repeatable)")
     parser.add_argument("--bench", action="append", help="only this bench (repeatable)")
     parser.add_argument("--doc-only", action="store_true", help="rewrite the document from the saved results")
