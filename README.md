@@ -49,7 +49,9 @@ The table is `spec/table.md` of the `.ci/run` of commit bb1d04e in a clean clone
 | code[9:0], valid | out | result, loaded in cycle 28 of each frame of 40 cycles, valid for one cycle |
 | vdda, vssa | supply | analog, 1.62 to 1.98 V |
 
-The analog top `lescad_adc` takes one control line per switch from the sequencer and returns the comparator's decision `cmp`. The first frame after reset runs the whole sequence but loads no code and raises no valid, because it starts from whatever the copiers held at power-up. The first code is therefore valid 9 us after reset.
+The analog top `lescad_adc` takes one control line per switch from the sequencer and returns the comparator's decision `cmp`. In the idle cycles c29 to c38 of every frame the sequencer refreshes each copier with U (N1 and N2 twice each from a source unit, then P1 and P2 three times each from what N1 and N2 deliver), so every frame starts from held currents in range, even after an over-range input, an open sensor or an input that crossed U during sampling. Reset enters the frame at c28, so the cycles after reset run the same refresh and the first frame's code is valid, 5.2 us after reset.
+
+The power-on reset must hold rst_n low for at least 10 us after vdda reaches its final value with iref present. If iref is applied to a running converter, codes are valid from the first frame that starts 15 us later.
 
 ## Commands
 
@@ -58,33 +60,34 @@ You need the tools listed below on the path and the kit under `PDK_ROOT`.
 | Command | What it does |
 |---|---|
 | `make convert` | Builds the sequencer and runs one conversion at the typical corner (code 409 unless `CODE_IN=` says otherwise), printing the code and the bench's figures. |
-| `make test` | What CI runs: builds, runs the Python tests, runs `signoff run signoff/lescad.toml` whole and prints `signoff/pending`. |
+| `make layout` | Draws the copier quad from its schematics (`layout/lescad_quad.py`, gdstk with Magic's device generators) into `build/layout/lescad_quad.gds`. |
+| `make test` | What CI runs: builds the sequencer and the quad's layout, runs the Python tests, then `signoff run` whole on `signoff/lescad_quad.toml` (the drawn quad) and on `signoff/lescad.toml` (the whole converter), keeps both tables in `build/tables/`, and prints `signoff/pending`. |
+| `make crossings` | Runs each block's shortest bench once at the seven crossings of process, supply, temperature and passives outside the three sign-off corners, and writes `doc/crossings.md`. About an hour on four cores; not part of CI. |
 | `make tables` | Rebuilds the gm/ID, switch and delay tables in `sizing/tables` from ngspice sweeps. |
 
 `.ci/run` installs what it uses (a Python virtual environment with the packages of `requirements.txt`), stops with a clear message when a tool is missing, and calls `make test`.
-
-## Simulation time
-
-One conversion frame at tt (0.5 us of reset and one 5 us frame) simulates in 58 s on one core, measured on the deck that `make convert` generates, cut to one frame. The convert bench simulates the priming frame and the measured one, 134 s at tt on one core. Both were measured on this machine on 2026-12-23. The whole `.ci/run` took 15.5 minutes on 8 cores, as given with the table of results above.
 
 ## Tools
 
 | Tool | Use |
 |---|---|
-| signoff | The project's sign-off. It runs every bench at every corner and holds each figure to the specification. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that all that failed is listed in `signoff/pending`. |
+| signoff | The project's sign-off. It runs every bench at every corner, checks the drawn quad (DRC in KLayout and Magic, LVS in netgen, extraction in Magic) and holds each figure to the specification. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that all that failed is listed in `signoff/pending`. |
 | ngspice 45 with d_cosim and its Icarus shim (ivlng) | Every simulation. |
 | Icarus Verilog | Builds the sequencer for d_cosim. |
-| Python 3 with NumPy | Benches and measurements. |
+| Magic, netgen, KLayout | Device generators for the layout; DRC, LVS and extraction through signoff. |
+| Python 3 with NumPy and gdstk | Benches, measurements and the layout script. |
 
 ## Layout of the repository
 
 | Path | Contents |
 |---|---|
-| `spice/` | One block a file: `lescad_input`, `lescad_bank`, `lescad_copier_n`, `lescad_copier_p`, `lescad_quad`, `lescad_comparator`, the switch drivers and the analog top `lescad_adc`. |
+| `spice/` | One block a file: `lescad_input`, `lescad_bank`, `lescad_copier_n`, `lescad_copier_p`, `lescad_quad`, `lescad_quad_drivers`, `lescad_comparator`, the switch drivers and the analog top `lescad_adc`. |
 | `rtl/` | The sequencer `lescad_seq.sv` and its d_cosim wrapper. |
+| `layout/` | The gdstk script that draws the copier quad from its schematic, and the snapshot script. |
 | `benches/` | ngspice decks and command benches that signoff runs. |
-| `lescad/` | Measurement code (code error, INL and DNL, SNDR) and the reader of ngspice results. |
-| `signoff/` | The configuration, the locked limits and the pending list. |
+| `lescad/` | Measurement code (code error, INL and DNL, SNDR, bus excursions) and the readers of ngspice results. |
+| `signoff/` | The two configurations, the locked limits and the pending list. |
 | `sizing/` | Device tables written by `tools/devtables.py` (generated files). |
-| `doc/` | Headroom, design notes and the design review. |
+| `tools/` | Corner headers, the device tables and the crossing runs. |
+| `doc/` | Headroom, design notes, the design review, the crossings, the attempts at missed rows and a snapshot of the layout. |
 | `tests/` | Python tests, test cases and planted faults. |
