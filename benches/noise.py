@@ -15,7 +15,6 @@ sys.path.insert(0, ROOT)
 from lescad import spicedata  # noqa: E402
 from lescad.quadnet import QuadNets  # noqa: E402
 
-U = 10e-6
 HOLD_OHMS = "10meg"
 NOISE_SWEEP = "dec 20 1 10g"
 # the comparator integrates from the reset release to the falling edge
