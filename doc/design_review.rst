@@ -240,14 +240,19 @@ that is not built yet says so; those parts are listed in ``signoff/pending``.
        ramp, and the sampler's held coarse gate is trimmed so that the DC fine gate matches the
        set-up. The noise row stays listed with its attempts.
      - ``noise`` at every corner.
-   * - W4
-     - On the extracted quad, d's swing between the fine step and delivery couples into the held
-       gates through the gate switches' own drain-to-source capacitance and the wiring: +0.10 %
-       (N, tt) and +0.17 % (N, ff_hot) copy error after the change.
-     - major
-     - Held-gate tracks shielded by the memory's supply and kept away from moving nets in the
-       layout script; what remains is recorded with the extracted copy figures.
-     - ``copy`` on the extracted quad at every corner (``signoff/lescad_quad.toml``).
+   * - W4, R4
+     - On the extracted quad, nets that move while a copier holds coupled into its held gates: 0.33
+       fF from N2's d and 0.18 fF from its own d on N1's coarse gate, so the copy error reached
+       +0.10 % (N, tt), +0.17 % (N, ff_hot) and 0.14 % (P, ss_cold).
+     - critical
+     - Floorplan in which no moving net shares a channel with a held gate: memory gates in an outer
+       channel of held tracks between shields of the memory's supply, switches and capacitors in one
+       row with their held side towards the memories, one guarded passage per held net through the
+       memory row. About 70 aF from its own d remains on each held gate, 58 aF of it inside S3 or S4,
+       worth 0.04 % (N) and 0.08 % (P) at ff_hot; a T-switch for S3 and S4 would remove it. The
+       reflowed floorplan has not had an independent review.
+     - ``copy`` on the extracted quad at every corner (``signoff/lescad_quad.toml``); the planted
+       fault ``layout_gate_swap``, caught by LVS.
    * - W5
      - S3 at minimum width with a dummy of the same width over-compensated: +5 to +13 nA (N),
        -8 to -16 nA (P).
