@@ -83,12 +83,12 @@ vn1_s2 n1_s2 0 pwl(0 0 500n 0 500.2n {vdd} 625n {vdd} 625.2n 0 750n 0 750.2n {vd
 vn1_s3 n1_s3 0 pwl(0 0 125n 0 125.2n {vdd} 250n {vdd} 250.2n 0 375n 0 375.2n {vdd} 500n {vdd} 500.2n 0 1750n 0 1750.2n {vdd} 1875n {vdd} 1875.2n 0)
 vn1_s4 n1_s4 0 pwl(0 0 125n 0 125.2n {vdd} 187.5n {vdd} 187.7n 0 375n 0 375.2n {vdd} 437.5n {vdd} 437.7n 0 1750n 0 1750.2n {vdd} 1812.5n {vdd} 1812.7n 0)
 vn1_s6 n1_s6 0 pwl(0 {vdd} 125n {vdd} 125.2n 0 250n 0 250.2n {vdd} 375n {vdd} 375.2n 0 625n 0 625.2n {vdd} 750n {vdd} 750.2n 0 1000n 0 1000.2n {vdd} 1750n {vdd} 1750.2n 0 2000n 0 2000.2n {vdd} 2125n {vdd} 2125.2n 0 2375n 0 2375.2n {vdd})
-* N2 preloads in c0, delivers into P2 in c2 and P1 in c3, samples P2 + U in c4 and c15, delivers in c9 and c20
+* N2 preloads in c0, delivers into xpx in c1, P2 in c2 and P1 in c3, samples P2 + U in c4 and c15, delivers in c9 and c20
 vn2_s1 n2_s1 0 pwl(0 {vdd} 125n {vdd} 125.2n 0 500n 0 500.2n {vdd} 625n {vdd} 625.2n 0 1875n 0 1875.2n {vdd} 2000n {vdd} 2000.2n 0)
-vn2_s2 n2_s2 0 pwl(0 0 250n 0 250.2n {vdd} 500n {vdd} 500.2n 0 1125n 0 1125.2n {vdd} 1250n {vdd} 1250.2n 0 2500n 0 2500.2n {vdd} 2625n {vdd} 2625.2n 0)
+vn2_s2 n2_s2 0 pwl(0 0 125n 0 125.2n {vdd} 500n {vdd} 500.2n 0 1125n 0 1125.2n {vdd} 1250n {vdd} 1250.2n 0 2500n 0 2500.2n {vdd} 2625n {vdd} 2625.2n 0)
 vn2_s3 n2_s3 0 pwl(0 {vdd} 125n {vdd} 125.2n 0 500n 0 500.2n {vdd} 625n {vdd} 625.2n 0 1875n 0 1875.2n {vdd} 2000n {vdd} 2000.2n 0)
 vn2_s4 n2_s4 0 pwl(0 {vdd} 62.5n {vdd} 62.7n 0 500n 0 500.2n {vdd} 562.5n {vdd} 562.7n 0 1875n 0 1875.2n {vdd} 1937.5n {vdd} 1937.7n 0)
-vn2_s6 n2_s6 0 pwl(0 0 125n 0 125.2n {vdd} 250n {vdd} 250.2n 0 625n 0 625.2n {vdd} 1125n {vdd} 1125.2n 0 1250n 0 1250.2n {vdd} 1875n {vdd} 1875.2n 0 2000n 0 2000.2n {vdd} 2500n {vdd} 2500.2n 0 2625n 0 2625.2n {vdd})
+vn2_s6 n2_s6 0 pwl(0 0 625n 0 625.2n {vdd} 1125n {vdd} 1125.2n 0 1250n 0 1250.2n {vdd} 1875n {vdd} 1875.2n 0 2000n 0 2000.2n {vdd} 2500n {vdd} 2500.2n 0 2625n 0 2625.2n {vdd})
 * P1 preloads in c3, samples xnx in c8 and c19, delivers into xnx in c9, c12, c20 and c23, compares in c11 and c22
 vp1_s1 p1_s1 0 pwl(0 0 375n 0 375.2n {vdd} 500n {vdd} 500.2n 0 1000n 0 1000.2n {vdd} 1125n {vdd} 1125.2n 0 2375n 0 2375.2n {vdd} 2500n {vdd} 2500.2n 0)
 vp1_s2 p1_s2 0 pwl(0 0 1125n 0 1125.2n {vdd} 1250n {vdd} 1250.2n 0 1375n 0 1375.2n {vdd} 1625n {vdd} 1625.2n 0 2500n 0 2500.2n {vdd} 2625n {vdd} 2625.2n 0 2750n 0 2750.2n {vdd})
@@ -107,11 +107,14 @@ vnx_s2 nx_s2 0 pwl(0 0 1000n 0 1000.2n {vdd} 1125n {vdd} 1125.2n 0 2375n 0 2375.
 vnx_s3 nx_s3 0 pwl(0 0 250n 0 250.2n {vdd} 375n {vdd} 375.2n 0 1125n 0 1125.2n {vdd} 1250n {vdd} 1250.2n 0 1500n 0 1500.2n {vdd} 1750n {vdd} 1750.2n 0 2500n 0 2500.2n {vdd} 2625n {vdd} 2625.2n 0 2875n 0 2875.2n {vdd})
 vnx_s4 nx_s4 0 pwl(0 0 250n 0 250.2n {vdd} 312.5n {vdd} 312.7n 0 1125n 0 1125.2n {vdd} 1250n {vdd} 1250.2n 0 1500n 0 1500.2n {vdd} 1687.5n {vdd} 1687.7n 0 2500n 0 2500.2n {vdd} 2625n {vdd} 2625.2n 0 2875n 0 2875.2n {vdd})
 vnx_s6 nx_s6 0 pwl(0 {vdd} 250n {vdd} 250.2n 0 375n 0 375.2n {vdd} 1000n {vdd} 1000.2n 0 1250n 0 1250.2n {vdd} 1500n {vdd} 1500.2n 0 1750n 0 1750.2n {vdd} 2375n {vdd} 2375.2n 0 2625n 0 2625.2n {vdd} 2875n {vdd} 2875.2n 0)
-* xpx stays in its coarse step in c4, c7, c15 and c18
-vpx_s1 px_s1 0 pwl(0 0 500n 0 500.2n {vdd} 625n {vdd} 625.2n 0 875n 0 875.2n {vdd} 1000n {vdd} 1000.2n 0 1875n 0 1875.2n {vdd} 2000n {vdd} 2000.2n 0 2250n 0 2250.2n {vdd} 2375n {vdd} 2375.2n 0)
-vpx_s3 px_s3 0 pwl(0 0 500n 0 500.2n {vdd} 625n {vdd} 625.2n 0 875n 0 875.2n {vdd} 1000n {vdd} 1000.2n 0 1875n 0 1875.2n {vdd} 2000n {vdd} 2000.2n 0 2250n 0 2250.2n {vdd} 2375n {vdd} 2375.2n 0)
-vpx_s4 px_s4 0 pwl(0 0 500n 0 500.2n {vdd} 625n {vdd} 625.2n 0 875n 0 875.2n {vdd} 1000n {vdd} 1000.2n 0 1875n 0 1875.2n {vdd} 2000n {vdd} 2000.2n 0 2250n 0 2250.2n {vdd} 2375n {vdd} 2375.2n 0)
-vpx_s6 px_s6 0 pwl(0 {vdd} 500n {vdd} 500.2n 0 625n 0 625.2n {vdd} 875n {vdd} 875.2n 0 1000n 0 1000.2n {vdd} 1875n {vdd} 1875.2n 0 2000n 0 2000.2n {vdd} 2250n {vdd} 2250.2n 0 2375n 0 2375.2n {vdd})
+* xpx preloads from N2 in c1, so that it parks at the bank's park level as P1 and P2 do;
+* left unloaded, its memory starts fully on, park_px climbs to 1.4 V and its open lvt
+* delivery switch leaks 50 nA onto bus_a at ff, 1.62 V, 125 C while N1 samples.
+* It stays in its coarse step in c4, c7, c15 and c18
+vpx_s1 px_s1 0 pwl(0 0 125n 0 125.2n {vdd} 250n {vdd} 250.2n 0 500n 0 500.2n {vdd} 625n {vdd} 625.2n 0 875n 0 875.2n {vdd} 1000n {vdd} 1000.2n 0 1875n 0 1875.2n {vdd} 2000n {vdd} 2000.2n 0 2250n 0 2250.2n {vdd} 2375n {vdd} 2375.2n 0)
+vpx_s3 px_s3 0 pwl(0 0 125n 0 125.2n {vdd} 250n {vdd} 250.2n 0 500n 0 500.2n {vdd} 625n {vdd} 625.2n 0 875n 0 875.2n {vdd} 1000n {vdd} 1000.2n 0 1875n 0 1875.2n {vdd} 2000n {vdd} 2000.2n 0 2250n 0 2250.2n {vdd} 2375n {vdd} 2375.2n 0)
+vpx_s4 px_s4 0 pwl(0 0 125n 0 125.2n {vdd} 187.5n {vdd} 187.7n 0 500n 0 500.2n {vdd} 625n {vdd} 625.2n 0 875n 0 875.2n {vdd} 1000n {vdd} 1000.2n 0 1875n 0 1875.2n {vdd} 2000n {vdd} 2000.2n 0 2250n 0 2250.2n {vdd} 2375n {vdd} 2375.2n 0)
+vpx_s6 px_s6 0 pwl(0 {vdd} 125n {vdd} 125.2n 0 250n 0 250.2n {vdd} 500n {vdd} 500.2n 0 625n 0 625.2n {vdd} 875n {vdd} 875.2n 0 1000n 0 1000.2n {vdd} 1875n {vdd} 1875.2n 0 2000n 0 2000.2n {vdd} 2250n {vdd} 2250.2n 0 2375n 0 2375.2n {vdd})
 
 * steering; the input reaches bus_a in c2, c3, c13 and c14
 vin_a in_a 0 pwl(0 0 250n 0 250.2n {vdd} 500n {vdd} 500.2n 0 1625n 0 1625.2n {vdd} 1875n {vdd} 1875.2n 0)

@@ -216,7 +216,19 @@ def setup(case, common, naming, vdd, workdir, start):
         modes[deliverer] = "deliver"
     modes[sampler] = "coarse"
     coarse_state = controls(modes, case["units"])
-    coarse_op = settle_run(f"{case['name']}_coarse_op", common, coarse_state, held, vdd, workdir, levels)
+    # the input stage feeds its dump between samples, as in the converter, so its loop with the
+    # sensor's 1 pF carries the input before the coarse step; that step gets 1 us all the same,
+    # and must end with v(iin) back at vin_ref
+    fed_by_input = "in_a" in case["units"]
+    if fed_by_input:
+        levels = settle_run(f"{case['name']}_input_dump", common, controls(parked), held, vdd, workdir, levels,
+                            stop_ns=1000)
+    coarse_op = settle_run(f"{case['name']}_coarse_op", common, coarse_state, held, vdd, workdir, levels,
+                           stop_ns=1000 if fed_by_input else 300)
+    if fed_by_input and abs(coarse_op["iin"] - coarse_op["xadc.vin_ref"]) > 0.005:
+        raise spicedata.SimulationError(
+            f"{case['name']}: the input loop has not settled in the coarse step: v(iin) {coarse_op['iin']:.4f} V, "
+            f"vin_ref {coarse_op['xadc.vin_ref']:.4f} V")
     for gate in ("gc", "gf"):
         held[f"{sampler}_{gate}"] = coarse_op[naming.net(sampler, gate)]
     modes[sampler] = "fine"

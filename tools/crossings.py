@@ -50,7 +50,7 @@ RUNS = [
 
 # Figures that go into the table, each of which the bench must print
 SHOWN = {
-    "copy": ["error_n_pct", "error_p_pct", "error_n_10u_pct", "error_p_10u_pct", "if0_ua", "droop_na",
+    "copy": ["error_n_pct", "error_p_pct", "error_n_10u_pct", "error_p_10u_pct", "droop_na",
              "s3_gap_ns", "class3_gap_ns"],
     "stability": ["pm_copier_n_deg", "pm_copier_p_deg", "pm_input_deg"],
     "units": [f"error_u{unit}_pct" for unit in range(6)] + ["gain_pct"],
@@ -343,8 +343,8 @@ def results_section(records):
     return "\n".join([
         "## Results",
         "",
-        f"These runs were made by `make crossings` on commit {described}, on {span}, with the schematic of "
-        f"every block. {len(records)} runs were made, {missed} missed a row or a nominal limit and "
+        f"These runs were made by `make crossings` on commit {described}, on {span}, with the quad as "
+        f"extracted from its layout and the schematic of every other block. {len(records)} runs were made, {missed} missed a row or a nominal limit and "
         f"{failed} failed to run.",
         "",
         crossing_table(),
