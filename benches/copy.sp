@@ -135,6 +135,7 @@ option reltol=1e-4
 save i(vam_a) i(vam_b) i(vm_px) i(vm_nx) v(bus_a) v(bus_b) v(vrst_a) v(vrst_b) v(vdda)
 + v(n1_g3) v(n1_g1b) v(n2_g1) v(p2_g2) v(xinput.x1.on) v(xbank.xcore.pa0)
 + v(p1_g3) v(p1_g1b) v(p2_g1) v(n2_g2) v(nx_g2) v(xbank.xcore.pb0)
++ v(xcomp.rst_in) v(n1_g2)
 tran 0.5n 3000n 0 2n
 let vh = v(vdda)[0]/2
 
@@ -178,6 +179,12 @@ let gap_p = 1e9*(t_p1s1 - t_s3p)
 let next_p = min(min(t_p2s1, t_n2s2), min(t_bout, t_bunit))
 let gap3_p = 1e9*(next_p - t_p1s1)
 
+* time the comparator's reset release against the class-3 closings on bus_b before the first compare
+meas tran t_rel when v(xcomp.rst_in)=$&vh fall=1 from=749n to=780n
+meas tran t_n1s2 when v(n1_g2)=$&vh rise=1 from=749n to=780n
+meas tran t_bunit2 when v(xbank.xcore.pb0)=$&vh rise=1 from=749n to=780n
+let release_gap_ns = 1e9*(t_rel - max(t_n1s2, t_bunit2))
+
 * stop when the input never reached the copiers, as after a failed operating point
 if abs(in_n - 20u) > 0.2u
   echo "Error: N1 sampled $&in_n A instead of 20 uA"
@@ -215,6 +222,7 @@ echo "droop_n_na = $&droop_n_na"
 echo "droop_p_na = $&droop_p_na"
 echo "s3_gap_ns = $&s3_gap_ns"
 echo "class3_gap_ns = $&class3_gap_ns"
+echo "release_gap_ns = $&release_gap_ns"
 echo "compare_n_mv = $&compare_n_mv"
 echo "compare_p_mv = $&compare_p_mv"
 .endc

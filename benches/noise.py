@@ -173,11 +173,11 @@ def initial_holds(vdd):
             for copier in COPIERS for gate in ("gc", "gf")}
 
 
-def power_up(common, vdd, workdir):
+def power_up(common, vdd, workdir, name="power_up"):
     """Every copier parked, settled from the operating point, with the bank checked to be running."""
     print(f"noise: parked converter, {START_US} us from its operating point", flush=True)
     parked = controls({c: "park" for c in COPIERS})
-    levels = settle_run("power_up", common, parked, initial_holds(vdd), vdd, workdir)
+    levels = settle_run(name, common, parked, initial_holds(vdd), vdd, workdir)
     # the P reference's follower must conduct and the bias diodes must carry current
     follower = levels["xadc.xbank.p2"] - levels["xadc.xbank.vgp"]
     if follower < 0.3 or levels["xadc.vbn"] < 0.4 or levels["xadc.vbp"] > vdd - 0.4:
@@ -216,19 +216,15 @@ def setup(case, common, naming, vdd, workdir, start):
         modes[deliverer] = "deliver"
     modes[sampler] = "coarse"
     coarse_state = controls(modes, case["units"])
-    # the input stage feeds its dump between samples, as in the converter, so its loop with the
-    # sensor's 1 pF carries the input before the coarse step; that step gets 1 us all the same,
-    # and must end with v(iin) back at vin_ref
+    # the input stage feeds its dump between samples, as in the converter, so the parked
+    # converter is brought up again with the sensor current, and the input loop, whose 1.5 pF
+    # slews for more than 1 us from no current at sf_cold, starts the coarse step from it;
+    # that step gets 1 us all the same, and v(iin) must not move in the fine step after it
     fed_by_input = "in_a" in case["units"]
     if fed_by_input:
-        levels = settle_run(f"{case['name']}_input_dump", common, controls(parked), held, vdd, workdir, levels,
-                            stop_ns=1000)
+        levels = power_up(common, vdd, workdir, f"{case['name']}_power_up")
     coarse_op = settle_run(f"{case['name']}_coarse_op", common, coarse_state, held, vdd, workdir, levels,
                            stop_ns=1000 if fed_by_input else 300)
-    if fed_by_input and abs(coarse_op["iin"] - coarse_op["xadc.vin_ref"]) > 0.005:
-        raise spicedata.SimulationError(
-            f"{case['name']}: the input loop has not settled in the coarse step: v(iin) {coarse_op['iin']:.4f} V, "
-            f"vin_ref {coarse_op['xadc.vin_ref']:.4f} V")
     for gate in ("gc", "gf"):
         held[f"{sampler}_{gate}"] = coarse_op[naming.net(sampler, gate)]
     modes[sampler] = "fine"
@@ -237,6 +233,12 @@ def setup(case, common, naming, vdd, workdir, start):
     fine_op = settle_run(f"{case['name']}_fine_op", common, fine_state, held, vdd, workdir, coarse_op, stop_ns=1000)
     for gate in ("gc", "gf"):
         held[f"{sampler}_{gate}"] = fine_op[naming.net(sampler, gate)]
+
+    # the input loop must have settled before the coarse step ended
+    if fed_by_input and abs(fine_op["iin"] - coarse_op["iin"]) > 0.002:
+        raise spicedata.SimulationError(
+            f"{case['name']}: the input loop was still settling: v(iin) {coarse_op['iin']:.4f} V after the coarse "
+            f"step, {fine_op['iin']:.4f} V after the fine step")
 
     # the fine step only corrects the coarse one, so its gate stays near it
     drift = fine_op[naming.net(sampler, "gf")] - coarse_op[naming.net(sampler, "gf")]

@@ -3,7 +3,7 @@
 * Gate switches S3, S4
 .subckt lescad_drv_gate in out outb vdda vssa
 xp1 n1 in vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ short: opens in class 1
-xn1 n1 in vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=6.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ L=6.5: closes in class 3
+xn1 n1 in vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=9 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ L=9: closes in class 3, 0.5 ns after class 2 at sf_cold
 xc1 n1 vssa sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ sets the slow edge with xn1
 xp2 out n1 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ output inverter, twice the nfet: equal edges
 xn2 out n1 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ output inverter: 0.1 ns into about 10 fF
@@ -14,7 +14,7 @@ xn3 outb out vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 p
 * Sampling switch S1
 .subckt lescad_drv_samp in out outb vdda vssa
 xp1 n1 in vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.55 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ L=0.55: opens in class 2
-xn1 n1 in vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=6.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ L=6.5: closes in class 3
+xn1 n1 in vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=9 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ L=9: closes in class 3, 0.5 ns after class 2 at sf_cold
 xc1 n1 vssa sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ about 9 fF: sets the slow edge with xn1 or xp1
 xp2 out n1 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ output inverter, twice the nfet: equal edges
 xn2 out n1 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ output inverter: 0.1 ns into about 10 fF
@@ -25,7 +25,7 @@ xn3 outb out vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 p
 * Delivery S2, unit and input steering, comparator select
 .subckt lescad_drv_bus in out outb vdda vssa
 xp1 n1 in vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=1.2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ L=1.2: opens in class 3 at ff
-xn1 n1 in vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=6.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ L=6.5: closes in class 3
+xn1 n1 in vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=9 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ L=9: closes in class 3, 0.5 ns after class 2 at sf_cold
 xc1 n1 vssa sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ about 9 fF: sets the slow edge with xn1 or xp1
 xp2 out n1 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ output inverter, twice the nfet: equal edges
 xn2 out n1 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ output inverter: 0.1 ns into about 10 fF
@@ -35,7 +35,7 @@ xn3 outb out vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 p
 
 * Park switch S6: make before the sampler's S1 opens, break after S1 or S2 closes
 .subckt lescad_drv_park in out outb vdda vssa
-xp1 n1 in vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=2.6 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ L=2.6: opens after class 3 closes
+xp1 n1 in vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=3.6 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ L=3.6: opens after class 3 closes
 xn1 n1 in vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=3 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ L=3: closes in class 2
 xc1 n1 vssa sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ about 9 fF: sets the slow edge with xn1 or xp1
 xp2 out n1 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ output inverter, twice the nfet: equal edges
@@ -50,7 +50,7 @@ xn3 outb out vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 p
 xp0 inb in vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ input inverter, twice the nfet
 xn0 inb in vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ input inverter: the release is then timed by the nfet xn1
 xp1 n1 inb vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ short: the assert edge is not timed
-xn1 n1 inb vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ L=15: release 2 ns after class 3
+xn1 n1 inb vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=18 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ L=18: release 2 ns after class 3 at ff_cold (L=20 stops the op at ss_cold)
 xc1 n1 vssa sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ about 9 fF: sets the slow edge with xn1 or xp1
 xp2 outb n1 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ output inverter, twice the nfet: equal edges
 xn2 outb n1 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ output inverter: 0.1 ns into about 10 fF

@@ -51,7 +51,7 @@ RUNS = [
 # Figures that go into the table, each of which the bench must print
 SHOWN = {
     "copy": ["error_n_pct", "error_p_pct", "error_n_10u_pct", "error_p_10u_pct", "droop_na",
-             "s3_gap_ns", "class3_gap_ns"],
+             "s3_gap_ns", "class3_gap_ns", "release_gap_ns"],
     "stability": ["pm_copier_n_deg", "pm_copier_p_deg", "pm_input_deg"],
     "units": [f"error_u{unit}_pct" for unit in range(6)] + ["gain_pct"],
     "bank_loop": ["pm_bank_deg", "ugf_bank_khz"],
@@ -65,7 +65,8 @@ SHOWN = {
 # nominal figures are held to the row's limit or the noise budget, and the copy bench's
 # edge gaps to the 0.5 ns between driver classes; the table says which.
 REFERENCE = {
-    "copy": [(["s3_gap_ns", "class3_gap_ns"], 0.5, None, "edge-class rule")],
+    "copy": [(["s3_gap_ns", "class3_gap_ns"], 0.5, None, "edge-class rule"),
+             (["release_gap_ns"], 2.0, None, "reset-release rule")],
     "units": [([f"error_u{unit}_pct" for unit in range(6)], -0.1, 0.1, "unit_mismatch limit, nominal units")],
     "offset": [(["offset_na", "offset_b_na"], -29.0, 29.0, "comparator_offset limit, nominal comparator")],
     "noise": [(["input_referred_na"], None, 7.5, "input-referred noise budget"),

@@ -12,6 +12,8 @@ Each entry is a failure met while designing Lescad, with its cause and the fix t
 
 **Class 2 overtook class 3 at ss_cold.** The first driver sizing timed the sampler's S1 opening with a pfet (L = 0.75 um) and the class-3 closings with an nfet (L = 6). A pfet-timed edge moves about 3x from ff_hot to ss_cold, an nfet-timed one about 2x, so at ss_cold S1 opened at 3.4 ns and the next sampler closed at 3.2 ns. The fix lengthens the class-3 nfet to 6.5 um and shortens the class-2 pfet to 0.55 um, which leaves at least 0.6 ns between classes at every corner, and times the comparator's reset release with an nfet behind an input inverter.
 
+**Class 3 overtook class 2 at sf_cold_1v62.** The crossing runs put the class-3 closings 0.07 ns before the sampler's S1 opened at sf, 1.62 V, -40 C, and 0.48 and 0.44 ns after it at ff_cold_1v98 and ss_cold_rc_low. Both classes are timed by a slow ramp on n1 into an inverter; with slow nfets and fast pfets that inverter's threshold sits high, so the rising ramp of class 2 reaches it late and the falling ramp of class 3 early. The class-3 nfet is now 9 um long instead of 6.5 um, which gives 0.73 ns at sf_cold_1v62, 0.84 ns at ff_cold_1v98 and 0.71 ns at ff_hot (copy bench, before the crossing runs). The park driver's opening pfet goes from 2.6 to 3.6 um with it, so that S6 still opens after class 3, and the comparator's reset release nfet from 15 to 18 um, so that the release stays 2 ns after class 3 (2.15 ns at ff_cold_1v98, 5.6 ns at ss_cold). With 20 um the copy bench's operating point failed at ss_cold. The copy bench now prints the release gap as well.
+
 **No sequencer under a path with a capital letter.** ngspice lowercases the text of a `.model` line, so d_cosim looked for the compiled sequencer under a lowercased path, printed "Unable to open input file" and ran on without it; the bench then only reported that valid was not asserted. The convert bench now links `build/lescad_seq.vvp` into its run folder as `lescad_seq.vvp` and gives d_cosim that relative name, refuses a missing or empty file before the run, and fails on that log line. The Icarus shim sometimes hangs instead of going on when it cannot open the file, so a wrong path can also end in a time-out, never in a pass.
 
 **Convert bench ran 88 s per conversion.** The transient's print step of 0.1 ns is also ngspice's default step limit, so it took a point every 0.1 ns. A step limit of 1 ns and the KLU solver bring one conversion at tt to about 72 s on one core with the same codes and bus waveforms within 0.4 mV.
@@ -47,6 +49,10 @@ Each entry is a failure met while designing Lescad, with its cause and the fix t
 **Regulation loop of the N deliverer read 77 deg where it has 91.** The stability bench took the N deliverer's loop gain from the response of x to an injection on vx. The vx path runs through the amplifier's mirror and its pole, while the loop from x runs straight through xpb, so the mirror's phase was charged to the loop. The bench now injects a current beside xpb and takes the return ratio against its gm. It also sets each deliverer at 10 and 20 uA from its own coarse step and holds the gates through 10 Mohm, since a gate held by a source in an AC run is a short at the loop frequencies, and loads each deliverer with a real sampler of the other type.
 
 **Copy bench at ss_cold read 99.996 %.** With the bank, the input stage and the comparator in the copy bench, the transient's operating point failed at ss_cold under KLU (gmin and source stepping both failed), so the run started from a dead bank and nothing reached the copiers. The same point converges without KLU, and a plain `op` converges with it. The bench runs without KLU and stops with an error when the sampled input is not within 1 % of 20 uA.
+
+**Copy bench read 0.22 % for N at ff, 1.62 V, 125 C.** The crossing run of the copy bench (ff_hot_1v62) read an N copy error of 0.223 % at 20 uA and 0.018 % at 10 uA, on the extracted quad and the schematic alike. N1 itself held and delivered the same 20.066 uA; the other 50 nA reached bus_a through the open lvt delivery switch of the bench's external P sampler xpx. That copier had never sampled before the measured cycle, so its memory started fully on, its park node climbed to 1.42 V, and the switch, with its source at 1.42 V and its gate at vdda, leaked 50 nA at 125 C. P1 and P2, which are preloaded, park at 0.54 V and leak femtoamperes. xpx now preloads from N2 in c1, and the same crossing reads 0.021 %. The converter's P copiers park at the bank's park_p, which stays below 0.7 V up to 40 uA.
+
+**Noise bench stopped at the crossings.** The input copies' coarse step started from the parked converter with the input stage carrying nothing, and 300 ns did not bring v(iin) back to vin_ref at ff, 1.62 V, 125 C (1.637 V against 1.504 V), so the fine step moved gf by 120 to 470 mV and the bench stopped on its own check; the same cause stopped it at ff_hot. At sf_cold_1v62 1 us on the dump was not enough either: the input loop's 1.5 pF slews for longer from no current. The parked converter is now brought up again from its operating point with the sensor current before an input copy, as the input stage runs on its dump between samples in the converter; the coarse step it feeds gets 1 us, and the bench stops when v(iin) still moves by more than 2 mV in the fine step after it. v(iin) may sit 10 mV from vin_ref at sf_cold_1v62, where the input loop has least gain.
 
 ## Input stage and bank
 
