@@ -161,9 +161,19 @@ def settle_run(name, common, state, held, vdd, workdir, start=None, currents=Non
     else:
         lines += [f".ic v({node})={level:.9g}" for node, level in start.items()]
         analysis = f"tran 1n {stop_ns}n {stop_ns - 5}n uic"
-    lines += [".control", "set num_threads=1", "option reltol=1e-5", analysis, "set filetype=ascii",
-              f"write {name}.raw", ".endc", ".end"]
-    run(lines, workdir, name)
+    control = [".control", "set num_threads=1", "option reltol=1e-5", analysis, "set filetype=ascii",
+               f"write {name}.raw", ".endc", ".end"]
+    try:
+        run(lines + control, workdir, name)
+    except spicedata.SimulationError:
+        # At ff_cold_1v98 a switch step at t = 0 can stop the run with "timestep too small"
+        # in a driver; the same run with a step limit of 0.1 ns goes through.
+        with open(os.path.join(workdir, f"{name}.log")) as handle:
+            if "timestep too small" not in handle.read().lower():
+                raise
+        print(f"# {name}: timestep too small, run again with a step limit of 0.1 ns", flush=True)
+        control[3] = analysis + " 0.1n" if start is None else analysis.replace(" uic", " 0.1n uic")
+        run(lines + control, workdir, f"{name}_fine_step")
     return spicedata.read_op_raw(os.path.join(workdir, f"{name}.raw"), last=True)
 
 
