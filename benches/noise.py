@@ -167,12 +167,13 @@ def settle_run(name, common, state, held, vdd, workdir, start=None, currents=Non
         run(lines + control, workdir, name)
     except spicedata.SimulationError:
         # At ff_cold_1v98 a switch step at t = 0 can stop the run with "timestep too small"
-        # in a driver; the same run with a step limit of 0.1 ns goes through.
+        # in a driver; the same run with a print step of 0.1 ns, which also sets ngspice's
+        # first step and step limit, goes through.
         with open(os.path.join(workdir, f"{name}.log")) as handle:
             if "timestep too small" not in handle.read().lower():
                 raise
-        print(f"# {name}: timestep too small, run again with a step limit of 0.1 ns", flush=True)
-        control[3] = analysis + " 0.1n" if start is None else analysis.replace(" uic", " 0.1n uic")
+        print(f"# {name}: timestep too small, run again with a step of 0.1 ns", flush=True)
+        control[3] = analysis.replace("tran 10n ", "tran 0.1n ").replace("tran 1n ", "tran 0.1n ")
         run(lines + control, workdir, f"{name}_fine_step")
     return spicedata.read_op_raw(os.path.join(workdir, f"{name}.raw"), last=True)
 
