@@ -29,7 +29,7 @@ convert: sim
 	-signoff sim signoff/lescad.toml convert --corner tt --at code_in=$(CODE_IN) | tee $(BUILD)/convert.log
 	@grep -q "code=[0-9]" $(BUILD)/convert.log || { echo "convert: no code was printed"; exit 1; }
 
-# Each block's shortest bench at every crossing, outside CI: about two hours of CPU, two runs at a time
+# Each block's shortest bench at every crossing, outside CI: about 100 minutes of simulation, two runs at a time
 CROSSINGS_OUT ?= build/crossings/runs
 
 crossings: sim

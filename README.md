@@ -62,7 +62,7 @@ You need the tools listed below on the path and the kit under `PDK_ROOT`.
 | `make convert` | Builds the sequencer and runs one conversion at the typical corner (code 409 unless `CODE_IN=` says otherwise), printing the code and the bench's figures. |
 | `make layout` | Draws the copier quad from its schematics (`layout/lescad_quad.py`, gdstk with Magic's device generators) into `build/layout/lescad_quad.gds`. |
 | `make test` | What CI runs: builds the sequencer and the quad's layout, runs the Python tests, then `signoff run` whole on `signoff/lescad_quad.toml` (the drawn quad) and on `signoff/lescad.toml` (the whole converter), keeps both tables in `build/tables/`, and prints `signoff/pending`. |
-| `make crossings` | Runs each block's shortest bench once at the seven crossings of process, supply, temperature and passives outside the three sign-off corners, and writes `doc/crossings.md`. About an hour on four cores; not part of CI. |
+| `make crossings` | Runs each block's shortest bench once at the seven crossings of process, supply, temperature and passives outside the three sign-off corners, and writes `doc/crossings.md`. About 100 minutes of simulation, two runs at a time; not part of CI. |
 | `make tables` | Rebuilds the gm/ID, switch and delay tables in `sizing/tables` from ngspice sweeps. |
 
 `.ci/run` installs what it uses (a Python virtual environment with the packages of `requirements.txt`), stops with a clear message when a tool is missing, and calls `make test`.

@@ -6,7 +6,7 @@ The crossings are listed with the results below. Passives are typical unless the
 
 ## Running
 
-You start every run with `make crossings`. The script `tools/crossings.py` writes `build/crossings/lescad.toml`, which is `signoff/lescad.toml` with the crossings added as corners, checks it with `signoff validate`, and then runs `signoff sim` on each bench at each crossing, two simulations at a time. Each result is saved in `build/crossings/results.json` as it arrives, and the Results section of this file is rewritten from it at the end. The whole set is 56 runs and took 67 minutes on two cores of a shared machine. Set `CROSSINGS_OUT` to keep the run folders elsewhere than `build/crossings/runs`.
+You start every run with `make crossings`. The script `tools/crossings.py` writes `build/crossings/lescad.toml`, which is `signoff/lescad.toml` with the crossings added as corners, checks it with `signoff validate`, and then runs `signoff sim` on each bench at each crossing, two simulations at a time unless `--jobs` says otherwise (up to four). Each result is saved in `build/crossings/results.json` as it arrives, and the Results section of this file is rewritten from it at the end. The whole set is 56 runs and about 100 minutes of simulation; for the results below, `--jobs 4` took 34 minutes on an 8-core machine, and the noise run at ff_cold_1v98 was made again after a fix to its bench. Set `CROSSINGS_OUT` to keep the run folders elsewhere than `build/crossings/runs`.
 
 | Bench | Block | Options | Rows that signoff judges |
 |---|---|---|---|
@@ -30,7 +30,7 @@ The convert bench also prints diagnostics without a limit: the largest excursion
 
 ## Results
 
-These runs were made by `make crossings` on commit 06abcc234f88 (design last changed in 82d72d2), on 2026-12-23, with the schematic of every block. 56 runs were made, 5 missed a row or a nominal limit and 7 failed to run.
+These runs were made by `make crossings` on commit 4ebf00657822 (design last changed in 4ebf006), 6b1f05a51fc1 (design last changed in 6b1f05a), on 2026-12-23, with the quad as extracted from its layout and the schematic of every other block. 56 runs were made, 18 missed a row or a nominal limit and 0 failed to run.
 
 | Crossing | Process | vdda and vddd (V) | Temperature (C) | Resistors and capacitors | Stresses |
 |---|---|---|---|---|---|
@@ -44,85 +44,75 @@ These runs were made by `make crossings` on commit 06abcc234f88 (design last cha
 
 | Bench | Crossing | Figures | Met | Run |
 |---|---|---|---|---|
-| copy | ss_hot_1v62 | error_n_pct -0.01025, error_p_pct -0.00815, error_n_10u_pct -0.03385, error_p_10u_pct -0.01021, if0_ua 1.92, droop_na -4.627, s3_gap_ns 1.622, class3_gap_ns 2.069 | met copy_error; met copy_error_stretch; within at least 0.5 (edge-class rule) | `signoff sim build/crossings/lescad.toml copy --corner ss_hot_1v62`, 2026-12-23 |
-| copy | ff_hot_1v62 | error_n_pct 0.01865, error_p_pct 0.0003, error_n_10u_pct -0.00302, error_p_10u_pct -0.02076, if0_ua 1.935, droop_na -4.6, s3_gap_ns 1.156, class3_gap_ns 1.405 | met copy_error; met copy_error_stretch; within at least 0.5 (edge-class rule) | `signoff sim build/crossings/lescad.toml copy --corner ff_hot_1v62`, 2026-12-23 |
-| copy | ff_cold_1v98 | error_n_pct -0.031, error_p_pct 0.0244, error_n_10u_pct -0.03119, error_p_10u_pct 0.028, if0_ua 1.863, droop_na -0.6533, s3_gap_ns 0.8129, class3_gap_ns 0.485 | met copy_error; met copy_error_stretch; **outside** at least 0.5: class3_gap_ns (edge-class rule) | `signoff sim build/crossings/lescad.toml copy --corner ff_cold_1v98`, 2026-12-23 |
-| copy | sf_cold_1v62 | error_n_pct -0.00455, error_p_pct 0.02705, error_n_10u_pct 0.00258, error_p_10u_pct 0.03955, if0_ua 1.909, droop_na -0.6267, s3_gap_ns 2.244, class3_gap_ns -0.0178 | met copy_error; met copy_error_stretch; **outside** at least 0.5: class3_gap_ns (edge-class rule) | `signoff sim build/crossings/lescad.toml copy --corner sf_cold_1v62`, 2026-12-23 |
-| copy | fs_cold_1v62 | error_n_pct -0.02965, error_p_pct 0.0032, error_n_10u_pct -0.00532, error_p_10u_pct 0.01695, if0_ua 1.86, droop_na -0.7067, s3_gap_ns 1.546, class3_gap_ns 0.6955 | met copy_error; met copy_error_stretch; within at least 0.5 (edge-class rule) | `signoff sim build/crossings/lescad.toml copy --corner fs_cold_1v62`, 2026-12-23 |
-| copy | ss_cold_rc_low | error_n_pct -0.0452, error_p_pct 0.03845, error_n_10u_pct -0.01666, error_p_10u_pct 0.0535, if0_ua 1.908, droop_na -0.7733, s3_gap_ns 2.033, class3_gap_ns 0.4865 | met copy_error; met copy_error_stretch; **outside** at least 0.5: class3_gap_ns (edge-class rule) | `signoff sim build/crossings/lescad.toml copy --corner ss_cold_rc_low`, 2026-12-23 |
-| copy | ff_hot_rc_high | error_n_pct 0.00085, error_p_pct 0.02555, error_n_10u_pct -0.02599, error_p_10u_pct -0.01057, if0_ua 1.935, droop_na -4.12, s3_gap_ns 0.8193, class3_gap_ns 0.911 | met copy_error; met copy_error_stretch; within at least 0.5 (edge-class rule) | `signoff sim build/crossings/lescad.toml copy --corner ff_hot_rc_high`, 2026-12-23 |
-| stability | ss_hot_1v62 | pm_copier_n_deg 77.78, pm_copier_p_deg 63.56, pm_input_deg 68.14 | met stability_copier_n; met stability_copier_p; met stability_input | `signoff sim build/crossings/lescad.toml stability --corner ss_hot_1v62`, 2026-12-23 |
-| stability | ff_hot_1v62 | pm_copier_n_deg 78.09, pm_copier_p_deg 68.54, pm_input_deg 67.71 | met stability_copier_n; met stability_copier_p; met stability_input | `signoff sim build/crossings/lescad.toml stability --corner ff_hot_1v62`, 2026-12-23 |
-| stability | ff_cold_1v98 | pm_copier_n_deg 75.13, pm_copier_p_deg 74.79, pm_input_deg 63.89 | met stability_copier_n; met stability_copier_p; met stability_input | `signoff sim build/crossings/lescad.toml stability --corner ff_cold_1v98`, 2026-12-23 |
-| stability | sf_cold_1v62 | pm_copier_n_deg 77.27, pm_copier_p_deg 77.07, pm_input_deg 88.67 | met stability_copier_n; met stability_copier_p; met stability_input | `signoff sim build/crossings/lescad.toml stability --corner sf_cold_1v62`, 2026-12-23 |
-| stability | fs_cold_1v62 | pm_copier_n_deg 75.28, pm_copier_p_deg 71.28, pm_input_deg 63.91 | met stability_copier_n; met stability_copier_p; met stability_input | `signoff sim build/crossings/lescad.toml stability --corner fs_cold_1v62`, 2026-12-23 |
-| stability | ss_cold_rc_low | pm_copier_n_deg 74.46, pm_copier_p_deg 73.58, pm_input_deg 64.94 | met stability_copier_n; met stability_copier_p; met stability_input | `signoff sim build/crossings/lescad.toml stability --corner ss_cold_rc_low`, 2026-12-23 |
-| stability | ff_hot_rc_high | pm_copier_n_deg 79.4, pm_copier_p_deg 69.46, pm_input_deg 69.43 | met stability_copier_n; met stability_copier_p; met stability_input | `signoff sim build/crossings/lescad.toml stability --corner ff_hot_rc_high`, 2026-12-23 |
-| units | ss_hot_1v62 | error_u0_pct -0.01768, error_u1_pct -0.01769, error_u2_pct -0.01769, error_u3_pct -0.0007828, error_u4_pct -0.0004416, error_u5_pct -0.0003914, gain_pct -0.009115 | within -0.1 to 0.1 (unit_mismatch limit, nominal units) | `signoff sim build/crossings/lescad.toml units --corner ss_hot_1v62 --samples 0`, 2026-12-23 |
-| units | ff_hot_1v62 | error_u0_pct -0.02662, error_u1_pct -0.02662, error_u2_pct -0.02663, error_u3_pct -0.001355, error_u4_pct -0.0008931, error_u5_pct -0.0008831, gain_pct -0.01383 | within -0.1 to 0.1 (unit_mismatch limit, nominal units) | `signoff sim build/crossings/lescad.toml units --corner ff_hot_1v62 --samples 0`, 2026-12-23 |
-| units | ff_cold_1v98 | error_u0_pct -0.004175, error_u1_pct -0.004175, error_u2_pct -0.004175, error_u3_pct 0.009826, error_u4_pct 0.0102, error_u5_pct 0.0102, gain_pct 0.002949 | within -0.1 to 0.1 (unit_mismatch limit, nominal units) | `signoff sim build/crossings/lescad.toml units --corner ff_cold_1v98 --samples 0`, 2026-12-23 |
-| units | sf_cold_1v62 | error_u0_pct -0.004175, error_u1_pct -0.004205, error_u2_pct -0.004205, error_u3_pct 0.001967, error_u4_pct 0.001405, error_u5_pct 0.001556, gain_pct -0.001276 | within -0.1 to 0.1 (unit_mismatch limit, nominal units) | `signoff sim build/crossings/lescad.toml units --corner sf_cold_1v62 --samples 0`, 2026-12-23 |
-| units | fs_cold_1v62 | error_u0_pct -0.00525, error_u1_pct -0.00525, error_u2_pct -0.00525, error_u3_pct 0.003815, error_u4_pct 0.003865, error_u5_pct 0.003875, gain_pct -0.0006994 | within -0.1 to 0.1 (unit_mismatch limit, nominal units) | `signoff sim build/crossings/lescad.toml units --corner fs_cold_1v62 --samples 0`, 2026-12-23 |
-| units | ss_cold_rc_low | error_u0_pct -0.009657, error_u1_pct -0.009667, error_u2_pct -0.009667, error_u3_pct 0.007569, error_u4_pct 0.007127, error_u5_pct 0.007308, gain_pct -0.001164 | within -0.1 to 0.1 (unit_mismatch limit, nominal units) | `signoff sim build/crossings/lescad.toml units --corner ss_cold_rc_low --samples 0`, 2026-12-23 |
-| units | ff_hot_rc_high | error_u0_pct -0.0366, error_u1_pct -0.03659, error_u2_pct -0.03659, error_u3_pct 0.005318, error_u4_pct 0.00579, error_u5_pct 0.00582, gain_pct -0.01547 | within -0.1 to 0.1 (unit_mismatch limit, nominal units) | `signoff sim build/crossings/lescad.toml units --corner ff_hot_rc_high --samples 0`, 2026-12-23 |
-| bank_loop | ss_hot_1v62 | pm_bank_deg 62.61, ugf_bank_khz 249.1 | met stability_bank | `signoff sim build/crossings/lescad.toml bank_loop --corner ss_hot_1v62`, 2026-12-23 |
-| bank_loop | ff_hot_1v62 | pm_bank_deg 63.23, ugf_bank_khz 252.7 | met stability_bank | `signoff sim build/crossings/lescad.toml bank_loop --corner ff_hot_1v62`, 2026-12-23 |
-| bank_loop | ff_cold_1v98 | pm_bank_deg 63.43, ugf_bank_khz 344.6 | met stability_bank | `signoff sim build/crossings/lescad.toml bank_loop --corner ff_cold_1v98`, 2026-12-23 |
-| bank_loop | sf_cold_1v62 | pm_bank_deg 63, ugf_bank_khz 319.8 | met stability_bank | `signoff sim build/crossings/lescad.toml bank_loop --corner sf_cold_1v62`, 2026-12-23 |
-| bank_loop | fs_cold_1v62 | pm_bank_deg 63.05, ugf_bank_khz 332.6 | met stability_bank | `signoff sim build/crossings/lescad.toml bank_loop --corner fs_cold_1v62`, 2026-12-23 |
-| bank_loop | ss_cold_rc_low | pm_bank_deg 59.22, ugf_bank_khz 355.5 | met stability_bank | `signoff sim build/crossings/lescad.toml bank_loop --corner ss_cold_rc_low`, 2026-12-23 |
-| bank_loop | ff_hot_rc_high | pm_bank_deg 65.91, ugf_bank_khz 236.3 | met stability_bank | `signoff sim build/crossings/lescad.toml bank_loop --corner ff_hot_rc_high`, 2026-12-23 |
-| offset | ss_hot_1v62 | offset_na 1, offset_b_na 1 | within -29 to 29 (comparator_offset limit, nominal comparator) | `signoff sim build/crossings/lescad.toml offset --corner ss_hot_1v62 --samples 0`, 2026-12-23 |
-| offset | ff_hot_1v62 | offset_na 3, offset_b_na 5 | within -29 to 29 (comparator_offset limit, nominal comparator) | `signoff sim build/crossings/lescad.toml offset --corner ff_hot_1v62 --samples 0`, 2026-12-23 |
-| offset | ff_cold_1v98 | offset_na 1, offset_b_na 3 | within -29 to 29 (comparator_offset limit, nominal comparator) | `signoff sim build/crossings/lescad.toml offset --corner ff_cold_1v98 --samples 0`, 2026-12-23 |
+| copy | ss_hot_1v62 | error_n_pct 0.04065, error_p_pct 0.0112, error_n_10u_pct 0.02255, error_p_10u_pct 0.02007, droop_na -7.44, s3_gap_ns 1.752, class3_gap_ns 2.124, release_gap_ns 5.288 | met copy_error; met copy_error_stretch; within at least 0.5 (edge-class rule); within at least 2 (reset-release rule) | `signoff sim build/crossings/lescad.toml copy --corner ss_hot_1v62`, 2026-12-23 |
+| copy | ff_hot_1v62 | error_n_pct -0.0151, error_p_pct 0.01055, error_n_10u_pct 0.02785, error_p_10u_pct 0.02835, droop_na -7.347, s3_gap_ns 1.256, class3_gap_ns 1.456, release_gap_ns 3.662 | met copy_error; met copy_error_stretch; within at least 0.5 (edge-class rule); within at least 2 (reset-release rule) | `signoff sim build/crossings/lescad.toml copy --corner ff_hot_1v62`, 2026-12-23 |
+| copy | ff_cold_1v98 | error_n_pct 0.0069, error_p_pct 0.0154, error_n_10u_pct -0.00475, error_p_10u_pct 0.01475, droop_na -2.413, s3_gap_ns 0.94, class3_gap_ns 0.837, release_gap_ns 2.151 | met copy_error; met copy_error_stretch; within at least 0.5 (edge-class rule); within at least 2 (reset-release rule) | `signoff sim build/crossings/lescad.toml copy --corner ff_cold_1v98`, 2026-12-23 |
+| copy | sf_cold_1v62 | error_n_pct -0.069, error_p_pct -0.0483, error_n_10u_pct -0.0055, error_p_10u_pct -0.008, droop_na -14.4, s3_gap_ns 2.691, class3_gap_ns 0.729, release_gap_ns 4.258 | met copy_error; stretch copy_error_stretch missed; within at least 0.5 (edge-class rule); within at least 2 (reset-release rule) | `signoff sim build/crossings/lescad.toml copy --corner sf_cold_1v62`, 2026-12-23 |
+| copy | fs_cold_1v62 | error_n_pct -0.05295, error_p_pct -0.07675, error_n_10u_pct -0.01875, error_p_10u_pct -0.03065, droop_na -2.6, s3_gap_ns 1.815, class3_gap_ns 1.64, release_gap_ns 3.156 | met copy_error; stretch copy_error_stretch missed; within at least 0.5 (edge-class rule); within at least 2 (reset-release rule) | `signoff sim build/crossings/lescad.toml copy --corner fs_cold_1v62`, 2026-12-23 |
+| copy | ss_cold_rc_low | error_n_pct -0.06555, error_p_pct -0.07055, error_n_10u_pct -0.014, error_p_10u_pct -0.01765, droop_na 0.8133, s3_gap_ns 2.419, class3_gap_ns 1.326, release_gap_ns 4.167 | met copy_error; stretch copy_error_stretch missed; within at least 0.5 (edge-class rule); within at least 2 (reset-release rule) | `signoff sim build/crossings/lescad.toml copy --corner ss_cold_rc_low`, 2026-12-23 |
+| copy | ff_hot_rc_high | error_n_pct 0.00185, error_p_pct 0.06375, error_n_10u_pct 0.04795, error_p_10u_pct 0.0642, droop_na -7.333, s3_gap_ns 0.8688, class3_gap_ns 0.924, release_gap_ns 3.426 | met copy_error; stretch copy_error_stretch missed; within at least 0.5 (edge-class rule); within at least 2 (reset-release rule) | `signoff sim build/crossings/lescad.toml copy --corner ff_hot_rc_high`, 2026-12-23 |
+| stability | ss_hot_1v62 | pm_copier_n_deg 88.46, pm_copier_p_deg 64.13, pm_input_deg 68.11 | met stability_copier_n; met stability_copier_p; met stability_input | `signoff sim build/crossings/lescad.toml stability --corner ss_hot_1v62`, 2026-12-23 |
+| stability | ff_hot_1v62 | pm_copier_n_deg 91.04, pm_copier_p_deg 62.62, pm_input_deg 67.8 | met stability_copier_n; met stability_copier_p; met stability_input | `signoff sim build/crossings/lescad.toml stability --corner ff_hot_1v62`, 2026-12-23 |
+| stability | ff_cold_1v98 | pm_copier_n_deg 89.95, pm_copier_p_deg 67.67, pm_input_deg 63.8 | met stability_copier_n; met stability_copier_p; met stability_input | `signoff sim build/crossings/lescad.toml stability --corner ff_cold_1v98`, 2026-12-23 |
+| stability | sf_cold_1v62 | pm_copier_n_deg 90.12, pm_copier_p_deg 76.23, pm_input_deg 88.17 | met stability_copier_n; met stability_copier_p; met stability_input | `signoff sim build/crossings/lescad.toml stability --corner sf_cold_1v62`, 2026-12-23 |
+| stability | fs_cold_1v62 | pm_copier_n_deg 86.8, pm_copier_p_deg 67.86, pm_input_deg 63.74 | met stability_copier_n; met stability_copier_p; met stability_input | `signoff sim build/crossings/lescad.toml stability --corner fs_cold_1v62`, 2026-12-23 |
+| stability | ss_cold_rc_low | pm_copier_n_deg 87.29, pm_copier_p_deg 70.33, pm_input_deg 66.61 | met stability_copier_n; met stability_copier_p; met stability_input | `signoff sim build/crossings/lescad.toml stability --corner ss_cold_rc_low`, 2026-12-23 |
+| stability | ff_hot_rc_high | pm_copier_n_deg 92.25, pm_copier_p_deg 66.27, pm_input_deg 69.7 | met stability_copier_n; met stability_copier_p; met stability_input | `signoff sim build/crossings/lescad.toml stability --corner ff_hot_rc_high`, 2026-12-23 |
+| units | ss_hot_1v62 | error_u0_pct -0.01117, error_u1_pct -0.01118, error_u2_pct -0.01119, error_u3_pct 0.000542, error_u4_pct -0.0006423, error_u5_pct -0.0003312, gain_pct -0.005662 | within -0.1 to 0.1 (unit_mismatch limit, nominal units) | `signoff sim build/crossings/lescad.toml units --corner ss_hot_1v62 --samples 0`, 2026-12-23 |
+| units | ff_hot_1v62 | error_u0_pct -0.01141, error_u1_pct -0.01142, error_u2_pct -0.01142, error_u3_pct -0.0006021, error_u4_pct -0.0008229, error_u5_pct -0.0007225, gain_pct -0.006066 | within -0.1 to 0.1 (unit_mismatch limit, nominal units) | `signoff sim build/crossings/lescad.toml units --corner ff_hot_1v62 --samples 0`, 2026-12-23 |
+| units | ff_cold_1v98 | error_u0_pct -0.003362, error_u1_pct -0.003362, error_u2_pct -0.003362, error_u3_pct 0.01034, error_u4_pct 0.01022, error_u5_pct 0.01024, gain_pct 0.003451 | within -0.1 to 0.1 (unit_mismatch limit, nominal units) | `signoff sim build/crossings/lescad.toml units --corner ff_cold_1v98 --samples 0`, 2026-12-23 |
+| units | sf_cold_1v62 | error_u0_pct -0.003352, error_u1_pct -0.003382, error_u2_pct -0.003372, error_u3_pct 0.003061, error_u4_pct 0.0009334, error_u5_pct 0.001325, gain_pct -0.0007979 | within -0.1 to 0.1 (unit_mismatch limit, nominal units) | `signoff sim build/crossings/lescad.toml units --corner sf_cold_1v62 --samples 0`, 2026-12-23 |
+| units | fs_cold_1v62 | error_u0_pct -0.004528, error_u1_pct -0.004538, error_u2_pct -0.004528, error_u3_pct 0.004066, error_u4_pct 0.003855, error_u5_pct 0.003905, gain_pct -0.0002945 | within -0.1 to 0.1 (unit_mismatch limit, nominal units) | `signoff sim build/crossings/lescad.toml units --corner fs_cold_1v62 --samples 0`, 2026-12-23 |
+| units | ss_cold_rc_low | error_u0_pct -0.008312, error_u1_pct -0.008322, error_u2_pct -0.008322, error_u3_pct 0.009517, error_u4_pct 0.006254, error_u5_pct 0.007007, gain_pct -0.0003631 | within -0.1 to 0.1 (unit_mismatch limit, nominal units) | `signoff sim build/crossings/lescad.toml units --corner ss_cold_rc_low --samples 0`, 2026-12-23 |
+| units | ff_hot_rc_high | error_u0_pct -0.00853, error_u1_pct -0.00853, error_u2_pct -0.00854, error_u3_pct 0.005991, error_u4_pct 0.005971, error_u5_pct 0.006031, gain_pct -0.001268 | within -0.1 to 0.1 (unit_mismatch limit, nominal units) | `signoff sim build/crossings/lescad.toml units --corner ff_hot_rc_high --samples 0`, 2026-12-23 |
+| bank_loop | ss_hot_1v62 | pm_bank_deg 65.52, ugf_bank_khz 262.4 | met stability_bank | `signoff sim build/crossings/lescad.toml bank_loop --corner ss_hot_1v62`, 2026-12-23 |
+| bank_loop | ff_hot_1v62 | pm_bank_deg 65.83, ugf_bank_khz 266.7 | met stability_bank | `signoff sim build/crossings/lescad.toml bank_loop --corner ff_hot_1v62`, 2026-12-23 |
+| bank_loop | ff_cold_1v98 | pm_bank_deg 64.86, ugf_bank_khz 365.1 | met stability_bank | `signoff sim build/crossings/lescad.toml bank_loop --corner ff_cold_1v98`, 2026-12-23 |
+| bank_loop | sf_cold_1v62 | pm_bank_deg 64.79, ugf_bank_khz 338.8 | met stability_bank | `signoff sim build/crossings/lescad.toml bank_loop --corner sf_cold_1v62`, 2026-12-23 |
+| bank_loop | fs_cold_1v62 | pm_bank_deg 64.75, ugf_bank_khz 352.9 | met stability_bank | `signoff sim build/crossings/lescad.toml bank_loop --corner fs_cold_1v62`, 2026-12-23 |
+| bank_loop | ss_cold_rc_low | pm_bank_deg 61.21, ugf_bank_khz 379 | met stability_bank | `signoff sim build/crossings/lescad.toml bank_loop --corner ss_cold_rc_low`, 2026-12-23 |
+| bank_loop | ff_hot_rc_high | pm_bank_deg 68.23, ugf_bank_khz 248.3 | met stability_bank | `signoff sim build/crossings/lescad.toml bank_loop --corner ff_hot_rc_high`, 2026-12-23 |
+| offset | ss_hot_1v62 | offset_na 1, offset_b_na 3 | within -29 to 29 (comparator_offset limit, nominal comparator) | `signoff sim build/crossings/lescad.toml offset --corner ss_hot_1v62 --samples 0`, 2026-12-23 |
+| offset | ff_hot_1v62 | offset_na 5, offset_b_na 5 | within -29 to 29 (comparator_offset limit, nominal comparator) | `signoff sim build/crossings/lescad.toml offset --corner ff_hot_1v62 --samples 0`, 2026-12-23 |
+| offset | ff_cold_1v98 | offset_na 1, offset_b_na 1 | within -29 to 29 (comparator_offset limit, nominal comparator) | `signoff sim build/crossings/lescad.toml offset --corner ff_cold_1v98 --samples 0`, 2026-12-23 |
 | offset | sf_cold_1v62 | offset_na -1, offset_b_na -1 | within -29 to 29 (comparator_offset limit, nominal comparator) | `signoff sim build/crossings/lescad.toml offset --corner sf_cold_1v62 --samples 0`, 2026-12-23 |
-| offset | fs_cold_1v62 | offset_na -1, offset_b_na 1 | within -29 to 29 (comparator_offset limit, nominal comparator) | `signoff sim build/crossings/lescad.toml offset --corner fs_cold_1v62 --samples 0`, 2026-12-23 |
-| offset | ss_cold_rc_low | offset_na -1, offset_b_na -1 | within -29 to 29 (comparator_offset limit, nominal comparator) | `signoff sim build/crossings/lescad.toml offset --corner ss_cold_rc_low --samples 0`, 2026-12-23 |
-| offset | ff_hot_rc_high | offset_na 3, offset_b_na 5 | within -29 to 29 (comparator_offset limit, nominal comparator) | `signoff sim build/crossings/lescad.toml offset --corner ff_hot_rc_high --samples 0`, 2026-12-23 |
-| noise | ss_hot_1v62 |  | **failed to run**: signoff sim exited with 1: noise ss_hot_1v62: the command of bench noise exited with 1: lescad.spicedata.SimulationError: n_from_p_20u: the fine step moved gf by 156 mV | `signoff sim build/crossings/lescad.toml noise --corner ss_hot_1v62`, 2026-12-23 |
-| noise | ff_hot_1v62 |  | **failed to run**: signoff sim exited with 1: noise ff_hot_1v62: the command of bench noise exited with 1: lescad.spicedata.SimulationError: n_from_p_20u: the fine step moved gf by -309 mV | `signoff sim build/crossings/lescad.toml noise --corner ff_hot_1v62`, 2026-12-23 |
-| noise | ff_cold_1v98 |  | **failed to run**: signoff sim exited with 1: noise ff_cold_1v98: the command of bench noise exited with 1: lescad.spicedata.SimulationError: n_from_p_20u: the fine step moved gf by 194 mV | `signoff sim build/crossings/lescad.toml noise --corner ff_cold_1v98`, 2026-12-23 |
-| noise | sf_cold_1v62 |  | **failed to run**: signoff sim exited with 1: noise sf_cold_1v62: the command of bench noise exited with 1: lescad.spicedata.SimulationError: n_from_p_20u: the fine step moved gf by 106 mV | `signoff sim build/crossings/lescad.toml noise --corner sf_cold_1v62`, 2026-12-23 |
-| noise | fs_cold_1v62 |  | **failed to run**: signoff sim exited with 1: noise fs_cold_1v62: the command of bench noise exited with 1: lescad.spicedata.SimulationError: n_from_p_20u: the fine step moved gf by 85 mV | `signoff sim build/crossings/lescad.toml noise --corner fs_cold_1v62`, 2026-12-23 |
-| noise | ss_cold_rc_low |  | **failed to run**: signoff sim exited with 1: noise ss_cold_rc_low: the command of bench noise exited with 1: lescad.spicedata.SimulationError: n_from_p_20u: the fine step moved gf by 72 mV | `signoff sim build/crossings/lescad.toml noise --corner ss_cold_rc_low`, 2026-12-23 |
-| noise | ff_hot_rc_high |  | **failed to run**: signoff sim exited with 1: noise ff_hot_rc_high: the command of bench noise exited with 1: lescad.spicedata.SimulationError: n_from_p_20u: the fine step moved gf by -305 mV | `signoff sim build/crossings/lescad.toml noise --corner ff_hot_rc_high`, 2026-12-23 |
-| convert code_in=300 | ss_hot_1v62 | code 300, error_lsb 0, bus_excursion_mv 153.8, min_overdrive_mv 96.4 (P1 S5), iin_dev_c1_mv -0.0924, iin_dev_c2_mv -0.8314, power_uw 385.3 | met codes; model_agreement not measured (pending) | `signoff sim build/crossings/lescad.toml convert --corner ss_hot_1v62 --at code_in=300`, 2026-12-23 |
-| convert code_in=300 | ff_hot_1v62 | code 301, error_lsb 1, bus_excursion_mv 134.8, min_overdrive_mv 183.6 (P2 S3), iin_dev_c1_mv -0.2536, iin_dev_c2_mv -0.8917, power_uw 399 | met codes; model_agreement not measured (pending) | `signoff sim build/crossings/lescad.toml convert --corner ff_hot_1v62 --at code_in=300`, 2026-12-23 |
-| convert code_in=300 | ff_cold_1v98 | code 300, error_lsb 0, bus_excursion_mv 158.2, min_overdrive_mv 325 (P2 S3), iin_dev_c1_mv -0.2239, iin_dev_c2_mv -1.284, power_uw 476.4 | met codes; model_agreement not measured (pending) | `signoff sim build/crossings/lescad.toml convert --corner ff_cold_1v98 --at code_in=300`, 2026-12-23 |
-| convert code_in=300 | sf_cold_1v62 | code 301, error_lsb 1, bus_excursion_mv 163.7, min_overdrive_mv 266 (N2 S4), iin_dev_c1_mv 7.693, iin_dev_c2_mv 6.515, power_uw 382.4 | met codes; model_agreement not measured (pending) | `signoff sim build/crossings/lescad.toml convert --corner sf_cold_1v62 --at code_in=300`, 2026-12-23 |
-| convert code_in=300 | fs_cold_1v62 | code 300, error_lsb 0, bus_excursion_mv 167.8, min_overdrive_mv 56.9 (P1 S4), iin_dev_c1_mv 0.3235, iin_dev_c2_mv 0.8623, power_uw 377.1 | met codes; model_agreement not measured (pending) | `signoff sim build/crossings/lescad.toml convert --corner fs_cold_1v62 --at code_in=300`, 2026-12-23 |
-| convert code_in=300 | ss_cold_rc_low | code 300, error_lsb 0, bus_excursion_mv 219.4, min_overdrive_mv 107 (N2 S4), iin_dev_c1_mv 1.181, iin_dev_c2_mv 0.4251, power_uw 374.5 | met codes; model_agreement not measured (pending) | `signoff sim build/crossings/lescad.toml convert --corner ss_cold_rc_low --at code_in=300`, 2026-12-23 |
-| convert code_in=300 | ff_hot_rc_high | code 302, error_lsb 2, bus_excursion_mv 181.2, min_overdrive_mv 153.8 (P1 S4), iin_dev_c1_mv -1.144, iin_dev_c2_mv -1.768, power_uw 513.1 | met codes; model_agreement not measured (pending) | `signoff sim build/crossings/lescad.toml convert --corner ff_hot_rc_high --at code_in=300`, 2026-12-23 |
-| convert code_in=1000 | ss_hot_1v62 | code 1001, error_lsb 1, bus_excursion_mv 230.8, min_overdrive_mv 96.9 (P1 S5), iin_dev_c1_mv -0.2152, iin_dev_c2_mv -0.7432, power_uw 420.8 | met codes; model_agreement not measured (pending) | `signoff sim build/crossings/lescad.toml convert --corner ss_hot_1v62 --at code_in=1000`, 2026-12-23 |
-| convert code_in=1000 | ff_hot_1v62 | code 1005, error_lsb 5, bus_excursion_mv 209.9, min_overdrive_mv 186.3 (P2 S3), iin_dev_c1_mv 0.1698, iin_dev_c2_mv -0.5527, power_uw 429.3 | **missed** codes: 5 LSB (at most 4) at ff_hot_1v62 code_in=1000.0; model_agreement not measured (pending) | `signoff sim build/crossings/lescad.toml convert --corner ff_hot_1v62 --at code_in=1000`, 2026-12-23 |
-| convert code_in=1000 | ff_cold_1v98 | code 1000, error_lsb 0, bus_excursion_mv 224.3, min_overdrive_mv 329.6 (P2 S3), iin_dev_c1_mv -0.1056, iin_dev_c2_mv -0.6468, power_uw 506.5 | met codes; model_agreement not measured (pending) | `signoff sim build/crossings/lescad.toml convert --corner ff_cold_1v98 --at code_in=1000`, 2026-12-23 |
-| convert code_in=1000 | sf_cold_1v62 | code 1001, error_lsb 1, bus_excursion_mv 285, min_overdrive_mv 240 (N2 S4), iin_dev_c1_mv 9.572, iin_dev_c2_mv 8.411, power_uw 405.5 | met codes; model_agreement not measured (pending) | `signoff sim build/crossings/lescad.toml convert --corner sf_cold_1v62 --at code_in=1000`, 2026-12-23 |
-| convert code_in=1000 | fs_cold_1v62 | code 1000, error_lsb 0, bus_excursion_mv 278.6, min_overdrive_mv 43.8 (N2 S4), iin_dev_c1_mv 1.085, iin_dev_c2_mv 0.0715, power_uw 404.3 | met codes; model_agreement not measured (pending) | `signoff sim build/crossings/lescad.toml convert --corner fs_cold_1v62 --at code_in=1000`, 2026-12-23 |
-| convert code_in=1000 | ss_cold_rc_low | code 1000, error_lsb 0, bus_excursion_mv 336.7, min_overdrive_mv 92.1 (N2 S4), iin_dev_c1_mv 1.529, iin_dev_c2_mv 0.5173, power_uw 399.2 | met codes; model_agreement not measured (pending) | `signoff sim build/crossings/lescad.toml convert --corner ss_cold_rc_low --at code_in=1000`, 2026-12-23 |
-| convert code_in=1000 | ff_hot_rc_high | code 1009, error_lsb 9, bus_excursion_mv 200.9, min_overdrive_mv 144.6 (P1 S4), iin_dev_c1_mv -0.6987, iin_dev_c2_mv -1.42, power_uw 533.8 | **missed** codes: 9 LSB (at most 4) at ff_hot_rc_high code_in=1000.0; model_agreement not measured (pending) | `signoff sim build/crossings/lescad.toml convert --corner ff_hot_rc_high --at code_in=1000`, 2026-12-23 |
+| offset | fs_cold_1v62 | offset_na 1, offset_b_na -1 | within -29 to 29 (comparator_offset limit, nominal comparator) | `signoff sim build/crossings/lescad.toml offset --corner fs_cold_1v62 --samples 0`, 2026-12-23 |
+| offset | ss_cold_rc_low | offset_na 1, offset_b_na 1 | within -29 to 29 (comparator_offset limit, nominal comparator) | `signoff sim build/crossings/lescad.toml offset --corner ss_cold_rc_low --samples 0`, 2026-12-23 |
+| offset | ff_hot_rc_high | offset_na 13, offset_b_na 5 | within -29 to 29 (comparator_offset limit, nominal comparator) | `signoff sim build/crossings/lescad.toml offset --corner ff_hot_rc_high --samples 0`, 2026-12-23 |
+| noise | ss_hot_1v62 | input_referred_na 10.62, comparator_na 7.572, input_referred_with_comparator_na 13.76 | **missed** noise_input_referred: 10.621 nA (at most 7.5) at ss_hot_1v62; **outside** at most 7.5: input_referred_na (input-referred noise budget); **outside** at most 2: comparator_na (comparator noise budget) | `signoff sim build/crossings/lescad.toml noise --corner ss_hot_1v62`, 2026-12-23 |
+| noise | ff_hot_1v62 | input_referred_na 11.34, comparator_na 7.924, input_referred_with_comparator_na 14.57 | **missed** noise_input_referred: 11.344 nA (at most 7.5) at ff_hot_1v62; **outside** at most 7.5: input_referred_na (input-referred noise budget); **outside** at most 2: comparator_na (comparator noise budget) | `signoff sim build/crossings/lescad.toml noise --corner ff_hot_1v62`, 2026-12-23 |
+| noise | ff_cold_1v98 | input_referred_na 12.38, comparator_na 6.237, input_referred_with_comparator_na 14.32 | **missed** noise_input_referred: 12.382 nA (at most 7.5) at ff_cold_1v98; **outside** at most 7.5: input_referred_na (input-referred noise budget); **outside** at most 2: comparator_na (comparator noise budget) | `signoff sim build/crossings/lescad.toml noise --corner ff_cold_1v98`, 2026-12-23 |
+| noise | sf_cold_1v62 | input_referred_na 11.4, comparator_na 6.024, input_referred_with_comparator_na 13.36 | **missed** noise_input_referred: 11.403 nA (at most 7.5) at sf_cold_1v62; **outside** at most 7.5: input_referred_na (input-referred noise budget); **outside** at most 2: comparator_na (comparator noise budget) | `signoff sim build/crossings/lescad.toml noise --corner sf_cold_1v62`, 2026-12-23 |
+| noise | fs_cold_1v62 | input_referred_na 11.12, comparator_na 5.341, input_referred_with_comparator_na 12.72 | **missed** noise_input_referred: 11.123 nA (at most 7.5) at fs_cold_1v62; **outside** at most 7.5: input_referred_na (input-referred noise budget); **outside** at most 2: comparator_na (comparator noise budget) | `signoff sim build/crossings/lescad.toml noise --corner fs_cold_1v62`, 2026-12-23 |
+| noise | ss_cold_rc_low | input_referred_na 10.76, comparator_na 5.37, input_referred_with_comparator_na 12.41 | **missed** noise_input_referred: 10.755 nA (at most 7.5) at ss_cold_rc_low; **outside** at most 7.5: input_referred_na (input-referred noise budget); **outside** at most 2: comparator_na (comparator noise budget) | `signoff sim build/crossings/lescad.toml noise --corner ss_cold_rc_low`, 2026-12-23 |
+| noise | ff_hot_rc_high | input_referred_na 10.89, comparator_na 8.224, input_referred_with_comparator_na 14.45 | **missed** noise_input_referred: 10.889 nA (at most 7.5) at ff_hot_rc_high; **outside** at most 7.5: input_referred_na (input-referred noise budget); **outside** at most 2: comparator_na (comparator noise budget) | `signoff sim build/crossings/lescad.toml noise --corner ff_hot_rc_high`, 2026-12-23 |
+| convert code_in=300 | ss_hot_1v62 | code 301, error_lsb 1, bus_excursion_mv 129.7, min_overdrive_mv 61.3 (P2 S3), iin_dev_c1_mv -0.0978, iin_dev_c2_mv 0.0695, power_uw 385.1 | met codes; model_agreement not measured (pending); **missed** bus_excursion: 129.67 mV (at most 100) at ss_hot_1v62 code_in=300.0 | `signoff sim build/crossings/lescad.toml convert --corner ss_hot_1v62 --at code_in=300`, 2026-12-23 |
+| convert code_in=300 | ff_hot_1v62 | code 302, error_lsb 2, bus_excursion_mv 136.2, min_overdrive_mv 167.3 (P2 S3), iin_dev_c1_mv -0.4192, iin_dev_c2_mv -0.0679, power_uw 394.7 | met codes; model_agreement not measured (pending); **missed** bus_excursion: 136.21 mV (at most 100) at ff_hot_1v62 code_in=300.0 | `signoff sim build/crossings/lescad.toml convert --corner ff_hot_1v62 --at code_in=300`, 2026-12-23 |
+| convert code_in=300 | ff_cold_1v98 | code 301, error_lsb 1, bus_excursion_mv 90.37, min_overdrive_mv 305.3 (P2 S3), iin_dev_c1_mv -0.306, iin_dev_c2_mv 0.0856, power_uw 477 | met codes; model_agreement not measured (pending); met bus_excursion | `signoff sim build/crossings/lescad.toml convert --corner ff_cold_1v98 --at code_in=300`, 2026-12-23 |
+| convert code_in=300 | sf_cold_1v62 | code 301, error_lsb 1, bus_excursion_mv 137.7, min_overdrive_mv 250.5 (N2 S3), iin_dev_c1_mv 7.459, iin_dev_c2_mv 7.554, power_uw 369.8 | met codes; model_agreement not measured (pending); **missed** bus_excursion: 137.7 mV (at most 100) at sf_cold_1v62 code_in=300.0 | `signoff sim build/crossings/lescad.toml convert --corner sf_cold_1v62 --at code_in=300`, 2026-12-23 |
+| convert code_in=300 | fs_cold_1v62 | code 300, error_lsb 0, bus_excursion_mv 95.88, min_overdrive_mv 53.7 (N2 S3), iin_dev_c1_mv 0.9357, iin_dev_c2_mv 0.9593, power_uw 374.2 | met codes; model_agreement not measured (pending); met bus_excursion | `signoff sim build/crossings/lescad.toml convert --corner fs_cold_1v62 --at code_in=300`, 2026-12-23 |
+| convert code_in=300 | ss_cold_rc_low | code 299, error_lsb 1, bus_excursion_mv 112, min_overdrive_mv 88.8 (N2 S3), iin_dev_c1_mv 1.341, iin_dev_c2_mv 1.351, power_uw 376.6 | met codes; model_agreement not measured (pending); **missed** bus_excursion: 112 mV (at most 100) at ss_cold_rc_low code_in=300.0 | `signoff sim build/crossings/lescad.toml convert --corner ss_cold_rc_low --at code_in=300`, 2026-12-23 |
+| convert code_in=300 | ff_hot_rc_high | code 304, error_lsb 4, bus_excursion_mv 107.8, min_overdrive_mv 128.2 (P1 S3), iin_dev_c1_mv -1.69, iin_dev_c2_mv -0.9962, power_uw 491.6 | met codes; model_agreement not measured (pending); **missed** bus_excursion: 107.79 mV (at most 100) at ff_hot_rc_high code_in=300.0 | `signoff sim build/crossings/lescad.toml convert --corner ff_hot_rc_high --at code_in=300`, 2026-12-23 |
+| convert code_in=1000 | ss_hot_1v62 | code 1001, error_lsb 1, bus_excursion_mv 158.6, min_overdrive_mv 62.7 (P2 S3), iin_dev_c1_mv 0.1787, iin_dev_c2_mv 0.1776, power_uw 407.3 | met codes; model_agreement not measured (pending); **missed** bus_excursion: 158.61 mV (at most 100) at ss_hot_1v62 code_in=1000.0 | `signoff sim build/crossings/lescad.toml convert --corner ss_hot_1v62 --at code_in=1000`, 2026-12-23 |
+| convert code_in=1000 | ff_hot_1v62 | code 1002, error_lsb 2, bus_excursion_mv 150.5, min_overdrive_mv 168.4 (P2 S3), iin_dev_c1_mv -0.0753, iin_dev_c2_mv 0.2279, power_uw 417.7 | met codes; model_agreement not measured (pending); **missed** bus_excursion: 150.49 mV (at most 100) at ff_hot_1v62 code_in=1000.0 | `signoff sim build/crossings/lescad.toml convert --corner ff_hot_1v62 --at code_in=1000`, 2026-12-23 |
+| convert code_in=1000 | ff_cold_1v98 | code 1000, error_lsb 0, bus_excursion_mv 97.67, min_overdrive_mv 305.3 (P2 S3), iin_dev_c1_mv -0.0967, iin_dev_c2_mv 0.2395, power_uw 504.3 | met codes; model_agreement not measured (pending); met bus_excursion | `signoff sim build/crossings/lescad.toml convert --corner ff_cold_1v98 --at code_in=1000`, 2026-12-23 |
+| convert code_in=1000 | sf_cold_1v62 | code 1000, error_lsb 0, bus_excursion_mv 143, min_overdrive_mv 245.1 (N2 S3), iin_dev_c1_mv 9.402, iin_dev_c2_mv 9.477, power_uw 393.2 | met codes; model_agreement not measured (pending); **missed** bus_excursion: 142.97 mV (at most 100) at sf_cold_1v62 code_in=1000.0 | `signoff sim build/crossings/lescad.toml convert --corner sf_cold_1v62 --at code_in=1000`, 2026-12-23 |
+| convert code_in=1000 | fs_cold_1v62 | code 999, error_lsb 1, bus_excursion_mv 146.9, min_overdrive_mv 35 (N2 S3), iin_dev_c1_mv 1.154, iin_dev_c2_mv 1.145, power_uw 408.5 | met codes; model_agreement not measured (pending); **missed** bus_excursion: 146.86 mV (at most 100) at fs_cold_1v62 code_in=1000.0 | `signoff sim build/crossings/lescad.toml convert --corner fs_cold_1v62 --at code_in=1000`, 2026-12-23 |
+| convert code_in=1000 | ss_cold_rc_low | code 999, error_lsb 1, bus_excursion_mv 125.2, min_overdrive_mv 68.2 (N2 S3), iin_dev_c1_mv 1.66, iin_dev_c2_mv 1.628, power_uw 401.4 | met codes; model_agreement not measured (pending); **missed** bus_excursion: 125.18 mV (at most 100) at ss_cold_rc_low code_in=1000.0 | `signoff sim build/crossings/lescad.toml convert --corner ss_cold_rc_low --at code_in=1000`, 2026-12-23 |
+| convert code_in=1000 | ff_hot_rc_high | code 1004, error_lsb 4, bus_excursion_mv 149.3, min_overdrive_mv 143.3 (P1 S3), iin_dev_c1_mv -1.36, iin_dev_c2_mv -0.7204, power_uw 526.9 | met codes; model_agreement not measured (pending); **missed** bus_excursion: 149.34 mV (at most 100) at ff_hot_rc_high code_in=1000.0 | `signoff sim build/crossings/lescad.toml convert --corner ff_hot_rc_high --at code_in=1000`, 2026-12-23 |
 
 ## What the crossings show
 
-Every feedback loop, every copy error, the reference units and the comparator hold their rows or nominal limits at every crossing. The least phase margin is 59.2 deg (bank loop, ss_cold_rc_low), the largest copy error at 20 uA is 0.045 % (N, ss_cold_rc_low), the nominal units lie within 0.037 % of Iref/2 and the nominal comparator offset within 5 nA. Three things change at the crossings, and one bench cannot be judged.
+These findings are read from the results above. Every feedback loop, every copy error, the reference units and the comparator hold their rows or nominal limits at every crossing. The least phase margin is 61.2 deg (bank loop, ss_cold_rc_low), and of the copier loops 62.6 deg (P deliverer at 10 uA, ff_hot_1v62). The largest copy error at 20 uA is 0.077 % (P, fs_cold_1v62); at fs_cold_1v62, ss_cold_rc_low and ff_hot_rc_high it is above the 0.05 % of the stretch row, which gates nothing. The nominal units lie within 0.012 % of Iref/2 and the nominal comparator offset within 13 nA. The supply power ranges from 370 to 527 uW.
 
-**Codes move with the passives at ff and 125 C.** Code 1000 reads 1009 at ff_hot_rc_high and 1005 at ff_hot_1v62, against the 4 LSB of the codes row. Code 300 reads 302 and 301 there. Two more conversions separate the supply from the passives. They were run from `build/crossings/diag.toml`, which is `signoff/lescad.toml` with the two corners of the table added by hand, and the ff_hot run uses the project's own configuration.
+**Codes reach the 4 LSB of the codes row at ff_hot_rc_high.** Code 300 reads 304 and code 1000 reads 1004 there, both on the limit, At ff_hot_1v62 they read 302 and 1002. The crossings of the design before the driver change (commit 82d72d2) read 1009 at ff_hot_rc_high and 1005 at ff_hot_1v62, and two conversions then put 8 LSB of that on the passives and about 1 LSB on the supply. The row is met at every crossing, with no margin at ff_hot_rc_high, and the cause, which lies with the high capacitors and resistors at 125 C, is not traced further.
 
-| Process, temperature | vdda (V) | Resistors and capacitors | Code for 1000 | Run |
-|---|---|---|---|---|
-| ff, 125 C | 1.98 | low (ff_hot) | 1001 | `signoff sim signoff/lescad.toml convert --corner ff_hot --at code_in=1000` |
-| ff, 125 C | 1.62 | low | 1002 | `signoff sim build/crossings/diag.toml convert --corner ff_hot_1v62_rc_low --at code_in=1000` |
-| ff, 125 C | 1.98 | typical | 1004 | `signoff sim build/crossings/diag.toml convert --corner ff_hot_1v98_rc_typ --at code_in=1000` |
-| ff, 125 C | 1.62 | typical (ff_hot_1v62) | 1005 | crossing run above |
-| ff, 125 C | 1.98 | high (ff_hot_rc_high) | 1009 | crossing run above |
+**Two misses of the first set were mended.** In the first set of this design the copy bench read 0.22 % for N at ff_hot_1v62. The leak came from the bench's own external P sampler, which had never sampled and left its open delivery switch leaking 50 nA onto bus_a; it now preloads like P1 and P2 (doc/design_notes.md, "Copy bench read 0.22 % for N at ff, 1.62 V, 125 C"). The class-3 edges came 0.07 ns before the sampler's S1 opened at sf_cold_1v62, and 0.48 and 0.44 ns after it at ff_cold_1v98 and ss_cold_rc_low. The class-3 driver ramps are now longer (design notes, "Class 3 overtook class 2 at sf_cold_1v62"), and this set gives at least 0.73 ns between classes (sf_cold_1v62) and at least 2.15 ns from class 3 to the comparator's reset release (ff_cold_1v98).
 
-The passives account for 8 LSB and the supply for about 1 LSB. The copy bench, whose copiers carry the kit's capacitors at the same corner but take their biases from the bench, copies within 0.026 %. The units bench at ff_hot_rc_high (`signoff sim build/crossings/lescad.toml units --corner ff_hot_rc_high --samples 0 --at bus_a_v=0.35,0.40,0.45,0.5`, and the same with `--at bus_b_v=1.0,1.1,1.2,1.3`) keeps the sinks within 0.051 % at 0.44 V and above and the sources within 0.025 % up to 1.3 V. The error therefore comes from a part that neither bench covers, most likely a bias that the bank sets with a resistor (vxn, the unit main-drain levels, vin_ref) and that reaches the copiers only in the converter. A copy bench fed from the bank's own biases would tell which.
+**The bus leaves the window in compares.** The largest excursion of the compared bus reads 90 to 159 mV at the crossings, against the 100 mV of the bus_excursion row, which is also missed at the locked corners and stands in `signoff/pending`. Only ff_cold_1v98 meets it, with 90 and 98 mV.
 
-**The class-3 edge overtakes the sampler's S1 at sf_cold_1v62.** The copy bench prints `class3_gap_ns`, the time from the sampler's S1 opening to the first other change on its bus, which the timing rules keep at 0.5 ns or more. It is -0.018 ns at sf_cold_1v62, where the bus_a sink unit steers at 502.737 ns and N1's S1 opens at 502.755 ns, and the bus_b source unit steers at 1127.742 ns against P1's S1 at 1127.759 ns. It is 0.485 ns at ff_cold_1v98 and 0.487 ns at ss_cold_rc_low. On the same design the locked corners give 1.067 ns (tt), 0.625 ns (ss_cold) and 0.691 ns (ff_hot), from `signoff sim signoff/lescad.toml copy --corner NAME`. The copy error still meets its row at these crossings, so the early edge costs nothing that this bench resolves, but the unit's bus driver and the copier's S1 driver scale differently with N and P speed and with the kit's capacitors.
+**The sampled noise is above its budget at every crossing.** The input-referred estimate from `.noise` is 10.6 to 12.4 nA rms (12.4 nA at ff_cold_1v98) against the 7.5 nA of the noise_input_referred row, which stands in `signoff/pending`, and the comparator's estimate is 5.3 to 8.2 nA rms against its budget of 2 nA.
 
-**The input loop loses gain at sf_cold_1v62.** Its DC loop gain falls to 26 to 30 dB, against 43 to 49 dB at every other crossing, and v(iin) sits 7.7 mV (code 300) and 9.6 mV (code 1000) from vin_ref at the end of c1, against at most 1.8 mV elsewhere. The phase margin is 88.7 deg, and the extra 1 nA through the sensor's 10 MOhm is 0.05 LSB, so no row moves.
+**The input loop holds v(iin) least well at sf_cold_1v62.** v(iin) sits 7.5 mV (code 300) and 9.4 mV (code 1000) from vin_ref at the end of c1, against at most 1.7 mV at the other crossings. The input loop's phase margin there is 88 deg, and the extra 1 nA through the sensor's 10 MOhm is 0.05 LSB, so no row moves.
 
-**The gate switches have least overdrive at fs_cold_1v62.** The smallest overdrive of any gate switch is 43.8 mV (N2 S4, code 1000) and 56.9 mV (P1 S4, code 300) there, against 80.5 mV and 101.7 mV at ss_cold on the same design. This figure has no limit.
-
-**The noise bench gives no figure.** It stops in its set-up at every crossing (`n_from_p_20u: the fine step moved gf by` 72 to 309 mV, against its own 50 mV check), and it stops the same way at tt (167 mV) and ff_hot (-312 mV) on the same design, from `signoff sim signoff/lescad.toml noise --corner tt`. The fault lies in the bench or in its match to the present copiers, not in the crossings, and the noise at the crossings is not known until the bench runs.
-
-The compare excursion of the bus from its reset level lies between 135 and 337 mV at the crossings, the same range as the locked corners (125 to 325 mV at ss_cold and ff_hot on the same design), so the comparator's clamp behaves no differently. The supply power ranges from 374 to 534 uW. The power row is judged at tt only.
+**The gate switches have least overdrive at fs_cold_1v62.** The smallest overdrive of any gate switch while its gate is high is 35 mV there (N2 S3, code 1000), against 53.7 mV for code 300 at the same crossing and at least 61 mV elsewhere. This figure has no limit.

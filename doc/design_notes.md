@@ -54,6 +54,8 @@ Each entry is a failure met while designing Lescad, with its cause and the fix t
 
 **Noise bench stopped at the crossings.** The input copies' coarse step started from the parked converter with the input stage carrying nothing, and 300 ns did not bring v(iin) back to vin_ref at ff, 1.62 V, 125 C (1.637 V against 1.504 V), so the fine step moved gf by 120 to 470 mV and the bench stopped on its own check; the same cause stopped it at ff_hot. At sf_cold_1v62 1 us on the dump was not enough either: the input loop's 1.5 pF slews for longer from no current. The parked converter is now brought up again from its operating point with the sensor current before an input copy, as the input stage runs on its dump between samples in the converter; the coarse step it feeds gets 1 us, and the bench stops when v(iin) still moves by more than 2 mV in the fine step after it. v(iin) may sit 10 mV from vin_ref at sf_cold_1v62, where the input loop has least gain.
 
+**Noise set-up transient stopped at ff_cold_1v98.** After the driver change, the transient that sets P2 from its coarse step stopped at 10 ps with "timestep too small" at the drain of P1's park-driver pfet, where the switch step at t = 0 meets the levels of the step before. The same deck with a step limit of 0.1 ns stopped the same way; with a print step of 0.1 ns, which also sets ngspice's first step, it ran. The bench now reruns a stopped set-up transient once with the 0.1 ns step and says so in its log; any other failure still stops the bench.
+
 ## Input stage and bank
 
 **Loop amplifier could not reach the common gate's gate at ss_cold.** A five-transistor amplifier with an lvt common gate ran out of swing at ss_cold and had a gain of 48 at ff_hot (8.6 mV of input error). A symmetric amplifier and a pfet_01v8 common gate fixed both.
