@@ -42,13 +42,13 @@ signoff: sim layout
 	signoff run signoff/lescad_quad.toml
 	signoff run signoff/lescad.toml
 
-# Each run rewrites spec/, so the drawn quad's table is kept beside the whole converter's
+# signoff run leaves each configuration's table in build/signoff/NAME/spec/; both are kept together
 test: sim layout pytest
-	@status=0; \
+	@status=0; mkdir -p $(BUILD)/tables; \
 	signoff run signoff/lescad_quad.toml || status=$$?; \
-	mkdir -p $(BUILD)/tables; cp spec/table.md $(BUILD)/tables/lescad_quad.md || status=1; \
+	cp $(BUILD)/signoff/lescad_quad/spec/table.md $(BUILD)/tables/lescad_quad.md || status=1; \
 	signoff run signoff/lescad.toml || status=$$?; \
-	cp spec/table.md $(BUILD)/tables/lescad.md || status=1; \
+	cp $(BUILD)/signoff/lescad/spec/table.md $(BUILD)/tables/lescad.md || status=1; \
 	echo; echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 clean:

@@ -14,6 +14,8 @@ Each entry is a failure met while designing Lescad, with its cause and the fix t
 
 **Class 3 overtook class 2 at sf_cold_1v62.** The crossing runs put the class-3 closings 0.07 ns before the sampler's S1 opened at sf, 1.62 V, -40 C, and 0.48 and 0.44 ns after it at ff_cold_1v98 and ss_cold_rc_low. Both classes are timed by a slow ramp on n1 into an inverter; with slow nfets and fast pfets that inverter's threshold sits high, so the rising ramp of class 2 reaches it late and the falling ramp of class 3 early. The class-3 nfet is now 9 um long instead of 6.5 um, which gives 0.73 ns at sf_cold_1v62, 0.84 ns at ff_cold_1v98 and 0.71 ns at ff_hot (copy bench, before the crossing runs). The park driver's opening pfet goes from 2.6 to 3.6 um with it, so that S6 still opens after class 3, and the comparator's reset release nfet from 15 to 18 um, so that the release stays 2 ns after class 3 (2.15 ns at ff_cold_1v98, 5.6 ns at ss_cold). With 20 um the copy bench's operating point failed at ss_cold. The copy bench now prints the release gap as well.
 
+**CI kept no table.** `make test` copied each configuration's table from `spec/table.md`, where `signoff sim` leaves it, but `signoff run` leaves it in `build/signoff/NAME/spec/`, so the copy failed and `make test` would have ended non-zero after a passing quad. The first CI run of this design was stopped there, and `make test` now copies from `build/signoff/NAME/spec/`.
+
 **No sequencer under a path with a capital letter.** ngspice lowercases the text of a `.model` line, so d_cosim looked for the compiled sequencer under a lowercased path, printed "Unable to open input file" and ran on without it; the bench then only reported that valid was not asserted. The convert bench now links `build/lescad_seq.vvp` into its run folder as `lescad_seq.vvp` and gives d_cosim that relative name, refuses a missing or empty file before the run, and fails on that log line. The Icarus shim sometimes hangs instead of going on when it cannot open the file, so a wrong path can also end in a time-out, never in a pass.
 
 **Convert bench ran 88 s per conversion.** The transient's print step of 0.1 ns is also ngspice's default step limit, so it took a point every 0.1 ns. A step limit of 1 ns and the KLU solver bring one conversion at tt to about 72 s on one core with the same codes and bus waveforms within 0.4 mV.
