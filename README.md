@@ -16,7 +16,7 @@ Lescad is a 10-bit switched-current algorithmic ADC on SKY130 (sky130A) for an i
 
 The tables are `build/tables/lescad_quad.md` and `build/tables/lescad.md` of the `.ci/run` of commit 62c2583 in a clean clone with an empty HOME on 2026-12-23. It took 41.6 minutes on 8 cores (281 CPU minutes), over the 30 minutes that the project allows CI. The drawn quad's configuration ended SIGNOFF PASS (zero DRC errors, LVS match, copy error and both planted faults caught). The whole converter's ended SIGNOFF FAIL, because the over-range row (overrange_code) missed at tt and ff_hot and was not yet on `signoff/pending`; it now stands there with its reason, and CI has not been run again since. Every other failed row of that run stands in `signoff/pending`.
 
-In both configurations the quad is simulated as extracted from its layout (layout key and parasitics = "c"), so every row whose bench includes the quad (copy error, codes, power, supply ripple, recovery, start-up, noise, bus excursion and the ripple paths) is judged on the extracted quad; the other blocks are simulated from their schematics. The table's status column says "on the schematic" for the blocks that are not drawn.
+In both configurations the quad is simulated as extracted from its layout (layout key and parasitics = "c"), so every row whose bench includes the quad (copy error, codes, power, supply ripple, recovery, start-up, noise, bus excursion and the ripple paths) is judged on the extracted quad; the other blocks are simulated from their schematics. signoff's status column says "on the schematic" because the other blocks in these benches are schematics; the quad in them is the extracted one.
 
 The noise figures are estimates from `.noise` (the `noise` bench), printed by CI at every corner: the input-referred total is 9.86 to 12.15 nA rms (12.15 nA at ff_hot), against the 7.5 nA of the noise_input_referred row, which stands in `signoff/pending` after three recorded attempts (doc/attempts/noise.md). The bench also prints the comparator's estimate, which the crossing runs put at 5.3 to 8.2 nA rms (doc/crossings.md) against a budget of 2 nA; it is not yet carried into a row.
 
