@@ -181,7 +181,10 @@ that is not built yet says so; those parts are listed in ``signoff/pending``.
      - major
      - The idle cycles c29 to c38 refresh every copier with U (N1, N2 twice each, P1, P2 three
        times each), and reset enters at c28, so every frame starts from held currents in range and
-       the first frame after reset is valid.
+       the first frame after reset is valid. The open sensor then still read 1 at tt and 2 at
+       ff_hot, from the converter's positive offset at 0 A (+0.55 to +2.45 LSB over the corners);
+       the input stage removes a zero-scale pedestal of 1.6 LSB
+       (``doc/attempts/overrange_code.md``).
      - ``recovery`` at every corner: 30 uA (must read 1023), 0 A (must read 0) and 11 uA stepped to
        9 uA after b1, each followed by code 409 (rows ``recovery_code`` and ``overrange_code``).
    * - V6

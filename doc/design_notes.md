@@ -137,3 +137,5 @@ The figures are copy.error_pct, the larger of the N and P errors, with the copie
 **Bus left the window in compares at ff_hot and ss_cold.** The convert bench saw 931 mV on bus_b in bit 10 of code 512 at ff_hot. Three causes add up. First, the difference current was not constant: bit 1 of code 512 was decided 0 (about 40 nA of systematic offset at ff_hot from the class 3 step on bus_a, which settles for about 15 ns after the reset release), so the residue sat just above 2U and its excess doubled each bit. The N copies of P1 + P2 - 2U near 2U at ff_hot also came out 0.15 to 0.2 uA high, because their fine step had not settled when S3 opened (bus_a at 0.48 V, near the compliance of the sink units). The difference reached 43 uA in bit 10 against a source clamp of about 40 uA, and the bus collapsed. Second, the clamp's internal nodes idle at the rails, so it takes 8 to 15 ns to turn on, during which 10 uA moves the bus 200 to 260 mV. Third, its deadband depended on the ratio of vbn units to tail units, which moved over corners, and 10 uA held the bus at 95 to 115 mV. The clamp tail is now 10 units and the deadband sinks are units of a tail unit: 10 uA holds the bus at 70 to 90 mV, 40 uA at 150 to 260 mV instead of collapsing, and the turn-on peak is 135 to 200 mV (comparator alone with the bank, 230 fF on each bus). The first two causes lie outside the comparator and stand as findings.
 
 **Sink clamp rang with a 30 uA tail.** Doubling the tail to 15 units doubles the pair's gm, and near its onset the sink clamp then swung between 15 and 130 mV at ss_cold with a period of about 5 ns, because the diode node of the output mirror carries almost no current there and its pole falls far below the loop's crossover. The tail was kept at 10 units, where the ripple near onset stays within 20 to 40 mV.
+
+**The open sensor read 1 or 2.** In the CI run of 62c2583 the recovery bench's first frame at 0 A read 1 at tt and 2 at ff_hot, against 0; earlier runs of this issue had read 0, and what moved it between them was not traced. The code was not at fault. 0 A sits on the lower edge of code 0, so any offset of +1 LSB reads 1. The clamp currents of every compare, taken with probes outside CI, put the converter's offset at 0 A at +0.55 LSB at ss_cold, +1.14 LSB at tt and +2.45 LSB at ff_hot. Of this, 0.55 LSB is the 10.7 nA that the input's 0.107 V drives through the sensor's 10 Mohm. The rest is the fine loop still settling when S3 opens (the copy error, 0.07 % at ff_hot, adding with one sign at every step) and source unit 0 giving more on bus_a than on bus_b. The input stage now removes a pedestal of 32 nA (1.6 LSB) beside its standing-bias sink, which brings the offset to -1.05 to +0.85 LSB and the open sensor to 0 at ss_cold, tt and ff_hot. The spread of 1.9 LSB over the corners remains, and with it a margin of only 0.15 LSB at ff_hot (doc/attempts/overrange_code.md).
