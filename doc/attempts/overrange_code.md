@@ -35,4 +35,6 @@ Because the offset is positive at every corner, the input stage now removes 32 n
 | ss_cold | -1.05 LSB | 0 | probe deck as above, with this input stage |
 | tt | -0.49 LSB | 0 | probe deck as above, with this input stage |
 
-The row's margin at ff_hot is about 0.15 LSB, and the crossings were not run again with the pedestal; ff_hot_rc_high read 4 LSB high on the codes before it, so the row would likely miss there. The codes move by -1.6 LSB: at the corners where they read high (ff_hot up to +3) they come closer, at ss_cold (up to -1 before) they may read up to 1.6 LSB further low. The CI run that follows this change gives the figures at every corner.
+The row's margin at ff_hot is about 0.15 LSB, and the crossings were not run again with the pedestal; ff_hot_rc_high read 4 LSB high on the codes before it, so the row would likely miss there. The codes move by -1.6 LSB: at the corners where they read high (ff_hot up to +3) they come closer, at ss_cold (up to -1 before) they may read up to 1.6 LSB further low.
+
+In the CI run of commit abe3a75 (this change) the open sensor and the 30 uA frame read 0 and 1023 at tt, ss_cold and ff_hot, and the row is met. The codes rows read at most 1 LSB at tt and 2 LSB at every corner (2 at ss_cold, code 300), against 1 and 3 LSB in the CI run of 62c2583; the recovery row's second codes at most 2 LSB, against 3.
