@@ -33,11 +33,10 @@ xc3 vgr vdda sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF: compensates the refe
 xm10 out vcb sb vssa sky130_fd_pr__nfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ matches xm8
 xm11 sb vbn vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches xm9
 
-* Zero-scale pedestal: 32 nA (1.6 LSB) more is removed than the standing bias, so an open
-* sensor reads 0. The converter's own offset at 0 A is +0.55 LSB at ss_cold, +1.14 at tt and
-* +2.45 at ff_hot (0.55 of it the 10 nA that the input's 0.1 V drives through the sensor's
-* 10 Mohm, the rest the copies' settling); doc/attempts/overrange_code.md
-xm34 sb vbn pm vssa sky130_fd_pr__nfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ two W=0.6 L=20 in series from vbn: 31 to 33 nA at all three corners; W=0.42 has no valid model at ss_cold
+* Zero-scale pedestal: 32 nA (1.6 LSB) more is removed than the standing bias, so that the
+* converter's positive offset at 0 A (sensor shunt and copy settling) leaves an open sensor
+* at code 0 (doc/attempts/overrange_code.md)
+xm34 sb vbn pm vssa sky130_fd_pr__nfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ two W=0.6 L=20 in series from vbn: 31 to 33 nA at all three corners; W=0.42 L=20 stops ngspice at ss_cold (Pclm below zero)
 xm35 pm vbn vssa vssa sky130_fd_pr__nfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ as xm34
 
 * Sink cascode bias

@@ -104,7 +104,7 @@ Measured on 2026-12-23 on the 8-core machine of this checkout, one thread per ng
 | `copy` at tt, alone | 2.4 minutes |
 | `units` at one unit and corner | 4 seconds |
 
-The run of commit 62c2583 on an earlier machine took 41.6 minutes (281 CPU minutes) for the same benches. On this machine a conversion with and without the input stage's pedestal took 258 and 265 s side by side, so the design change of abe3a75 did not slow the benches; the machine did. Either way CI is over the 30 minutes that the project allows: the two-frame benches (recovery, start-up with a late iref, ripple) and the noise decks take most of it.
+The run of commit 62c2583 on an earlier machine took 41.6 minutes (281 CPU minutes) for the same benches. On this machine a conversion with and without the input stage's pedestal took 258 and 265 s side by side, so the design change of abe3a75 did not slow a conversion; the earlier run was on another machine, which is the likely cause but was not measured. Either way CI is over the 30 minutes that the project allows. In the run of abe3a75 the benches' runs spanned, overlapping, 30.6 minutes (ripple), 27.4 (recovery), 24.3 (startup), 23.7 (convert), 22.6 (noise) and 13.3 (offset), from the times of their run folders' files.
 
 ## Tools
 

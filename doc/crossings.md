@@ -2,7 +2,7 @@
 
 CI judges Lescad at three corners: tt, ss_cold (ss, 1.62 V, -40 C, high resistors and capacitors) and ff_hot (ff, 1.98 V, 125 C, low resistors and capacitors). Those corners pair slow devices with a low supply and the cold end, and fast devices with a high supply and the hot end. The specification's ranges also allow the other pairings, and the N and P copiers share the buses, so a skewed process moves the bus window in a way that neither CI corner shows. The crossing runs take each block's shortest bench once to these other pairings before the corners are counted as closed. They are not part of CI, and the crossings never enter `signoff/lescad.toml`.
 
-The crossing runs below were made before the input stage gained its zero-scale pedestal of 1.6 LSB (doc/attempts/overrange_code.md), and were not run again: with it every code reads about 1.6 LSB lower than the table shows, less where the copies' offset is small. The crossings are listed with the results below. Passives are typical unless the crossing names them, and the logic supply vddd equals vdda in every crossing.
+The crossing runs below were made before the input stage gained its zero-scale pedestal of 1.6 LSB (doc/attempts/overrange_code.md), and were not run again: with it every code reads about 1.6 LSB lower than the table shows. The crossings are listed with the results below. Passives are typical unless the crossing names them, and the logic supply vddd equals vdda in every crossing.
 
 ## Running
 

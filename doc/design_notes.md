@@ -139,3 +139,5 @@ The figures are copy.error_pct, the larger of the N and P errors, with the copie
 **Sink clamp rang with a 30 uA tail.** Doubling the tail to 15 units doubles the pair's gm, and near its onset the sink clamp then swung between 15 and 130 mV at ss_cold with a period of about 5 ns, because the diode node of the output mirror carries almost no current there and its pole falls far below the loop's crossover. The tail was kept at 10 units, where the ripple near onset stays within 20 to 40 mV.
 
 **The open sensor read 1 or 2.** In the CI run of 62c2583 the recovery bench's first frame at 0 A read 1 at tt and 2 at ff_hot, against 0; earlier runs of this issue had read 0, and what moved it between them was not traced. The code was not at fault. 0 A sits on the lower edge of code 0, so any offset of +1 LSB reads 1. The clamp currents of every compare, taken with probes outside CI, put the converter's offset at 0 A at +0.55 LSB at ss_cold, +1.14 LSB at tt and +2.45 LSB at ff_hot. Of this, 0.55 LSB is the 10.7 nA that the input's 0.107 V drives through the sensor's 10 Mohm. The rest is the fine loop still settling when S3 opens (the copy error, 0.07 % at ff_hot, adding with one sign at every step) and source unit 0 giving more on bus_a than on bus_b. The input stage now removes a pedestal of 32 nA (1.6 LSB) beside its standing-bias sink, which brings the offset to -1.05 to +0.85 LSB and the open sensor to 0 at ss_cold, tt and ff_hot. The spread of 1.9 LSB over the corners remains, and with it a margin of only 0.15 LSB at ff_hot (doc/attempts/overrange_code.md).
+
+**A W=0.42 L=20 nfet stops ngspice at ss_cold.** The first pedestal device, nfet_01v8 W=0.42 L=20, ran at tt and ff_hot, but at ss (-40 C) ngspice stopped with "Fatal: Pclm = -0.0043 is not positive" in BSIM4 parameter checking, and L=40 has no model bin at W=0.42 or 0.5. The pedestal is two W=0.6 L=20 devices in series, which run at all three corners (input stage with the bank, DC).

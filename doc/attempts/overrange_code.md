@@ -8,7 +8,7 @@ A code k spans inputs from k to k + 1 LSB, so 0 A sits on the lower edge of code
 
 ## How the offset was measured
 
-Outside CI, the recovery deck's first frame at 0 A was run with 0 V sources between each block and the buses (bank, input stage, quad, comparator), at tt, ss_cold and ff_hot, with the kit's corner files as `signoff` writes them and the extracted quad of commit 534f875. In every compare the comparator's clamp takes the whole difference current, so the clamp current of bit k is -U + o U 2^(k-10), o being the input-referred offset in LSB. The bits 5 to 8 give o within about 0.05 LSB (the compares on bus_a and bus_b differ by a few nA that the clamp's bus level draws). These probe decks are not committed; they are the recovery deck with the probes added.
+Outside CI, the recovery deck's first frame at 0 A was run with 0 V sources between each block and the buses (bank, input stage, quad, comparator), at tt, ss_cold and ff_hot, with the extracted quad of commit 534f875. The tt run used the header that `signoff sim` wrote; the ss_cold and ff_hot headers were written by hand after signoff's ff_hot header, and one ff_hot set used the nominal resistor parameters instead of the low ones, as the table says. In every compare the comparator's clamp takes the whole difference current, so the clamp current of bit k is -U + o U 2^(k-10), o being the input-referred offset in LSB. The bits 5 to 8 give o within about 0.05 LSB (the compares on bus_a and bus_b differ by a few nA that the clamp's bus level draws). These probe decks are not committed; they are the recovery deck with the probes added.
 
 | Corner | o at 0 A | With the sensor's 10 Mohm removed |
 |---|---|---|
