@@ -165,6 +165,10 @@ def flatten(circuits, top):
 # side, or on their gate side where gate_side is set. rings_in turns every cell's guard ring towards
 # the axis, and passages widens every gap so that a held trunk and its guards fit between two cells.
 #
+# Every row mirrors the members, so that each held net is drawn as its partner's mirror image. Memories
+# interleaved ABBA gave the outer member longer held nets, and a copier needs no centroid shared with
+# the other member, because it delivers through the memory that sampled.
+#
 # The memories' gates leave into the outer channel of the pair, which holds nothing but held gates.
 # The gate switches and capacitors turn their held side towards the memories, so d and the gate lines
 # leave on short stubs on the far side, and each held net crosses the memory row once. At the axis,
@@ -189,7 +193,7 @@ class Plan:
 
 FLOORPLAN = {
     "lescad_copier_n": Plan(False, [
-        Row("memories", "centroid", "2.xmf 1.xmf 2.xmc 1.xmc", passages=True),
+        Row("memories", "mirror", "1.xmf 1.xmc 1.xmc", passages=True),
         Row("gate switches", "mirror", "1.xs3 1.xs3d 1.xlf 1.xcgf 1.xs4 1.xs4d 1.xlc 1.xcgc", flip=True, gate_side=True, rings_in=True),
         Row("amplifier", "mirror", "1.xmk 1.xnb 1.xna 1.xpb 1.xpa 1.xpt 1.xcgk"),
         Row("bus switches", "mirror", "1.xs1n 1.xs1p 1.xs2n 1.xs2p 1.xs6n"),
@@ -198,7 +202,7 @@ FLOORPLAN = {
         Row("bus switches", "mirror", "1.xs2n 1.xs2p 1.xs1n 1.xs1p 1.xs6n 1.xs6p"),
         Row("amplifier", "mirror", "1.xmk 1.xma 1.xnl 1.xcgk"),
         Row("gate switches", "mirror", "1.xs3 1.xs3d 1.xlf 1.xcgf 1.xs4 1.xs4d 1.xlc 1.xcgc", flip=True, gate_side=True, rings_in=True),
-        Row("memories", "centroid", "2.xmf 1.xmf 2.xmc 1.xmc", passages=True),
+        Row("memories", "mirror", "1.xmf 1.xmc 1.xmc", passages=True),
     ]),
 }
 
@@ -206,6 +210,13 @@ FLOORPLAN = {
 # a 20 uA copy by 0.1 %, so a held net runs between tracks of its capacitor's bottom-plate net, and
 # trunks of other nets keep clear of every cell that holds it.
 HELD = ("xcgc", "xcgf")
+
+# Nets that must be drawn alike in both members of a pair, by device and terminal: the held gates and the
+# memories' drain x. Their wires may differ by 1 % in length on a layer, and run beside the same nets.
+MATCHED = (("xcgc", "top"), ("xcgf", "top"), ("xmc", "d"))
+MATCH_TOLERANCE = 0.01
+BESIDE = 1.0         # wires of two nets this close on one layer run beside each other
+LAYER_NAMES = {MCON: "mcon", MET1: "met1", VIA1: "via1", MET2: "met2", VIA2: "via2", MET3: "met3", VIA3: "via3", MET4: "met4"}
 
 
 def slots(row, present):
@@ -515,17 +526,37 @@ def clashes(x, net, first, last, taken, channels, quiet, supplies):
     return any(x0 - reach < x < x1 + reach for index in range(first, last + 1) for x0, x1 in channels[index].blocked)
 
 
-def free_column(columns, preferred, net, first, last, trunks, guards, channels, quiet, supplies, avoid):
-    """The free column nearest the preferred x, or None. A held trunk also needs both columns beside it
-    for its guards."""
-    taken = list(trunks.items()) + [(supply, (x, gfirst, glast)) for x, gfirst, glast, supply, _ in guards]
-    for x in sorted(columns, key=lambda column: (abs(column - preferred), column)):
-        if any(x0 < x < x1 for x0, x1 in avoid) or clashes(x, net, first, last, taken, channels, quiet, supplies):
-            continue
+def free_column(columns, preferred, wanted, trunks, guards, channels, quiet, supplies):
+    """Columns for a net and its partner in the other member, or for a net that both members share, mirrored
+    about the axis: [(net, x)], or None. wanted holds (net, first channel, last channel, keep-out, shield) for
+    the net and for its partner; a shared net gets one trunk on the axis, or one on each side. A held trunk
+    also needs both columns beside it for its guards."""
+    taken = [(net, spot) for net, spots in trunks.items() for spot in spots]
+    taken += [(supply, (x, gfirst, glast)) for x, gfirst, glast, supply, _ in guards]
+
+    def fits(x, net, first, last, avoid, shield, extra):
+        if any(x0 < x < x1 for x0, x1 in avoid) or clashes(x, net, first, last, taken + extra, channels, quiet, supplies):
+            return False
         beside = [x - TRUNK_PITCH, x + TRUNK_PITCH] if net in quiet else []
-        if any(clashes(column, "", first, last, taken, channels, (), ()) for column in beside):
+        return not any(clashes(column, "", first, last, taken + extra, channels, (), ()) for column in beside)
+
+    def claims(x, net, first, last, shield):
+        found = [(net, (x, first, last))]
+        if net in quiet:
+            found += [(shield, (snap(x + side * TRUNK_PITCH), first, last)) for side in (-1, 1)]
+        return found
+
+    (net, first, last, avoid, shield), twin = wanted[0], wanted[-1]
+    for x in sorted(columns, key=lambda column: (abs(column - preferred), column)):
+        if not fits(x, net, first, last, avoid, shield, []):
             continue
-        return x
+        if len(wanted) == 1 and abs(x) < 1e-6:
+            return [(net, x)]
+        if len(wanted) == 1 and x < 0:
+            continue
+        other, ofirst, olast, oavoid, oshield = twin
+        if fits(snap(-x), other, ofirst, olast, oavoid, oshield, claims(x, net, first, last, shield)):
+            return [(net, x), (other, snap(-x))]
     return None
 
 
@@ -548,9 +579,10 @@ def keep_out(net, rows, quiet, supplies):
     return avoid
 
 
-def place_trunks(channels, columns, quiet, supplies, obstacles):
-    """{net: (x, first channel, last channel)} for every net in more than one channel, and for every shield net,
-    and the guards [(x, first channel, last channel, supply, held net)] that flank each held trunk."""
+def place_trunks(channels, columns, quiet, supplies, obstacles, partner):
+    """{net: [(x, first channel, last channel)]} for every net in more than one channel, and for every shield
+    net, and the guards [(x, first channel, last channel, supply, held net)] that flank each held trunk.
+    The trunks of the two members mirror each other about the axis."""
     where = {}
     for index, channel in enumerate(channels):
         for pin in channel.pins:
@@ -560,14 +592,10 @@ def place_trunks(channels, columns, quiet, supplies, obstacles):
     shields = {shield for channel in channels for shield in channel.shielded.values()}
     wanted = sorted(((net, found) for net, found in where.items() if len(found) > 1 or net in shields),
                     key=lambda item: (item[0] not in quiet, -(max(item[1]) - min(item[1])), item[0]))
-    trunks, guards = {}, []
-    for net, found in wanted:
-        first, last = min(found), max(found)
-        preferred = statistics.median(x for xs in found.values() for x in xs)
 
-        # A held trunk starts beside its own switches and capacitor, not at the axis of its split memory
-        if net in quiet:
-            preferred = statistics.median(min(found.values(), key=lambda xs: max(xs) - min(xs)))
+    def needs(net):
+        found = where[net]
+        first, last = min(found), max(found)
         avoid = keep_out(net, obstacles[first:last], quiet, supplies)
 
         # A moving net's trunk goes round the held tracks too
@@ -576,39 +604,71 @@ def place_trunks(channels, columns, quiet, supplies, obstacles):
                 xs = [pin.x for pin in channels[index].pins if pin.net in quiet]
                 if xs:
                     avoid.append((min(xs) - 1.0, max(xs) + 1.0))
-        x = free_column(columns, preferred, net, first, last, trunks, guards, channels, quiet, supplies, avoid)
-        if x is None:
-            sys.exit(f"layout: no column is free for the trunk of {net}")
-        trunks[net] = (x, first, last)
+        shield = next((channel.shielded[net] for channel in channels if net in channel.shielded), None)
+        return (net, first, last, avoid, shield)
 
-        # Flank a held trunk with trunks of its supply, which take the fringe field that would
-        # otherwise reach the gates of the cells beside its passage
+    trunks, guards = {}, []
+    for net, found in wanted:
+        if net in trunks:
+            continue
+        preferred = statistics.median(x for xs in found.values() for x in xs)
+
+        # A held trunk starts beside its own switches and capacitor, not at the axis of its split memory
         if net in quiet:
-            supply = next(channel.shielded[net] for channel in channels if net in channel.shielded)
-            guards += [(snap(x + side * TRUNK_PITCH), first, last, supply, net) for side in (-1, 1)]
+            preferred = statistics.median(min(found.values(), key=lambda xs: max(xs) - min(xs)))
+        twin = partner.get(net, net)
+        if twin != net and twin not in where:
+            sys.exit(f"layout: {net} has a trunk and its partner {twin} none")
+        chosen = free_column(columns, preferred, [needs(net)] + ([needs(twin)] if twin != net else []),
+                             trunks, guards, channels, quiet, supplies)
+        if chosen is None:
+            sys.exit(f"layout: no column is free for the trunk of {net}")
+        for name, x in chosen:
+            first, last = min(where[name]), max(where[name])
+            trunks.setdefault(name, []).append((x, first, last))
+
+            # Flank a held trunk with trunks of its supply, which take the fringe field that would
+            # otherwise reach the gates of the cells beside its passage
+            if name in quiet:
+                supply = next(channel.shielded[name] for channel in channels if name in channel.shielded)
+                guards += [(snap(x + side * TRUNK_PITCH), first, last, supply, name) for side in (-1, 1)]
     return trunks, guards
 
 
-def assign_tracks(channel, trunks, index, columns, quiet):
+def assign_tracks(channel, trunks, index, columns, quiet, partner):
     """Order the channel's tracks: nets reached only from above first, then from both sides, then from below.
-    Every held net gets a track of its own between two shield tracks."""
-    through = {net: x for net, (x, first, last) in trunks.items() if first <= index <= last}
+    Every held net gets a track of its own between two shield tracks. The two members' nets mirror each other."""
+    through = {net: [x for x, first, last in spots if first <= index <= last] for net, spots in trunks.items()}
+    through = {net: xs for net, xs in through.items() if xs}
+
+    def free(x, net, taken):
+        reach = TRUNK / 2 + 0.3
+        apart = [2 * TRUNK_PITCH if net in quiet or other in quiet else TRUNK_PITCH for other, _ in taken]
+        return all(abs(x - ox) >= gap - 1e-6 for (_, ox), gap in zip(taken, apart)) and \
+            not any(x0 - reach < x < x1 + reach for x0, x1 in channel.blocked)
 
     def split(net):
-        """Give the net one track for each side, joined by its trunk or by a short one of its own."""
-        channel.split.add(net)
+        """Give the net and its partner one track for each side, joined by their trunks or by short ones here."""
+        twin = partner.get(net, net)
+        for name in {net, twin}:
+            channel.split.add(name)
         if net in through:
             return
         above = [pin.x for pin in channel.pins if pin.net == net and not pin.up]
         below = [pin.x for pin in channel.pins if pin.net == net and pin.up]
         inside = (max(min(above), min(below)), min(max(above), max(below)))
-        taken = list(through.items()) + list(channel.local.items())
-        reach = TRUNK / 2 + 0.3
+        taken = [(other, x) for other, xs in list(through.items()) + list(channel.local.items()) for x in xs]
         for x in sorted(columns, key=lambda x: (not inside[0] <= x <= inside[1], abs(x - statistics.median(above)), x)):
-            apart = [2 * TRUNK_PITCH if net in quiet or other in quiet else TRUNK_PITCH for other, _ in taken]
-            if all(abs(x - ox) >= gap - 1e-6 for (_, ox), gap in zip(taken, apart)) and \
-                    not any(x0 - reach < x < x1 + reach for x0, x1 in channel.blocked):
-                channel.local[net] = x
+            if not free(x, net, taken):
+                continue
+            if twin == net and abs(x) < 1e-6:
+                channel.local[net] = [x]
+                return
+            if x != 0 and free(snap(-x), twin, taken + [(net, x)]):
+                if twin == net:
+                    channel.local[net] = [x, snap(-x)]
+                else:
+                    channel.local[net], channel.local[twin] = [x], [snap(-x)]
                 return
         sys.exit(f"layout: channel {index} has no free column to join the two tracks of {net}")
 
@@ -617,18 +677,20 @@ def assign_tracks(channel, trunks, index, columns, quiet):
     for pin in channel.pins:
         sides.setdefault(pin.net, set()).add(pin.up)
     for net in sorted(sides):
-        if net in channel.shielded and len(sides[net]) == 2:
+        if net in channel.shielded and len(sides[net]) == 2 and net not in channel.split:
             split(net)
     for attempt in range(len(channel.pins) + 1):
-        stuck = order_tracks(channel, {**through, **channel.local})
+        stuck = order_tracks(channel, {**through, **channel.local}, partner)
         if not stuck:
             return
         split(sorted(stuck, key=lambda net: (net not in through, net))[0])
     sys.exit(f"layout: channel {index} needs a dogleg among {' '.join(sorted(stuck))}")
 
 
-def order_tracks(channel, through):
-    """Set the channel's tracks; returns the nets left in a cycle of the vertical constraints, if any."""
+def order_tracks(channel, through, partner):
+    """Set the channel's tracks; returns the nets left in a cycle of the vertical constraints, if any. A net
+    and its partner in the other member share a track where their spans allow, so that both see the same
+    neighbours."""
     spans, sides = {}, {}
     for pin in channel.pins:
         key = channel.key(pin)
@@ -637,50 +699,66 @@ def order_tracks(channel, through):
         sides.setdefault(key, set()).add("below" if pin.up else "above")
     for key in spans:
         if key[0] in through:
-            spans[key] = (min(spans[key][0], through[key[0]]), max(spans[key][1], through[key[0]]))
+            spans[key] = (min([spans[key][0]] + through[key[0]]), max([spans[key][1]] + through[key[0]]))
     channel.spans = spans
-    above = sorted(key for key in spans if sides[key] == {"above"})
-    below = sorted(key for key in spans if sides[key] == {"below"})
-    both = sorted(key for key in spans if len(sides[key]) == 2)
+
+    # Group each key with its partner's, when the two are apart
+    def twin(key):
+        other = (partner.get(key[0], key[0]), key[1])
+        return other if other != key and other in spans else None
+
+    units = {}
+    for key in sorted(spans):
+        other = twin(key)
+        if other and sides[key] == sides[other] and not overlap(spans[key], spans[other], TRACK_GAP):
+            units[key] = tuple(sorted((key, other)))
+        else:
+            units[key] = (key,)
+    groups = sorted(set(units.values()))
+    above = [unit for unit in groups if sides[unit[0]] == {"above"}]
+    below = [unit for unit in groups if sides[unit[0]] == {"below"}]
+    both = [unit for unit in groups if len(sides[unit[0]]) == 2]
 
     # A net whose stub comes down near another's rising stub must have the higher track
-    over = {key: set() for key in both}
+    over = {unit: set() for unit in both}
     for high in channel.pins:
         for low in channel.pins:
             if "tab" in (high.kind, low.kind) or high.up or not low.up or high.net == low.net:
                 continue
-            upper, lower = channel.key(high), channel.key(low)
-            if upper in over and lower in over and abs(high.x - low.x) < (high.width + low.width) / 2 + 0.15:
+            upper, lower = units[channel.key(high)], units[channel.key(low)]
+            if upper in over and lower in over and upper != lower and abs(high.x - low.x) < (high.width + low.width) / 2 + 0.15:
                 over[upper].add(lower)
     ordered, done = [], set()
     while len(ordered) < len(both):
-        free = [key for key in both if key not in done and not any(key in over[other] for other in both if other not in done)]
-        if not free:
-            return {key[0] for key in both if key not in done}
-        ordered.append(free[0])
-        done.add(free[0])
+        ready = [unit for unit in both if unit not in done and not any(unit in over[other] for other in both if other not in done)]
+        if not ready:
+            return {key[0] for unit in both if unit not in done for key in unit}
+        ordered.append(ready[0])
+        done.add(ready[0])
 
-    def pack(keys, outward):
-        """Left-edge packing; held nets share a track only with held nets, far apart. The narrowest
+    def pack(group, outward):
+        """Packing of whole units; held nets share a track only with held nets, far apart. The narrowest
         tracks go nearest their pins, so that nested spans cross none of each other's stubs."""
-        tracks, ends = [], []
-        for key in sorted(keys, key=lambda key: (spans[key][0], key)):
-            held = key[0] in channel.shielded
-            for track, (end, kind) in enumerate(ends):
-                if kind == held and spans[key][0] - end >= (HELD_GAP if held else TRACK_GAP):
-                    tracks[track].append(key)
-                    ends[track] = (spans[key][1], held)
+        tracks, taken = [], []
+        for unit in sorted(group, key=lambda unit: (min(spans[key][0] for key in unit), unit)):
+            held = unit[0][0] in channel.shielded
+            for track, (intervals, kind) in enumerate(taken):
+                gap = HELD_GAP if held else TRACK_GAP
+                if kind == held and not any(overlap(spans[key], interval, gap) for key in unit for interval in intervals):
+                    tracks[track].append(unit)
+                    intervals += [spans[key] for key in unit]
                     break
             else:
-                tracks.append([key])
-                ends.append((spans[key][1], held))
-        width = [max(spans[key][1] for key in track) - min(spans[key][0] for key in track) for track in tracks]
+                tracks.append([unit])
+                taken.append(([spans[key] for key in unit], held))
+        width = [max(spans[key][1] for unit in track for key in unit) - min(spans[key][0] for unit in track for key in unit)
+                 for track in tracks]
         order = sorted(range(len(tracks)), key=lambda n: (width[n] if outward else -width[n], n))
-        return [tracks[n] for n in order]
+        return [[key for unit in tracks[n] for key in unit] for n in order]
 
     # Sandwich each held track between shield tracks
     final = []
-    for track in pack(above, True) + [[key] for key in ordered] + pack(below, False):
+    for track in pack(above, True) + [list(unit) for unit in ordered] + pack(below, False):
         shield = channel.shielded.get(track[0][0])
         if shield:
             if not (final and final[-1] == ("shield", shield)):
@@ -696,15 +774,103 @@ def order_tracks(channel, through):
             channel.tracks[key] = number
     channel.count = len(final)
 
-    # A shield covers the held tracks beside it, and the guards of their trunks, and reaches its own trunk
+    # A shield covers the held tracks beside it, and the guards of their trunks, and reaches its own trunks
     for number, track in enumerate(final):
         if isinstance(track, tuple):
             beside = [spans[key] for key, other in channel.tracks.items() if abs(other - number) == 1 and key[0] in channel.shielded]
-            x = through[track[1]]
-            x0 = min([x] + [span[0] - 0.6 - TRUNK_PITCH for span in beside])
-            x1 = max([x] + [span[1] + 0.6 + TRUNK_PITCH for span in beside])
+            xs = through[track[1]]
+            x0 = min(xs + [span[0] - 0.6 - TRUNK_PITCH for span in beside])
+            x1 = max(xs + [span[1] + 0.6 + TRUNK_PITCH for span in beside])
             channel.shields.append((number, track[1], x0, x1))
     return set()
+
+
+def overlap(one, other, gap):
+    """Whether two spans come closer than gap."""
+    return one[0] - gap < other[1] and other[0] - gap < one[1]
+
+
+# Symmetry of the two members
+
+def partners(pairs):
+    """{net: the same net in the other member} for the nets of every pair; a shared net is its own partner."""
+    mapping = {}
+    for pair in pairs.values():
+        if set(pair) != {1, 2}:
+            continue
+        for name, device in pair[1].items():
+            for terminal, net in device.nets.items():
+                other = pair[2][name].nets[terminal]
+                mapping[net], mapping[other] = other, net
+    return mapping
+
+
+def wire_lengths(wires, net):
+    """{layer name: drawn length in um}, each wire counted along its longer side."""
+    lengths = {}
+    for owner, layer, x0, y0, x1, y1 in wires:
+        if owner == net:
+            lengths[LAYER_NAMES[layer]] = lengths.get(LAYER_NAMES[layer], 0.0) + max(x1 - x0, y1 - y0)
+    return lengths
+
+
+def beside(wires, net):
+    """{(layer name, other net): length in um over which the other net's wires run within BESIDE of this net's}."""
+    found = {}
+    own = [wire for wire in wires if wire[0] == net]
+    for _, layer, x0, y0, x1, y1 in own:
+        for other, other_layer, a0, b0, a1, b1 in wires:
+            if other == net or other_layer != layer:
+                continue
+            along_x, along_y = min(x1, a1) - max(x0, a0), min(y1, b1) - max(y0, b0)
+            if along_x > 0 and -BESIDE <= along_y <= 0 and max(b0 - y1, y0 - b1) <= BESIDE:
+                length = along_x
+            elif along_y > 0 and -BESIDE <= along_x <= 0 and max(a0 - x1, x0 - a1) <= BESIDE:
+                length = along_y
+            else:
+                continue
+            key = (LAYER_NAMES[layer], other)
+            found[key] = found.get(key, 0.0) + length
+    return found
+
+
+def differs(one, other):
+    return abs(one - other) > MATCH_TOLERANCE * max(abs(one), abs(other)) + 0.01
+
+
+def check_symmetry(wires, pairs):
+    """Compare each matched net of member 1 with its partner in member 2; stop on any difference."""
+    mapping = partners(pairs)
+    mapping.update({net: net for net in {wire[0] for wire in wires} if net not in mapping})
+    faults = []
+    for copier, pair in pairs.items():
+        if set(pair) != {1, 2}:
+            continue
+        for device, terminal in MATCHED:
+            if device not in pair[1]:
+                continue
+            net, partner = pair[1][device].nets[terminal], pair[2][device].nets[terminal]
+            lengths, partner_lengths = wire_lengths(wires, net), wire_lengths(wires, partner)
+            compared = []
+            for layer in sorted(set(lengths) | set(partner_lengths)):
+                one, other = lengths.get(layer, 0.0), partner_lengths.get(layer, 0.0)
+                compared.append(f"{layer} {one:.2f}/{other:.2f}")
+                if differs(one, other):
+                    faults.append(f"{net} has {one:.2f} um of {layer} and {partner} {other:.2f} um")
+            print(f"layout: {net} against {partner}, drawn length in um: {', '.join(compared)}")
+
+            # Neighbours, with the partner's named as member 1 would see them
+            near = beside(wires, net)
+            mirrored = {(layer, mapping.get(other, other)): length for (layer, other), length in beside(wires, partner).items()}
+            for key in sorted(set(near) | set(mirrored)):
+                one, other = near.get(key, 0.0), mirrored.get(key, 0.0)
+                if differs(one, other):
+                    faults.append(f"{net} runs {one:.2f} um beside {key[1]} on {key[0]}, "
+                                  f"{partner} {other:.2f} um beside {mapping.get(key[1], key[1])}")
+            print(f"layout: {net} against {partner}, {len(set(near) | set(mirrored))} neighbours on "
+                  f"{len({layer for layer, _ in near})} layers")
+    if faults:
+        sys.exit("layout: the two members of a pair are drawn differently:\n  " + "\n  ".join(faults))
 
 
 # Drawing
@@ -718,37 +884,54 @@ def square(cell, layer, x, y, size):
     rect(cell, layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
 
 
-def draw_body(cell, placed):
+class Drawing:
+    """The top cell, with every wire it gets and the net that the wire carries."""
+
+    def __init__(self, cell):
+        self.cell = cell
+        self.wires = []
+
+    def rect(self, layer, net, x0, y0, x1, y1):
+        rect(self.cell, layer, x0, y0, x1, y1)
+        self.wires.append((net, layer, snap(min(x0, x1)), snap(min(y0, y1)), snap(max(x0, x1)), snap(max(y0, y1))))
+
+    def square(self, layer, net, x, y, size):
+        self.rect(layer, net, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+
+def draw_body(drawing, placed):
     """mcons and a met1 strip on the guard ring's side, at the end where the body pin leaves."""
+    net = placed.device.nets["b"]
     x0, y0, x1, y1 = placed.geometry.ring
     x = (x0 + x1) / 2
     count = max(1, min(4, int((y1 - y0 - 0.2) / 0.36)))
     for n in range(count):
-        square(cell, MCON, *placed.point(x, y0 + 0.3 + n * 0.36), 0.17)
-    rect(cell, MET1, *placed.point(x - STUB / 2, y0), *placed.point(x + STUB / 2, y0 + 0.3 + (count - 1) * 0.36 + 0.145))
+        drawing.square(MCON, net, *placed.point(x, y0 + 0.3 + n * 0.36), 0.17)
+    drawing.rect(MET1, net, *placed.point(x - STUB / 2, y0), *placed.point(x + STUB / 2, y0 + 0.3 + (count - 1) * 0.36 + 0.145))
 
 
-def draw_pin(cell, pin, y, vias):
+def draw_pin(drawing, pin, y, vias):
     """Join a pin to its track at height y. vias holds the x of the via1s already on that track."""
+    net = pin.net
     if pin.kind == "tab":
-        rect(cell, MET4, pin.x - pin.width / 2, pin.y, pin.x + pin.width / 2, y + (0.25 if pin.up else -0.25))
-        square(cell, VIA3, pin.x, y, 0.2)
-        square(cell, MET3, pin.x, y, STACK_M3)
-        square(cell, VIA2, pin.x, y, 0.2)
+        drawing.rect(MET4, net, pin.x - pin.width / 2, pin.y, pin.x + pin.width / 2, y + (0.25 if pin.up else -0.25))
+        drawing.square(VIA3, net, pin.x, y, 0.2)
+        drawing.square(MET3, net, pin.x, y, STACK_M3)
+        drawing.square(VIA2, net, pin.x, y, 0.2)
         return
     end = y + 0.16 if pin.up else y - 0.16
-    rect(cell, MET1, pin.x - STUB / 2, pin.y, pin.x + STUB / 2, end)
+    drawing.rect(MET1, net, pin.x - STUB / 2, pin.y, pin.x + STUB / 2, end)
     if pin.jog:
-        rect(cell, MET1, *pin.jog)
+        drawing.rect(MET1, net, *pin.jog)
     if pin.contact:
-        square(cell, MCON, *pin.contact, 0.17)
+        drawing.square(MCON, net, *pin.contact, 0.17)
 
     # Stubs from both sides that meet on one track share a via
     near = [x for x in vias if abs(x - pin.x) < STUB_SPACE]
     if near:
-        rect(cell, MET1, min(near[0], pin.x) - STUB / 2, y - 0.16, max(near[0], pin.x) + STUB / 2, y + 0.16)
+        drawing.rect(MET1, net, min(near[0], pin.x) - STUB / 2, y - 0.16, max(near[0], pin.x) + STUB / 2, y + 0.16)
         return
-    square(cell, VIA1, pin.x, y, 0.15)
+    drawing.square(VIA1, net, pin.x, y, 0.15)
     vias.append(pin.x)
 
 
@@ -845,9 +1028,10 @@ def build(top, out, scratch):
     left = min(one.rect(one.geometry.box)[0] for placed in placed_rows for one in placed) - EDGE * TRUNK_PITCH
     right = max(one.rect(one.geometry.box)[2] for placed in placed_rows for one in placed) + EDGE * TRUNK_PITCH
     columns = [snap(n * TRUNK_PITCH) for n in range(math.ceil(left / TRUNK_PITCH), math.floor(right / TRUNK_PITCH) + 1)]
-    trunks, guards = place_trunks(channels, columns, set(quiet), supplies, obstacles)
+    partner = partners(pairs)
+    trunks, guards = place_trunks(channels, columns, set(quiet), supplies, obstacles, partner)
     for index, channel in enumerate(channels):
-        assign_tracks(channel, trunks, index, columns, quiet)
+        assign_tracks(channel, trunks, index, columns, quiet, partner)
 
     # Stack rows and channels from the top down; a row lines up on the side its diffusions leave
     y = 0.0
@@ -867,38 +1051,41 @@ def build(top, out, scratch):
 
     # Draw cells and pins
     layout = gdstk.Cell(top)
+    drawing = Drawing(layout)
     used, vias = {}, {}
     for placed in placed_rows:
         for one in placed:
             used[one.geometry.cell.name] = one.geometry.cell
             layout.add(one.reference())
             if not one.device.is_cap:
-                draw_body(layout, one)
+                draw_body(drawing, one)
     for index, pin in routed_pins(placed_rows, quiet, cap_up):
         channel = channels[index]
-        draw_pin(layout, pin, channel.y(pin), vias.setdefault((index, channel.key(pin)), []))
+        draw_pin(drawing, pin, channel.y(pin), vias.setdefault((index, channel.key(pin)), []))
 
     # Tracks, shields and trunks
     for channel in channels:
         for key, (x0, x1) in channel.spans.items():
             y = channel.at(channel.tracks[key])
-            rect(layout, MET2, x0 - TRACK_END, y - TRACK / 2, x1 + TRACK_END, y + TRACK / 2)
+            drawing.rect(MET2, key[0], x0 - TRACK_END, y - TRACK / 2, x1 + TRACK_END, y + TRACK / 2)
         for track, net, x0, x1 in channel.shields:
             y = channel.at(track)
-            rect(layout, MET2, x0 - TRACK_END, y - TRACK / 2, x1 + TRACK_END, y + TRACK / 2)
+            drawing.rect(MET2, net, x0 - TRACK_END, y - TRACK / 2, x1 + TRACK_END, y + TRACK / 2)
     for channel in channels:
-        for net, x in channel.local.items():
+        for net, xs in channel.local.items():
             ys = channel.levels(net)
-            rect(layout, MET3, x - TRUNK / 2, min(ys) - 0.2, x + TRUNK / 2, max(ys) + 0.2)
+            for x in xs:
+                drawing.rect(MET3, net, x - TRUNK / 2, min(ys) - 0.2, x + TRUNK / 2, max(ys) + 0.2)
+                for y in ys:
+                    drawing.square(VIA2, net, x, y, 0.2)
+    for net, spots in trunks.items():
+        for x, first, last_channel in spots:
+            ys = [y for index in range(first, last_channel + 1) for y in channels[index].levels(net)]
+            ys += [channels[index].at(track) for index in range(first, last_channel + 1)
+                   for track, shield, _, _ in channels[index].shields if shield == net]
+            drawing.rect(MET3, net, x - TRUNK / 2, min(ys) - 0.2, x + TRUNK / 2, max(ys) + 0.2)
             for y in ys:
-                square(layout, VIA2, x, y, 0.2)
-    for net, (x, first, last_channel) in trunks.items():
-        ys = [y for index in range(first, last_channel + 1) for y in channels[index].levels(net)]
-        ys += [channels[index].at(track) for index in range(first, last_channel + 1)
-               for track, shield, _, _ in channels[index].shields if shield == net]
-        rect(layout, MET3, x - TRUNK / 2, min(ys) - 0.2, x + TRUNK / 2, max(ys) + 0.2)
-        for y in ys:
-            square(layout, VIA2, x, y, 0.2)
+                drawing.square(VIA2, net, x, y, 0.2)
 
     # Guards run the length of their held trunk and reach every shield track of their supply that they cross
     for x, first, last_channel, supply, held in guards:
@@ -907,15 +1094,15 @@ def build(top, out, scratch):
               for track, shield, x0, x1 in channels[index].shields if shield == supply and x0 - TRACK_END + 0.2 <= x <= x1 + TRACK_END - 0.2]
         if not ys:
             sys.exit(f"layout: the guard at x = {x} beside {held} reaches no track of {supply}")
-        rect(layout, MET3, x - TRUNK / 2, min(ys + ends) - 0.2, x + TRUNK / 2, max(ys + ends) + 0.2)
+        drawing.rect(MET3, supply, x - TRUNK / 2, min(ys + ends) - 0.2, x + TRUNK / 2, max(ys + ends) + 0.2)
         for y in ys:
-            square(layout, VIA2, x, y, 0.2)
+            drawing.square(VIA2, supply, x, y, 0.2)
 
     # Label every port on its trunk, or on its track
     spare = 0
     for port in ports:
         if port in trunks:
-            x, first, last_channel = trunks[port]
+            x, first, last_channel = trunks[port][0]
             ys = [y for index in range(first, last_channel + 1) for y in channels[index].levels(port)]
             layout.add(gdstk.Label(port, (x, snap((min(ys) + max(ys)) / 2)), layer=LABELS[MET3][0], texttype=LABELS[MET3][1]))
             continue
@@ -925,7 +1112,7 @@ def build(top, out, scratch):
             print(f"layout: the port {port} reaches no device, so it gets a pad of its own")
             x = snap(left + 1.0 * spare)
             y = snap(channels[-1].top - channels[-1].height - 0.5)
-            rect(layout, MET2, x - 0.25, y - 0.25, x + 0.25, y + 0.25)
+            drawing.rect(MET2, port, x - 0.25, y - 0.25, x + 0.25, y + 0.25)
             layout.add(gdstk.Label(port, (x, y), layer=LABELS[MET2][0], texttype=LABELS[MET2][1]))
             spare += 1
             continue
@@ -934,12 +1121,14 @@ def build(top, out, scratch):
         y = channel.at(channel.tracks[key])
         layout.add(gdstk.Label(port, (snap((x0 + x1) / 2), y), layer=LABELS[MET2][0], texttype=LABELS[MET2][1]))
 
+    check_symmetry(drawing.wires, pairs)
+
     library = gdstk.Library(unit=1e-6, precision=1e-9)
     library.add(layout, *used.values())
     out.parent.mkdir(parents=True, exist_ok=True)
     library.write_gds(str(out))
     (x0, y0), (x1, y1) = layout.bounding_box()
-    print(f"layout: {top} is {x1 - x0:.2f} x {y1 - y0:.2f} um, {len(trunks)} trunks, "
+    print(f"layout: {top} is {x1 - x0:.2f} x {y1 - y0:.2f} um, {sum(len(spots) for spots in trunks.values())} trunks, "
           f"{sum(channel.count for channel in channels)} tracks in {len(channels)} channels")
     print(f"layout: wrote {out}")
 
