@@ -50,6 +50,9 @@ EDGE = 4             # spare trunk columns beyond the widest row
 MARGIN = 0.40        # row edge to the nearest track edge
 CAP_MARGIN = 1.50    # capacitor edge to the nearest track: capm.2b_a keeps other met3 1.2 um from a bottom plate
 MIN_CHANNEL = 1.40   # nwell spacing across an empty channel
+WELL_CLEAR = 0.13    # held-gate nwell to an nfet cell's guard ring, which keeps its n+ diffusion 0.34 um from the well
+WELL_REACH = 3.0     # held-gate nwell past the quad's edges, where the fringe of the outermost wires lands
+WELL_WIDTH = 0.84    # narrowest nwell
 
 # Folding
 WMAX = 4.0           # widest finger
@@ -386,6 +389,7 @@ class Placed:
     mirrored: bool
     flipped: bool
     device: Device
+    body_up: bool = False
 
     def point(self, x, y):
         return (self.x + (-x if self.mirrored else x), self.y + (-y if self.flipped else y))
@@ -473,7 +477,7 @@ def pins_of(placed, cap_up, quiet):
     for x0, y0, x1, y1 in geometry.gates:
         pin(device.nets["g"], (x0 + x1) / 2, y1 - 0.1, True)
     x0, y0, x1, y1 = geometry.ring
-    pin(device.nets["b"], (x0 + x1) / 2, y0, False, "body")
+    pin(device.nets["b"], (x0 + x1) / 2, y1 if placed.body_up else y0, placed.body_up, "body")
     return pins
 
 
@@ -905,9 +909,10 @@ def draw_body(drawing, placed):
     x0, y0, x1, y1 = placed.geometry.ring
     x = (x0 + x1) / 2
     count = max(1, min(4, int((y1 - y0 - 0.2) / 0.36)))
+    end, step = (y1, -1) if placed.body_up else (y0, 1)
     for n in range(count):
-        drawing.square(MCON, net, *placed.point(x, y0 + 0.3 + n * 0.36), 0.17)
-    drawing.rect(MET1, net, *placed.point(x - STUB / 2, y0), *placed.point(x + STUB / 2, y0 + 0.3 + (count - 1) * 0.36 + 0.145))
+        drawing.square(MCON, net, *placed.point(x, end + step * (0.3 + n * 0.36)), 0.17)
+    drawing.rect(MET1, net, *placed.point(x - STUB / 2, end), *placed.point(x + STUB / 2, end + step * (0.3 + (count - 1) * 0.36 + 0.145)))
 
 
 def draw_pin(drawing, pin, y, vias):
@@ -935,6 +940,39 @@ def draw_pin(drawing, pin, y, vias):
     vias.append(pin.x)
 
 
+def draw_wells(cell, pairs, rows, placed_rows, channels, quiet):
+    """An nwell on the rail under every held net of a PMOS pair. Metal over the substrate couples to vssa,
+    so a held P gate whose wires run over it moves with vdda ripple. The well reaches the held rows and
+    channels across the whole quad, merges with the memories' own wells, which tie it to the rail, and
+    keeps clear of every nfet cell."""
+    (left, bottom), (right, top) = cell.bounding_box()
+    for copier, pair in pairs.items():
+        if "pfet" not in pair[1]["xmc"].model:
+            continue
+        held = {device.nets["top"] for devices in pair.values() for name, device in devices.items() if name in HELD}
+        spans = [one.rect(one.geometry.box)[1::2] for index, placed in enumerate(placed_rows) if rows[index][0] == copier
+                 for one in placed if set(one.device.nets.values()) & held]
+        spans += [(channel.top - channel.height, channel.top) for channel in channels if {key[0] for key in channel.tracks} & held]
+        y0, y1 = min(low for low, _ in spans), max(high for _, high in spans)
+        y0, y1 = (y0 - WELL_REACH if y0 <= bottom + 1e-6 else y0), (y1 + WELL_REACH if y1 >= top - 1e-6 else y1)
+        holes = []
+        for placed in placed_rows:
+            for one in placed:
+                if "nfet" not in one.device.model:
+                    continue
+                a, b, c, d = one.rect(one.geometry.box)
+                if b - WELL_CLEAR < y1 and d + WELL_CLEAR > y0:
+                    # Open a hole near the edge into a notch, since the kit allows no nwell hole outside a deep nwell
+                    b = y0 - 1 if b - WELL_CLEAR - WELL_WIDTH < y0 else b - WELL_CLEAR
+                    d = y1 + 1 if d + WELL_CLEAR + WELL_WIDTH > y1 else d + WELL_CLEAR
+                    holes.append(gdstk.rectangle((a - WELL_CLEAR, b), (c + WELL_CLEAR, d)))
+        well = gdstk.boolean(gdstk.rectangle((left - WELL_REACH, y0), (right + WELL_REACH, y1)), holes, "not")
+        well = gdstk.offset(gdstk.offset(well, -WELL_WIDTH / 2, join="miter"), WELL_WIDTH / 2, join="miter")
+        for polygon in well:
+            cell.add(gdstk.Polygon([(snap(x), snap(y)) for x, y in polygon.points], layer=NWELL[0], datatype=NWELL[1]))
+        print(f"layout: {copier} held nets over an nwell from y = {y0:.2f} to {y1:.2f} um, with {len(holes)} nfet cells cut out")
+
+
 def routed_pins(placed_rows, quiet, cap_up):
     """[(channel index, Pin)], each pin in the channel on its own side of its row."""
     found = []
@@ -942,6 +980,20 @@ def routed_pins(placed_rows, quiet, cap_up):
         for one in placed:
             for pin in pins_of(one, cap_up(index), quiet):
                 found.append((index if pin.up else index + 1, pin))
+
+        # Where the two cells at the axis both send held stubs and no body stub between them, a stub of
+        # the held nets' rail runs between the two members' held stubs
+        inner = [max((one for one in placed if one.x < 0), key=lambda one: one.x, default=None),
+                 min((one for one in placed if one.x >= 0), key=lambda one: one.x, default=None)]
+        if None in inner or not all(one.body_up for one in inner):
+            continue
+        held = [pin for one in inner for pin in pins_of(one, cap_up(index), quiet) if pin.net in quiet]
+        if not held:
+            continue
+        up = held[0].up
+        edges = [one.rect(one.geometry.box) for one in inner]
+        y = min(edge[1] for edge in edges) if up else max(edge[3] for edge in edges)
+        found.append((index if up else index + 1, Pin(quiet[held[0].net], 0.0, snap(y), up)))
     return found
 
 
@@ -1000,6 +1052,15 @@ def build(top, out, scratch):
         placed_rows.append(place_row(found, pairs[copier], geometries, local, flipped, row.passages, row.rings_in))
     turned = [flipped for _, _, _, flipped in rows]
     gate_side = [row.gate_side for _, row, _, _ in rows]
+
+    # A switch on a held gate whose body is not the held net's rail sends its body out beside its gates,
+    # so that no body stub runs along the held stubs
+    for index, placed in enumerate(placed_rows):
+        for one in placed:
+            nets = one.device.nets
+            held = {nets["d"], nets["s"]} & set(quiet) if not one.device.is_cap else set()
+            if gate_side[index] and held and nets["b"] not in {quiet[net] for net in held}:
+                one.body_up = True
 
     def cap_up(index):
         return turned[index]
@@ -1122,6 +1183,7 @@ def build(top, out, scratch):
         layout.add(gdstk.Label(port, (snap((x0 + x1) / 2), y), layer=LABELS[MET2][0], texttype=LABELS[MET2][1]))
 
     check_symmetry(drawing.wires, pairs)
+    draw_wells(layout, pairs, rows, placed_rows, channels, quiet)
 
     library = gdstk.Library(unit=1e-6, precision=1e-9)
     library.add(layout, *used.values())
