@@ -538,7 +538,7 @@ def free_column(columns, preferred, wanted, trunks, guards, channels, quiet, sup
     taken = [(net, spot) for net, spots in trunks.items() for spot in spots]
     taken += [(supply, (x, gfirst, glast)) for x, gfirst, glast, supply, _ in guards]
 
-    def fits(x, net, first, last, avoid, shield, extra):
+    def fits(x, net, first, last, avoid, extra):
         if any(x0 < x < x1 for x0, x1 in avoid) or clashes(x, net, first, last, taken + extra, channels, quiet, supplies):
             return False
         beside = [x - TRUNK_PITCH, x + TRUNK_PITCH] if net in quiet else []
@@ -552,14 +552,14 @@ def free_column(columns, preferred, wanted, trunks, guards, channels, quiet, sup
 
     (net, first, last, avoid, shield), twin = wanted[0], wanted[-1]
     for x in sorted(columns, key=lambda column: (abs(column - preferred), column)):
-        if not fits(x, net, first, last, avoid, shield, []):
+        if not fits(x, net, first, last, avoid, []):
             continue
         if len(wanted) == 1 and abs(x) < 1e-6:
             return [(net, x)]
         if len(wanted) == 1 and x < 0:
             continue
-        other, ofirst, olast, oavoid, oshield = twin
-        if fits(snap(-x), other, ofirst, olast, oavoid, oshield, claims(x, net, first, last, shield)):
+        other, ofirst, olast, oavoid, _ = twin
+        if fits(snap(-x), other, ofirst, olast, oavoid, claims(x, net, first, last, shield)):
             return [(net, x), (other, snap(-x))]
     return None
 

@@ -58,6 +58,8 @@ Each entry is a failure met while designing Lescad, with its cause and the fix t
 
 **Noise set-up transient stopped at ff_cold_1v98.** After the driver change, the transient that sets P2 from its coarse step stopped at 10 ps with "timestep too small" at the drain of P1's park-driver pfet, where the switch step at t = 0 meets the levels of the step before. The same deck with a step limit of 0.1 ns stopped the same way; with a print step of 0.1 ns, which also sets ngspice's first step, it ran. The bench now reruns a stopped set-up transient once with the 0.1 ns step and says so in its log; any other failure still stops the bench.
 
+**Copy bench measured N1 and P1 only, into samplers that never made a fine step.** copy_error was formed from N1 and P1, and the external samplers stayed in their coarse step, so the deliverers' load was a diode, not the next stage as it behaves in a conversion. The bench now measures all four copiers at 20 and 10 uA, each holding for 500 ns through a delivery level, a compare at one U and the compare level, and delivering into an external sampler (xpx for the N copiers, a new xns for the P copiers) that makes its coarse and fine steps as the sequencer runs them. A third external copier, xnx, samples iin and delivers it into P1 and P2. The run is 4 us instead of 3 us. With the fine step, the current read at the end of a delivery includes the sampler's fine loop still settling from the bus level left by the cycle before, so the droop figure of N1 (delivery 125 ns after sampling against the one 500 ns after) moved from -2.9 to -8.6 nA at tt on the same layout.
+
 ## Input stage and bank
 
 **Loop amplifier could not reach the common gate's gate at ss_cold.** A five-transistor amplifier with an lvt common gate ran out of swing at ss_cold and had a gain of 48 at ff_hot (8.6 mV of input error). A symmetric amplifier and a pfet_01v8 common gate fixed both.
@@ -133,6 +135,12 @@ The figures are copy.error_pct, the larger of the N and P errors, with the copie
 **Two vias of one net 0.15 um apart.** Stubs of one net that reach the same track from both sides within 0.41 um gave two via1s that broke via.2 and m1.2. They now share one via, bridged in met1.
 
 **LVS refused the quad schematic.** `spice/lescad_quad.spice` held six estimated wire loads (cw_bus_a and others), and signoff's LVS refuses a schematic with ideal elements. The drawn quad's schematic no longer holds them, because its extraction gives its wiring, and LVS matches; the wiring between the blocks stays in `spice/lescad_adc.spice`. The layout script still skips an ideal element and says so.
+
+**The two members of a pair were wired differently.** The memory rows were interleaved ABBA, so member 1's cells were the outer ones and its held nets the longer ones. The extracted quad of 5faefd2 gave N1 and N2 86.3 and 78.7 fF of wiring on the coarse gate, 33.1 and 27.9 fF on the fine gate and 52.3 and 41.0 fF on x, and couplings between the members that differed by direction (N1's coarse gate took 0.235 fF from N2's x, N2's took 0.063 fF from N1's). Because a copier delivers through the memory that sampled, the members need no shared centroid, so every row now mirrors the members about the axis. The router places a net's trunk and its partner's at mirrored columns, gives a net that both members share one trunk on the axis or one on each side, and puts a net and its partner on one track. The layout script compares each held gate and x with its partner, layer by layer, in drawn length and in the nets beside it, and stops when any figure differs by more than 1 %. Each held net's extracted wiring now equals its partner's within 0.01 %.
+
+**P held gates took 10 to 14 fF from vssa.** Their tracks and stubs ran over the substrate, so a P gate moved with vdda ripple by that share. The wiring to anything but vdda was 1.2 % of a P coarse gate and 7.5 to 8.3 % of a P fine gate (5faefd2). An nwell on vdda now lies under the P pair's held rows and channels, from the gate-switch row to 3 um past the quad's edge, merged with the memories' wells that tie it, and cut round each nfet switch with 0.13 um to its guard ring. That alone left 5.3 fF on a fine gate, because the nfet switches' body stubs (vssa) ran 22 um beside the held stubs. A switch whose body is not the held rail now sends its body out beside its gates, and a stub of the rail runs between the two members' held stubs at the axis, where the body stubs used to part them. A P fine gate then keeps 1.25 fF off vdda (0.94 %) and a coarse gate 4.15 fF (0.34 %). Three parts of this are in the device cells and none is in the routing. First, Magic takes the met4 top plate of a MIM as area capacitance to the substrate, since the capm region sits on its metal3 plane and no overlap rule names it: a 7 x 7 um MIM alone, over an nwell tied to its bottom plate, gives 0.345 fF to the substrate, and the MIMs give 0.42 fF of the fine gate's vssa and 1.96 fF of the coarse gate's. Second, S3 and its dummy (S4 and its dummy on the coarse gate) give 0.33 to 0.40 fF to vssa inside their cells. Third, the memory cell's gate fingers run beside its drain strips, which gives 1.64 fF from the coarse gate to x. The N gates keep 0.19 % (coarse) and 0.37 % (fine), mostly from x and from the reverse diodes' wells on vbn.
+
+**The planted gate swap no longer reaches LVS.** The symmetry check of the layout script finds the top plate of N1's fine-gate capacitor on N2's fine gate (the slip of tests/faults/layout_gate_swap.patch) and stops before the GDS is written, so the fault's build fails, which signoff does not count as a catch. The fault must be given as a command that expects the script's message, or be replaced by a slip that both members share.
 
 **Bus left the window in compares at ff_hot and ss_cold.** The convert bench saw 931 mV on bus_b in bit 10 of code 512 at ff_hot. Three causes add up. First, the difference current was not constant: bit 1 of code 512 was decided 0 (about 40 nA of systematic offset at ff_hot from the class 3 step on bus_a, which settles for about 15 ns after the reset release), so the residue sat just above 2U and its excess doubled each bit. The N copies of P1 + P2 - 2U near 2U at ff_hot also came out 0.15 to 0.2 uA high, because their fine step had not settled when S3 opened (bus_a at 0.48 V, near the compliance of the sink units). The difference reached 43 uA in bit 10 against a source clamp of about 40 uA, and the bus collapsed. Second, the clamp's internal nodes idle at the rails, so it takes 8 to 15 ns to turn on, during which 10 uA moves the bus 200 to 260 mV. Third, its deadband depended on the ratio of vbn units to tail units, which moved over corners, and 10 uA held the bus at 95 to 115 mV. The clamp tail is now 10 units and the deadband sinks are units of a tail unit: 10 uA holds the bus at 70 to 90 mV, 40 uA at 150 to 260 mV instead of collapsing, and the turn-on peak is 135 to 200 mV (comparator alone with the bank, 230 fF on each bus). The first two causes lie outside the comparator and stand as findings.
 
