@@ -50,7 +50,7 @@ RUNS = [
 
 # Figures that go into the table, each of which the bench must print
 SHOWN = {
-    "copy": ["error_n_pct", "error_p_pct", "error_n_10u_pct", "error_p_10u_pct", "droop_na",
+    "copy": ["error_n1_pct", "error_n2_pct", "error_p1_pct", "error_p2_pct", "error_10u_pct", "droop_na",
              "s3_gap_ns", "class3_gap_ns", "release_gap_ns"],
     "stability": ["pm_copier_n_deg", "pm_copier_p_deg", "pm_input_deg"],
     "units": [f"error_u{unit}_pct" for unit in range(6)] + ["gain_pct"],
