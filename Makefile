@@ -18,10 +18,11 @@ $(BUILD)/lescad_seq.vvp: rtl/lescad_seq_cosim.sv rtl/lescad_seq.sv
 tables:
 	$(PYTHON) tools/devtables.py --out sizing/tables
 
-layout: $(BUILD)/layout/lescad_quad.gds
+layout: $(BUILD)/layout/lescad_quad.gds $(BUILD)/layout/lescad_quad_devices.json
 
-$(BUILD)/layout/lescad_quad.gds: layout/lescad_quad.py spice/lescad_copier_n.spice spice/lescad_copier_p.spice spice/lescad_quad.spice
-	$(PYTHON) layout/lescad_quad.py --out $@
+# The devices file gives the capacitance of the quad's device cells without their wiring, for lescad.heldcaps
+$(BUILD)/layout/lescad_quad.gds $(BUILD)/layout/lescad_quad_devices.json &: layout/lescad_quad.py spice/lescad_copier_n.spice spice/lescad_copier_p.spice spice/lescad_quad.spice
+	$(PYTHON) layout/lescad_quad.py --out $(BUILD)/layout/lescad_quad.gds
 
 # signoff sim exits non-zero while the model row is unmeasured, so judge the run by its printed code
 convert: sim

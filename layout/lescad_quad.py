@@ -2,6 +2,7 @@
 # Lescad copier quad layout
 
 import argparse
+import json
 import math
 import os
 import re
@@ -29,7 +30,7 @@ MET3 = (70, 20)
 VIA3 = (70, 44)
 MET4 = (71, 20)
 CAPM = (89, 44)
-LABELS = {MET1: (68, 5), MET2: (69, 5), MET3: (70, 5)}
+LABELS = {LI: (67, 5), MET1: (68, 5), MET2: (69, 5), MET3: (70, 5), MET4: (71, 5)}
 
 # Routing rules, in um
 GRID = 0.005
@@ -44,6 +45,7 @@ TRUNK = 0.34         # met3 trunk
 TRUNK_PITCH = 0.72
 STACK_M3 = 0.50      # met3 pad under a capacitor's via3, 0.24 um2 at least
 TAB_M4 = 0.48
+PLATE_TAB = 1.0      # met4 from a top plate to its track
 HELD_CLEAR = 1.5     # trunk of another net to a cell that holds a held net
 PASS_CLEAR = 1.20    # held trunk to the cells beside its passage, with a guard between
 EDGE = 4             # spare trunk columns beyond the widest row
@@ -53,6 +55,9 @@ MIN_CHANNEL = 1.40   # nwell spacing across an empty channel
 WELL_CLEAR = 0.13    # held-gate nwell to an nfet cell's guard ring, which keeps its n+ diffusion 0.34 um from the well
 WELL_REACH = 3.0     # held-gate nwell past the quad's edges, where the fringe of the outermost wires lands
 WELL_WIDTH = 0.84    # narrowest nwell
+WELL_SPACE = 1.40    # held-gate nwell to the cells of a row it does not cover, which may hold other wells (nwell.2a)
+RING_GAP = 0.40      # held plate to the met4 ring of its rail: met4.5a, beside a plate over 3 um wide
+RING_WIDTH = 0.40
 
 # Folding
 WMAX = 4.0           # widest finger
@@ -336,6 +341,7 @@ class Geometry:
     strips: list = field(default_factory=list)
     gates: list = field(default_factory=list)
     ring: tuple = None
+    far_ring: tuple = None
     nf: int = 1
     bare: bool = False
     plate: tuple = None
@@ -362,8 +368,122 @@ def analyse(shape, cell):
             found.gates.append((a, b, c, d))
     (a, b), (c, d) = min(boxes(cell, LI), key=lambda box: box[0][0])
     found.ring = (a, b, c, d)
+    (a, b), (c, d) = max(boxes(cell, LI), key=lambda box: box[1][0])
+    found.far_ring = (a, b, c, d)
     if len(found.strips) != shape.nf + 1 or len(found.gates) != shape.nf:
         sys.exit(f"layout: {cell.name} has {len(found.strips)} diffusion strips and {len(found.gates)} gate pads")
+    return found
+
+
+def ring_boxes(geometry, up):
+    """met4 of the bottom plate round a held top plate, open where the plate's tab leaves (above if up).
+    Magic gives the fringe of a bare top plate to the substrate, and so does silicon beyond the bottom
+    plate's edge: 0.70 fF for a 7 x 7 um plate. A plate of met2 under the capacitor takes none of it."""
+    x0, y0, x1, y1 = geometry.plate
+    tab0, tab1 = geometry.bottom[0], geometry.bottom[2]
+    if tab0 < x1:
+        sys.exit(f"layout: the bottom-plate tab of {geometry.cell.name} is not right of its top plate")
+    inner, outer = RING_GAP, RING_GAP + RING_WIDTH
+    middle = (x0 + x1) / 2
+    opening = (middle - PLATE_TAB / 2 - RING_GAP, middle + PLATE_TAB / 2 + RING_GAP)
+    found = [(x0 - outer, y0 - outer, x0 - inner, y1 + outer), (x1 + inner, y0 - inner, tab1, y1 + inner)]
+    for edge, side in ((y0 - outer, y0 - inner), (y1 + inner, y1 + outer)):
+        if (edge > y0) == up:
+            found += [(x0 - outer, edge, opening[0], side), (opening[1], edge, tab1, side)]
+        else:
+            found.append((x0 - outer, edge, tab1, side))
+    return [tuple(snap(value) for value in box) for box in found]
+
+
+def ringed(geometry, up):
+    """A held capacitor's cell: the kit's cell inside a ring of its bottom plate."""
+    cell = gdstk.Cell(f"{geometry.cell.name}_ring_{'up' if up else 'down'}")
+    cell.add(gdstk.Reference(geometry.cell))
+    for box in ring_boxes(geometry, up):
+        rect(cell, MET4, *box)
+    return cell
+
+
+# Devices without their wiring
+
+SUBSTRATE = "VSUBS"  # Magic's name for an unlabelled substrate
+
+
+def terminal_labels(geometry, is_cap):
+    """(terminal, layer, x, y) on every terminal of a device cell, in its own coordinates."""
+    def centre(box):
+        return (box[0] + box[2]) / 2, (box[1] + box[3]) / 2
+
+    if is_cap:
+        return [("top", MET4, *centre(geometry.plate)), ("bottom", MET4, *centre(geometry.bottom))]
+    found = [("d" if n % 2 == 0 else "s", LI, *centre(strip)) for n, strip in enumerate(geometry.strips)]
+    found += [("g", MET1, *centre(pad)) for pad in geometry.gates]
+    return found + [("b", LI, *centre(geometry.ring))]
+
+
+def extract_devices(layout, placed_rows, substrate, folder):
+    """{net: {other net: F}} that the device cells carry as placed, over the drawn wells, with no wiring:
+    the top cell's references and nwell only, each terminal of each instance labelled apart and mapped
+    to its net, extracted flat with the settings of signoff's extraction. Extracting each cell alone
+    would send to the substrate the fringe that the held well takes in the quad (0.42 fF of a P
+    coarse gate), and so make the wiring look smaller than it is."""
+    folder.mkdir(parents=True, exist_ok=True)
+    probe = gdstk.Cell("devices")
+    probe.add(*[gdstk.Reference(reference.cell, reference.origin, reference.rotation, reference.magnification,
+                                reference.x_reflection) for reference in layout.references])
+    probe.add(*[polygon.copy() for polygon in layout.polygons if (polygon.layer, polygon.datatype) == NWELL])
+    probe.flatten()
+    nets = {SUBSTRATE: substrate}
+    for n, one in enumerate(one for placed in placed_rows for one in placed):
+        for terminal, layer, x, y in terminal_labels(one.geometry, one.device.is_cap):
+            name = f"d{n}_{terminal}"
+            nets[name] = one.device.nets[terminal]
+            probe.add(gdstk.Label(name, tuple(snap(value) for value in one.point(x, y)), layer=LABELS[layer][0],
+                                  texttype=LABELS[layer][1]))
+    library = gdstk.Library(unit=1e-6, precision=1e-9)
+    library.add(probe)
+    library.write_gds(str(folder / "devices.gds"))
+    script = ["drc off", "gds read devices.gds", "load devices", "select top cell", "extract do local", "ext2spice lvs",
+              "ext2spice hierarchy off", "ext2spice subcircuit top on", "ext2spice cthresh 0", "extract no resistance",
+              "extract do aliases", "extract all", "ext2spice -o devices.spice", "quit -noprompt"]
+    (folder / "devices.tcl").write_text("\n".join(script) + "\n")
+    rcfile = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/magic/sky130A.magicrc"
+    result = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rcfile), "devices.tcl"],
+                            cwd=folder, capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    (folder / "extract.log").write_text(result.stdout + result.stderr)
+    if not (folder / "devices.spice").exists() or not (folder / "devices.ext").exists():
+        sys.exit(f"layout: Magic extracted nothing from the devices; see {folder}/extract.log")
+
+    # Labels that Magic found on one node must name one net, or the cells short two nets
+    for one, other in re.findall(r'^equiv "([^"]+)" "([^"]+)"', (folder / "devices.ext").read_text(), re.M):
+        if one in nets and other in nets and nets[one] != nets[other]:
+            sys.exit(f"layout: the device cells alone join {nets[one]} and {nets[other]} ({one}, {other})")
+
+    found, devices = {}, 0
+    for line in (folder / "devices.spice").read_text().splitlines():
+        words = re.sub(r"\s\$.*", "", line).split()
+        if not words or words[0][0] not in "CcXx":
+            continue
+        if words[0][0] in "Xx":
+            devices += 1
+            nodes = [word for word in words[1:] if "=" not in word][:-1]
+        else:
+            nodes = words[1:3]
+        unknown = [node for node in nodes if node not in nets]
+        if unknown:
+            sys.exit(f"layout: the device cells have a node that no terminal label names: {line}")
+        if words[0][0] in "Xx":
+            continue
+        value = re.fullmatch(r"([0-9.e+-]+)([fpa]?)", words[3])
+        if not value:
+            sys.exit(f"layout: cannot read the capacitor {line!r} of the device cells")
+        one, other = nets[nodes[0]], nets[nodes[1]]
+        farads = float(value[1]) * {"f": 1e-15, "p": 1e-12, "a": 1e-18, "": 1.0}[value[2]]
+        if one != other:
+            for a, b in ((one, other), (other, one)):
+                found.setdefault(a, {})[b] = found.get(a, {}).get(b, 0.0) + farads
+    if not devices:
+        sys.exit(f"layout: Magic found no device in the device cells; see {folder}/extract.log")
     return found
 
 
@@ -390,6 +510,8 @@ class Placed:
     flipped: bool
     device: Device
     body_up: bool = False
+    body_both: bool = False
+    cell: gdstk.Cell = None
 
     def point(self, x, y):
         return (self.x + (-x if self.mirrored else x), self.y + (-y if self.flipped else y))
@@ -401,7 +523,7 @@ class Placed:
 
     def reference(self):
         rotation = math.pi if self.mirrored else 0
-        return gdstk.Reference(self.geometry.cell, (self.x, self.y), rotation=rotation,
+        return gdstk.Reference(self.cell or self.geometry.cell, (self.x, self.y), rotation=rotation,
                                x_reflection=self.mirrored != self.flipped)
 
 
@@ -457,7 +579,7 @@ def pins_of(placed, cap_up, quiet):
         pins.append(Pin(net, snap(gx), snap(gy), up != placed.flipped, kind, width))
 
     if device.is_cap:
-        for box, net, width in ((geometry.plate, device.nets["top"], 1.0), (geometry.bottom, device.nets["bottom"], TAB_M4)):
+        for box, net, width in ((geometry.plate, device.nets["top"], PLATE_TAB), (geometry.bottom, device.nets["bottom"], TAB_M4)):
             pin(net, (box[0] + box[2]) / 2, box[3] - 0.5 if cap_up else box[1] + 0.5, cap_up, "tab", width)
         return pins
     for n, (x0, y0, x1, y1) in enumerate(geometry.strips):
@@ -476,8 +598,8 @@ def pins_of(placed, cap_up, quiet):
             pins[-1].jog = placed.rect((min(x, step) - STUB / 2, y1 - 0.395, max(x, step) + STUB / 2, y1 - 0.105))
     for x0, y0, x1, y1 in geometry.gates:
         pin(device.nets["g"], (x0 + x1) / 2, y1 - 0.1, True)
-    x0, y0, x1, y1 = geometry.ring
-    pin(device.nets["b"], (x0 + x1) / 2, y1 if placed.body_up else y0, placed.body_up, "body")
+    for x0, y0, x1, y1 in [geometry.ring] + ([geometry.far_ring] if placed.body_both else []):
+        pin(device.nets["b"], (x0 + x1) / 2, y1 if placed.body_up else y0, placed.body_up, "body")
     return pins
 
 
@@ -904,22 +1026,30 @@ class Drawing:
 
 
 def draw_body(drawing, placed):
-    """mcons and a met1 strip on the guard ring's side, at the end where the body pin leaves."""
+    """mcons and a met1 strip on the guard ring's side (both sides where body_both is set), at the end
+    where the body pin leaves."""
     net = placed.device.nets["b"]
-    x0, y0, x1, y1 = placed.geometry.ring
-    x = (x0 + x1) / 2
-    count = max(1, min(4, int((y1 - y0 - 0.2) / 0.36)))
-    end, step = (y1, -1) if placed.body_up else (y0, 1)
-    for n in range(count):
-        drawing.square(MCON, net, *placed.point(x, end + step * (0.3 + n * 0.36)), 0.17)
-    drawing.rect(MET1, net, *placed.point(x - STUB / 2, end), *placed.point(x + STUB / 2, end + step * (0.3 + (count - 1) * 0.36 + 0.145)))
+    for x0, y0, x1, y1 in [placed.geometry.ring] + ([placed.geometry.far_ring] if placed.body_both else []):
+        x = (x0 + x1) / 2
+        count = max(1, min(4, int((y1 - y0 - 0.2) / 0.36)))
+        end, step = (y1, -1) if placed.body_up else (y0, 1)
+        for n in range(count):
+            drawing.square(MCON, net, *placed.point(x, end + step * (0.3 + n * 0.36)), 0.17)
+        drawing.rect(MET1, net, *placed.point(x - STUB / 2, end), *placed.point(x + STUB / 2, end + step * (0.3 + (count - 1) * 0.36 + 0.145)))
 
 
-def draw_pin(drawing, pin, y, vias):
-    """Join a pin to its track at height y. vias holds the x of the via1s already on that track."""
+def draw_pin(drawing, pin, y, vias, rail=None):
+    """Join a pin to its track at height y. vias holds the x of the via1s already on that track. A held
+    plate's tab runs between two met4 lines of its rail, from the plate's ring to the track."""
     net = pin.net
     if pin.kind == "tab":
-        drawing.rect(MET4, net, pin.x - pin.width / 2, pin.y, pin.x + pin.width / 2, y + (0.25 if pin.up else -0.25))
+        end = y + (0.25 if pin.up else -0.25)
+        drawing.rect(MET4, net, pin.x - pin.width / 2, pin.y, pin.x + pin.width / 2, end)
+        if rail:
+            start = pin.y + (0.5 + RING_GAP if pin.up else -0.5 - RING_GAP)
+            for side in (-1, 1):
+                x = pin.x + side * (pin.width / 2 + RING_GAP + RING_WIDTH / 2)
+                drawing.rect(MET4, rail, x - RING_WIDTH / 2, start, x + RING_WIDTH / 2, end)
         drawing.square(VIA3, net, pin.x, y, 0.2)
         drawing.square(MET3, net, pin.x, y, STACK_M3)
         drawing.square(VIA2, net, pin.x, y, 0.2)
@@ -943,16 +1073,22 @@ def draw_pin(drawing, pin, y, vias):
 def draw_wells(cell, pairs, rows, placed_rows, channels, quiet):
     """An nwell on the rail under every held net of a PMOS pair. Metal over the substrate couples to vssa,
     so a held P gate whose wires run over it moves with vdda ripple. The well reaches the held rows and
-    channels across the whole quad, merges with the memories' own wells, which tie it to the rail, and
-    keeps clear of every nfet cell."""
+    channels across the whole quad, and the channels beside the held rows up to WELL_SPACE from the next
+    row, so that the fringe of the held stubs' ends lands on it. It merges with the memories' own wells,
+    which tie it to the rail, and keeps clear of every nfet cell."""
     (left, bottom), (right, top) = cell.bounding_box()
     for copier, pair in pairs.items():
         if "pfet" not in pair[1]["xmc"].model:
             continue
         held = {device.nets["top"] for devices in pair.values() for name, device in devices.items() if name in HELD}
-        spans = [one.rect(one.geometry.box)[1::2] for index, placed in enumerate(placed_rows) if rows[index][0] == copier
-                 for one in placed if set(one.device.nets.values()) & held]
+        rows_held = [index for index, placed in enumerate(placed_rows) if rows[index][0] == copier
+                     and any(set(one.device.nets.values()) & held for one in placed)]
+        spans = [one.rect(one.geometry.box)[1::2] for index in rows_held for one in placed_rows[index]]
         spans += [(channel.top - channel.height, channel.top) for channel in channels if {key[0] for key in channel.tracks} & held]
+        for index in rows_held:
+            above, below = channels[index], channels[index + 1]
+            spans += [(above.top - above.height, max(above.top - above.height, above.top - WELL_SPACE)),
+                      (min(below.top, below.top - below.height + WELL_SPACE), below.top)]
         y0, y1 = min(low for low, _ in spans), max(high for _, high in spans)
         y0, y1 = (y0 - WELL_REACH if y0 <= bottom + 1e-6 else y0), (y1 + WELL_REACH if y1 >= top - 1e-6 else y1)
         holes = []
@@ -962,9 +1098,8 @@ def draw_wells(cell, pairs, rows, placed_rows, channels, quiet):
                     continue
                 a, b, c, d = one.rect(one.geometry.box)
                 if b - WELL_CLEAR < y1 and d + WELL_CLEAR > y0:
-                    # Open a hole near the edge into a notch, since the kit allows no nwell hole outside a deep nwell
-                    b = y0 - 1 if b - WELL_CLEAR - WELL_WIDTH < y0 else b - WELL_CLEAR
-                    d = y1 + 1 if d + WELL_CLEAR + WELL_WIDTH > y1 else d + WELL_CLEAR
+                    # Open each hole into a notch from the nearer edge, since the kit allows no nwell hole outside a deep nwell
+                    b, d = (y0 - 1, d + WELL_CLEAR) if b - y0 < y1 - d else (b - WELL_CLEAR, y1 + 1)
                     holes.append(gdstk.rectangle((a - WELL_CLEAR, b), (c + WELL_CLEAR, d)))
         well = gdstk.boolean(gdstk.rectangle((left - WELL_REACH, y0), (right + WELL_REACH, y1)), holes, "not")
         well = gdstk.offset(gdstk.offset(well, -WELL_WIDTH / 2, join="miter"), WELL_WIDTH / 2, join="miter")
@@ -981,16 +1116,19 @@ def routed_pins(placed_rows, quiet, cap_up):
             for pin in pins_of(one, cap_up(index), quiet):
                 found.append((index if pin.up else index + 1, pin))
 
-        # Where the two cells at the axis both send held stubs and no body stub between them, a stub of
-        # the held nets' rail runs between the two members' held stubs
+        # Where the two cells at the axis both send held stubs into one channel and no other stub of
+        # theirs lies nearer the axis there, a stub of the held nets' rail runs between the two members'
         inner = [max((one for one in placed if one.x < 0), key=lambda one: one.x, default=None),
                  min((one for one in placed if one.x >= 0), key=lambda one: one.x, default=None)]
-        if None in inner or not all(one.body_up for one in inner):
+        if None in inner:
             continue
-        held = [pin for one in inner for pin in pins_of(one, cap_up(index), quiet) if pin.net in quiet]
-        if not held:
+        pins = [pin for one in inner for pin in pins_of(one, cap_up(index), quiet)]
+        held = [pin for pin in pins if pin.net in quiet]
+        if not held or len({pin.up for pin in held}) > 1:
             continue
         up = held[0].up
+        if any(pin.up == up and pin.net not in quiet and abs(pin.x) < min(abs(one.x) for one in held) for pin in pins):
+            continue
         edges = [one.rect(one.geometry.box) for one in inner]
         y = min(edge[1] for edge in edges) if up else max(edge[3] for edge in edges)
         found.append((index if up else index + 1, Pin(quiet[held[0].net], 0.0, snap(y), up)))
@@ -1062,6 +1200,11 @@ def build(top, out, scratch):
             if gate_side[index] and held and nets["b"] not in {quiet[net] for net in held}:
                 one.body_up = True
 
+            # One with both diffusions held and its body on their rail sends the body out on both sides of
+            # its ring, to flank the held stubs
+            if held and {nets["d"], nets["s"]} == held and {nets["b"]} == {quiet[net] for net in held}:
+                one.body_both = True
+
     def cap_up(index):
         return turned[index]
 
@@ -1110,6 +1253,14 @@ def build(top, out, scratch):
         y -= height
     channels[-1].top = y
 
+    # Ring each held plate with its rail, open towards its channel
+    rings = {}
+    for index, placed in enumerate(placed_rows):
+        for one in placed:
+            if one.device.is_cap and one.device.nets["top"] in quiet:
+                key = (one.geometry.cell.name, cap_up(index))
+                one.cell = rings.setdefault(key, ringed(one.geometry, cap_up(index)))
+
     # Draw cells and pins
     layout = gdstk.Cell(top)
     drawing = Drawing(layout)
@@ -1117,12 +1268,15 @@ def build(top, out, scratch):
     for placed in placed_rows:
         for one in placed:
             used[one.geometry.cell.name] = one.geometry.cell
+            if one.cell:
+                used[one.cell.name] = one.cell
             layout.add(one.reference())
             if not one.device.is_cap:
                 draw_body(drawing, one)
     for index, pin in routed_pins(placed_rows, quiet, cap_up):
         channel = channels[index]
-        draw_pin(drawing, pin, channel.y(pin), vias.setdefault((index, channel.key(pin)), []))
+        rail = quiet.get(pin.net) if pin.kind == "tab" else None
+        draw_pin(drawing, pin, channel.y(pin), vias.setdefault((index, channel.key(pin)), []), rail)
 
     # Tracks, shields and trunks
     for channel in channels:
@@ -1159,6 +1313,19 @@ def build(top, out, scratch):
         for y in ys:
             drawing.square(VIA2, supply, x, y, 0.2)
 
+    # Where a held trunk passes a row, a met2 plate of its rail under the trunk and its guards keeps the
+    # fringe of the trunk off the cells beside the passage
+    for net, spots in trunks.items():
+        if net not in quiet:
+            continue
+        for x, first, last_channel in spots:
+            for row in range(first, last_channel):
+                top_edge, bottom_edge = channels[row].top - channels[row].height, channels[row + 1].top
+                drawing.rect(MET2, quiet[net], x - TRUNK_PITCH - TRUNK / 2, bottom_edge, x + TRUNK_PITCH + TRUNK / 2, top_edge)
+                for side in (-1, 1):
+                    for y in (bottom_edge + 0.3, top_edge - 0.3):
+                        drawing.square(VIA2, quiet[net], snap(x + side * TRUNK_PITCH), y, 0.2)
+
     # Label every port on its trunk, or on its track
     spare = 0
     for port in ports:
@@ -1185,14 +1352,25 @@ def build(top, out, scratch):
     check_symmetry(drawing.wires, pairs)
     draw_wells(layout, pairs, rows, placed_rows, channels, quiet)
 
+    # Extract the devices without their wiring, for the share of each net's capacitance that they carry
+    bodies = {one.device.nets["b"] for placed in placed_rows for one in placed if "nfet" in one.device.model}
+    if len(bodies) != 1:
+        sys.exit(f"layout: the nfets' bodies are on {len(bodies)} nets, so the substrate's net is unknown")
+    substrate = bodies.pop()
+    print("layout: extracting the device cells without their wiring in Magic")
+    devices = {"layout": out.name, "substrate": substrate,
+               "couplings": extract_devices(layout, placed_rows, substrate, scratch / "devices")}
+
     library = gdstk.Library(unit=1e-6, precision=1e-9)
     library.add(layout, *used.values())
     out.parent.mkdir(parents=True, exist_ok=True)
     library.write_gds(str(out))
+    devices_path = out.with_name(f"{out.stem}_devices.json")
+    devices_path.write_text(json.dumps(devices, indent=1, sort_keys=True) + "\n")
     (x0, y0), (x1, y1) = layout.bounding_box()
     print(f"layout: {top} is {x1 - x0:.2f} x {y1 - y0:.2f} um, {sum(len(spots) for spots in trunks.values())} trunks, "
           f"{sum(channel.count for channel in channels)} tracks in {len(channels)} channels")
-    print(f"layout: wrote {out}")
+    print(f"layout: wrote {out} and {devices_path.name}")
 
 
 def main():

@@ -1,5 +1,7 @@
 """Held-gate capacitance of the extracted quad"""
 
+import json
+import math
 import re
 import sys
 
@@ -100,6 +102,30 @@ def read_quad(netlist_path):
     return wiring, mim, gate
 
 
+def read_devices(devices_path):
+    """{net: {other net: F}} that the device cells carry alone, as the layout script writes it."""
+    try:
+        with open(devices_path) as handle:
+            found = json.load(handle)
+    except OSError as error:
+        raise NetlistError(f"cannot read {devices_path}: {error}") from error
+    except ValueError as error:
+        raise NetlistError(f"{devices_path} is not JSON: {error}") from error
+    couplings = found.get("couplings") if isinstance(found, dict) else None
+    if not isinstance(couplings, dict) or not couplings:
+        raise NetlistError(f"{devices_path} holds no device couplings")
+    for name, others in couplings.items():
+        if not isinstance(others, dict):
+            raise NetlistError(f"{devices_path} gives {name} no table of couplings")
+        for other, value in others.items():
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value < 0:
+                raise NetlistError(f"{devices_path} gives {name} to {other} the value {value!r}")
+            back = couplings.get(other, {}).get(name) if isinstance(couplings.get(other), dict) else None
+            if not isinstance(back, (int, float)) or abs(back - value) > 1e-6 * value:
+                raise NetlistError(f"{devices_path} gives {name} to {other} {value} but not the same back")
+    return couplings
+
+
 def partner_name(name):
     return re.sub(r"\b(x?)([np])([12])_", lambda match: f"{match[1]}{match[2]}{3 - int(match[3])}_", name)
 
@@ -110,39 +136,51 @@ def held_nets():
             for copier in COPIERS for node in GATES + ("x",)]
 
 
-def report(netlist_path):
-    """Printable lines and figures: each held gate's wiring to every other net, its share against its own rail,
-    and each held net against its partner in the other member."""
+def report(netlist_path, devices_path):
+    """Printable lines and figures: each held gate's capacitance to every net but its own rail, as a share of
+    its whole capacitance, split into what its device cells carry alone and what the wiring adds; and each
+    held net against its partner in the other member."""
     wiring, mim, gate = read_quad(netlist_path)
-    lines = [f"# held-gate capacitance of the extracted quad in {netlist_path}",
-             "# wiring is the extracted C elements; whole adds the MIM (w, l and the kit's area and perimeter",
-             "# figures) and the memories' gate oxide (W, L and the kit's Cox). The switches' junctions and",
-             "# overlaps are device capacitance and are not counted."]
+    devices = read_devices(devices_path)
+    lines = [f"# held-gate capacitance of the extracted quad in {netlist_path}, devices alone from {devices_path}",
+             "# quad is the extracted C elements; devices is what the device cells carry alone; wiring is quad less",
+             "# devices. whole adds the MIM (w, l and the kit's area and perimeter figures) and the memories' gate",
+             "# oxide (W, L and the kit's Cox). The switches' junctions and overlaps are device capacitance and are",
+             "# not counted."]
     figures, totals = {}, {}
-    shares = {"n": [], "p": []}
+    shares = {("n", "wiring"): [], ("p", "wiring"): [], ("n", "device"): [], ("p", "device"): []}
     for copier, node, name, rail in held_nets():
         if name not in wiring:
             raise NetlistError(f"{netlist_path} has no capacitance on the held net {name}")
         couplings = wiring[name]
         total = sum(couplings.values())
         totals[name] = total
-        listed = ", ".join(f"{other} {value * 1e15:.3f}" for other, value in
-                           sorted(couplings.items(), key=lambda item: (-item[1], item[0])))
         if rail is None:
-            lines.append(f"# {name}: wiring {total * 1e15:.2f} fF: {listed}")
+            listed = ", ".join(f"{other} {value * 1e15:.3f}" for other, value in
+                               sorted(couplings.items(), key=lambda item: (-item[1], item[0])))
+            lines.append(f"# {name}: quad {total * 1e15:.2f} fF: {listed}")
             continue
         if name not in mim or name not in gate:
             raise NetlistError(f"{netlist_path} has no MIM or no memory gate on the held net {name}")
+        if name not in devices:
+            raise NetlistError(f"{devices_path} has no device couplings of the held net {name}")
+        own = devices[name]
         whole = total + mim[name] + gate[name]
         foreign = total - couplings.get(rail, 0.0)
-        share = 100 * foreign / whole
-        figures[f"{copier}_{node}_wiring_share_pct"] = share
-        shares[copier[0]].append(share)
-        lines.append(f"# {name}: share {share:.3f} % ({foreign * 1e15:.3f} fF off {rail} of {whole * 1e15:.1f} fF whole: "
-                     f"wiring {total * 1e15:.2f}, MIM {mim[name] * 1e15:.1f}, gate {gate[name] * 1e15:.1f})")
-        lines.append(f"#   wiring in fF: {listed}")
-    figures["p_wiring_share_pct"] = max(shares["p"])
-    figures["n_wiring_share_pct"] = max(shares["n"])
+        device = sum(value for other, value in own.items() if other != rail)
+        for kind, value in (("wiring", foreign - device), ("device", device)):
+            share = 100 * value / whole
+            figures[f"{copier}_{node}_{kind}_share_pct"] = share
+            shares[copier[0], kind].append(share)
+        lines.append(f"# {name}: wiring {100 * (foreign - device) / whole:.3f} %, devices {100 * device / whole:.3f} % "
+                     f"({(foreign - device) * 1e15:.3f} and {device * 1e15:.3f} fF off {rail} of {whole * 1e15:.1f} fF whole: "
+                     f"quad {total * 1e15:.2f}, MIM {mim[name] * 1e15:.1f}, gate {gate[name] * 1e15:.1f})")
+        others = sorted(set(couplings) | set(own), key=lambda other: (-couplings.get(other, 0.0), other))
+        lines.append("#   quad/devices/wiring in fF: " + ", ".join(
+            f"{other} {couplings.get(other, 0.0) * 1e15:.3f}/{own.get(other, 0.0) * 1e15:.3f}/"
+            f"{(couplings.get(other, 0.0) - own.get(other, 0.0)) * 1e15:.3f}" for other in others))
+    for (side, kind), found in shares.items():
+        figures[f"{side}_{kind}_share_pct"] = max(found)
 
     # Compare each held net with its partner, against the smaller of the two
     worst = 0.0
@@ -167,16 +205,17 @@ def report(netlist_path):
                     uneven, where = difference, f"{name} to {neighbour}"
     figures["coupling_asymmetry_af"] = uneven * 1e18
     lines.append(f"# largest difference between a coupling and its mirror in the other member: {uneven * 1e18:.0f} aF ({where})")
-    lines.append(f"# worst share: P {figures['p_wiring_share_pct']:.3f} %, N {figures['n_wiring_share_pct']:.3f} %; "
+    lines.append(f"# worst wiring share: P {figures['p_wiring_share_pct']:.3f} %, N {figures['n_wiring_share_pct']:.3f} %; "
+                 f"worst device share: P {figures['p_device_share_pct']:.3f} %, N {figures['n_device_share_pct']:.3f} %; "
                  f"worst partner mismatch {worst:.2f} %")
     return lines, figures
 
 
 def main():
-    if len(sys.argv) != 2:
-        sys.exit("usage: python3 -m lescad.heldcaps NETLIST")
+    if len(sys.argv) != 3:
+        sys.exit("usage: python3 -m lescad.heldcaps NETLIST DEVICES")
     try:
-        lines, figures = report(sys.argv[1])
+        lines, figures = report(sys.argv[1], sys.argv[2])
     except NetlistError as error:
         sys.exit(f"heldcaps: {error}")
     print("\n".join(lines))
