@@ -299,7 +299,8 @@ def generate(shapes, folder):
         else:
             options = f"w {shape.w} l {shape.l} nf {shape.nf} guard 1 full_metal 0 topc 1 botc 0"
             if shape.bare:
-                options += " viasrc 0 viadrn 0"
+                # Held stubs leave across the ring's bottom side, so it gets no li over its contacts
+                options += " viasrc 0 viadrn 0 gbc 0"
         script += [
             "set before [cellname list allcells]",
             f"load holder{n}",
@@ -600,6 +601,20 @@ def pins_of(placed, cap_up, quiet):
         pin(device.nets["g"], (x0 + x1) / 2, y1 - 0.1, True)
     for x0, y0, x1, y1 in [geometry.ring] + ([geometry.far_ring] if placed.body_both else []):
         pin(device.nets["b"], (x0 + x1) / 2, y1 if placed.body_up else y0, placed.body_up, "body")
+
+    # A held stub that leaves a switch whose body is not the held rail runs between stubs of the rail
+    # where there is room, which take the fringe that would reach the substrate round the switch
+    blocked = [pin.jog for pin in pins if pin.jog] + [placed.rect(box) for box, _ in body_strips(placed)]
+    for held in [pin for pin in pins if pin.net in quiet and pin.kind == "stub" and device.nets["b"] != quiet[pin.net]]:
+        for side in (-1, 1):
+            x = snap(held.x + side * (STUB + 0.14))
+            reach = (held.y, math.inf) if held.up else (-math.inf, held.y)
+            if any(abs(x - other.x) < STUB + 0.14 - 1e-6 for other in pins if other.up == held.up and other.kind != "tab"):
+                continue
+            if any(x0 - 0.14 < x + STUB / 2 and x - STUB / 2 < x1 + 0.14 and y0 - 0.14 < reach[1] and reach[0] < y1 + 0.14
+                   for x0, y0, x1, y1 in blocked):
+                continue
+            pins.append(Pin(quiet[held.net], x, held.y, held.up, "guard"))
     return pins
 
 
@@ -1025,17 +1040,28 @@ class Drawing:
         self.rect(layer, net, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
 
 
-def draw_body(drawing, placed):
-    """mcons and a met1 strip on the guard ring's side (both sides where body_both is set), at the end
-    where the body pin leaves."""
-    net = placed.device.nets["b"]
+def body_strips(placed):
+    """[(met1 box, mcon centres)] in the cell's own coordinates: a strip on the guard ring's side (both
+    sides where body_both is set), at the end where the body pin leaves."""
+    if placed.device.is_cap:
+        return []
+    found = []
     for x0, y0, x1, y1 in [placed.geometry.ring] + ([placed.geometry.far_ring] if placed.body_both else []):
         x = (x0 + x1) / 2
         count = max(1, min(4, int((y1 - y0 - 0.2) / 0.36)))
         end, step = (y1, -1) if placed.body_up else (y0, 1)
-        for n in range(count):
-            drawing.square(MCON, net, *placed.point(x, end + step * (0.3 + n * 0.36)), 0.17)
-        drawing.rect(MET1, net, *placed.point(x - STUB / 2, end), *placed.point(x + STUB / 2, end + step * (0.3 + (count - 1) * 0.36 + 0.145)))
+        far = end + step * (0.3 + (count - 1) * 0.36 + 0.145)
+        found.append(((x - STUB / 2, min(end, far), x + STUB / 2, max(end, far)), [(x, end + step * (0.3 + n * 0.36)) for n in range(count)]))
+    return found
+
+
+def draw_body(drawing, placed):
+    """mcons and a met1 strip for each body strip of the cell."""
+    net = placed.device.nets["b"]
+    for box, contacts in body_strips(placed):
+        for x, y in contacts:
+            drawing.square(MCON, net, *placed.point(x, y), 0.17)
+        drawing.rect(MET1, net, *placed.rect(box))
 
 
 def draw_pin(drawing, pin, y, vias, rail=None):
