@@ -46,6 +46,7 @@ TRUNK_PITCH = 0.72
 STACK_M3 = 0.50      # met3 pad under a capacitor's via3, 0.24 um2 at least
 TAB_M4 = 0.48
 PLATE_TAB = 1.0      # met4 from a top plate to its track
+GUARD_SET = 0.10     # rail stub beside a held stub starts this far past the held stub's end, clear of the other strip's jog
 HELD_CLEAR = 1.5     # trunk of another net to a cell that holds a held net
 PASS_CLEAR = 1.20    # held trunk to the cells beside its passage, with a guard between
 EDGE = 4             # spare trunk columns beyond the widest row
@@ -606,15 +607,16 @@ def pins_of(placed, cap_up, quiet):
     # where there is room, which take the fringe that would reach the substrate round the switch
     blocked = [pin.jog for pin in pins if pin.jog] + [placed.rect(box) for box, _ in body_strips(placed)]
     for held in [pin for pin in pins if pin.net in quiet and pin.kind == "stub" and device.nets["b"] != quiet[pin.net]]:
+        start = snap(held.y + (GUARD_SET if held.up else -GUARD_SET))
         for side in (-1, 1):
             x = snap(held.x + side * (STUB + 0.14))
-            reach = (held.y, math.inf) if held.up else (-math.inf, held.y)
+            reach = (start, math.inf) if held.up else (-math.inf, start)
             if any(abs(x - other.x) < STUB + 0.14 - 1e-6 for other in pins if other.up == held.up and other.kind != "tab"):
                 continue
             if any(x0 - 0.14 < x + STUB / 2 and x - STUB / 2 < x1 + 0.14 and y0 - 0.14 < reach[1] and reach[0] < y1 + 0.14
                    for x0, y0, x1, y1 in blocked):
                 continue
-            pins.append(Pin(quiet[held.net], x, held.y, held.up, "guard"))
+            pins.append(Pin(quiet[held.net], x, start, held.up, "guard"))
     return pins
 
 
@@ -1048,7 +1050,8 @@ def body_strips(placed):
     found = []
     for x0, y0, x1, y1 in [placed.geometry.ring] + ([placed.geometry.far_ring] if placed.body_both else []):
         x = (x0 + x1) / 2
-        count = max(1, min(4, int((y1 - y0 - 0.2) / 0.36)))
+        # One contact on a switch with held strips, which leaves room for rail stubs beside its held stubs
+        count = 1 if placed.geometry.bare else max(1, min(4, int((y1 - y0 - 0.2) / 0.36)))
         end, step = (y1, -1) if placed.body_up else (y0, 1)
         far = end + step * (0.3 + (count - 1) * 0.36 + 0.145)
         found.append(((x - STUB / 2, min(end, far), x + STUB / 2, max(end, far)), [(x, end + step * (0.3 + n * 0.36)) for n in range(count)]))
@@ -1312,6 +1315,21 @@ def build(top, out, scratch):
         for track, net, x0, x1 in channel.shields:
             y = channel.at(track)
             drawing.rect(MET2, net, x0 - TRACK_END, y - TRACK / 2, x1 + TRACK_END, y + TRACK / 2)
+    # Where two held nets share a track, a bridge of their rail joins the shields above and below between them
+    for channel in channels:
+        lines = {}
+        for key, track in channel.tracks.items():
+            if key[0] in channel.shielded:
+                lines.setdefault(track, []).append(key)
+        shields = {(track, net) for track, net, _, _ in channel.shields}
+        for track, keys in lines.items():
+            keys.sort(key=lambda key: channel.spans[key][0])
+            for one, other in zip(keys, keys[1:]):
+                rail = channel.shielded[one[0]]
+                if rail != channel.shielded[other[0]] or not {(track - 1, rail), (track + 1, rail)} <= shields:
+                    continue
+                x = snap((channel.spans[one][1] + channel.spans[other][0]) / 2)
+                drawing.rect(MET2, rail, x - 0.25, channel.at(track + 1) - TRACK / 2, x + 0.25, channel.at(track - 1) + TRACK / 2)
     for channel in channels:
         for net, xs in channel.local.items():
             ys = channel.levels(net)
