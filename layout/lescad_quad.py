@@ -1370,6 +1370,37 @@ def build(top, out, scratch):
                     for y in (bottom_edge + 0.3, top_edge - 0.3):
                         drawing.square(VIA2, quiet[net], snap(x + side * TRUNK_PITCH), y, 0.2)
 
+    # A met1 plate of the rail lies under each held track and its shields, cut round the met1 of every
+    # other net, so that the track's fringe reaches neither the substrate nor the stubs below it
+    for channel in channels:
+        shields = {(track, net) for track, net, _, _ in channel.shields}
+        for key, (x0, x1) in sorted(channel.spans.items()):
+            rail, track = channel.shielded.get(key[0]), channel.tracks[key]
+            if not rail or not {(track - 1, rail), (track + 1, rail)} <= shields:
+                continue
+            plate = (x0 - TRACK_END, channel.at(track + 1) - TRACK / 2, x1 + TRACK_END, channel.at(track - 1) + TRACK / 2)
+            cuts = [gdstk.rectangle((a - 0.14, b - 0.14), (c + 0.14, d + 0.14)) for owner, layer, a, b, c, d in drawing.wires
+                    if layer == MET1 and owner != rail and a < plate[2] + 0.14 and plate[0] - 0.14 < c and b < plate[3] + 0.14 and plate[1] - 0.14 < d]
+            own = [gdstk.rectangle((a, b), (c, d)) for owner, layer, a, b, c, d in drawing.wires
+                   if layer == MET1 and owner == rail and a < plate[2] + 0.14 and plate[0] - 0.14 < c and b < plate[3] + 0.14 and plate[1] - 0.14 < d]
+            pieces = gdstk.boolean(gdstk.boolean(gdstk.rectangle(plate[:2], plate[2:]), cuts, "not"), own, "or")
+            # Close the slots under 0.16 um left beside rail wires, then drop parts under 0.16 um wide
+            pieces = gdstk.offset(gdstk.offset(pieces, 0.08, join="miter"), -0.08, join="miter")
+            pieces = gdstk.offset(gdstk.offset(pieces, -0.08, join="miter"), 0.08, join="miter")
+            for piece in pieces:
+                if piece.area() < 0.5:
+                    continue
+                (a, b), (c, d) = piece.bounding_box()
+                middle = (a + c) / 2
+                candidates = sorted((snap(n * 0.25), channel.at(level)) for n in range(math.floor(a / 0.25), math.ceil(c / 0.25) + 1)
+                                    for level in (track - 1, track + 1))
+                vias = [(x, y) for x, y in sorted(candidates, key=lambda spot: (abs(spot[0] - middle), abs(spot[0]), spot[1]))
+                        if all(piece.contain((x + dx * 0.13, y + dy * 0.13)) for dx in (-1, 1) for dy in (-1, 1))]
+                if not vias:
+                    continue
+                layout.add(gdstk.Polygon([(snap(x), snap(y)) for x, y in piece.points], layer=MET1[0], datatype=MET1[1]))
+                drawing.square(VIA1, rail, *vias[0], 0.15)
+
     # Label every port on its trunk, or on its track
     spare = 0
     for port in ports:
