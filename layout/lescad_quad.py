@@ -1076,9 +1076,14 @@ def draw_pin(drawing, pin, y, vias, rail=None):
         drawing.rect(MET4, net, pin.x - pin.width / 2, pin.y, pin.x + pin.width / 2, end)
         if rail:
             start = pin.y + (0.5 + RING_GAP if pin.up else -0.5 - RING_GAP)
+            step = 1 if pin.up else -1
             for side in (-1, 1):
                 x = pin.x + side * (pin.width / 2 + RING_GAP + RING_WIDTH / 2)
-                drawing.rect(MET4, rail, x - RING_WIDTH / 2, start, x + RING_WIDTH / 2, end)
+                drawing.rect(MET4, rail, x - RING_WIDTH / 2, start, x + RING_WIDTH / 2, end + step * (RING_GAP + RING_WIDTH))
+
+            # Close the rails beyond the tab's end
+            reach = pin.width / 2 + RING_GAP + RING_WIDTH
+            drawing.rect(MET4, rail, pin.x - reach, end + step * RING_GAP, pin.x + reach, end + step * (RING_GAP + RING_WIDTH))
         drawing.square(VIA3, net, pin.x, y, 0.2)
         drawing.square(MET3, net, pin.x, y, STACK_M3)
         drawing.square(VIA2, net, pin.x, y, 0.2)
