@@ -1312,11 +1312,40 @@ def build(top, out, scratch):
         rail = quiet.get(pin.net) if pin.kind == "tab" else None
         draw_pin(drawing, pin, channel.y(pin), vias.setdefault((index, channel.key(pin)), []), rail)
 
+    # Where a held trunk crosses the track of a moving net, the track dips onto a met1 jumper under a met2
+    # patch of the held net's rail, which joins the trunk's guards
+    crossings = []
+    for net, spots in trunks.items():
+        if net in quiet:
+            for x, first, last_channel in spots:
+                ys = [y for index in range(first, last_channel + 1) for y in channels[index].levels(net)]
+                crossings.append((x, min(ys), max(ys), net, quiet[net]))
+
     # Tracks, shields and trunks
     for channel in channels:
         for key, (x0, x1) in channel.spans.items():
             y = channel.at(channel.tracks[key])
-            drawing.rect(MET2, key[0], x0 - TRACK_END, y - TRACK / 2, x1 + TRACK_END, y + TRACK / 2)
+            pieces, low = [], x0 - TRACK_END
+            if key[0] not in quiet and key[0] not in supplies:
+                for x, bottom_y, top_y, held, rail in sorted(crossings):
+                    patch = TRUNK_PITCH + 0.1 + 0.085
+                    reach, via = patch + 0.14, patch + 0.14 + 0.16
+                    jumper = (x - via - 0.16, y - STUB / 2, x + via + 0.16, y + STUB / 2)
+                    if not (bottom_y + 0.3 < y < top_y - 0.3 and x0 - TRACK_END + 0.5 < x - reach and x + reach < x1 + TRACK_END - 0.5):
+                        continue
+                    if any(owner != key[0] and layer == MET1 and a < jumper[2] + 0.14 and jumper[0] - 0.14 < c and b < jumper[3] + 0.14 and jumper[1] - 0.14 < d
+                           for owner, layer, a, b, c, d in drawing.wires):
+                        print(f"layout: the track of {key[0]} keeps its crossing under {held} at x = {x}, for want of room for a jumper")
+                        continue
+                    pieces.append((low, x - reach))
+                    low = x + reach
+                    drawing.rect(MET1, key[0], *jumper)
+                    for side in (-1, 1):
+                        drawing.square(VIA1, key[0], x + side * via, y, 0.15)
+                        drawing.square(VIA2, rail, x + side * TRUNK_PITCH, y, 0.2)
+                    drawing.rect(MET2, rail, x - patch, y - TRACK / 2, x + patch, y + TRACK / 2)
+            for a, c in pieces + [(low, x1 + TRACK_END)]:
+                drawing.rect(MET2, key[0], a, y - TRACK / 2, c, y + TRACK / 2)
         for track, net, x0, x1 in channel.shields:
             y = channel.at(track)
             drawing.rect(MET2, net, x0 - TRACK_END, y - TRACK / 2, x1 + TRACK_END, y + TRACK / 2)
