@@ -142,6 +142,22 @@ The figures are copy.error_pct, the larger of the N and P errors, with the copie
 
 **The planted gate swap no longer reaches LVS.** The symmetry check of the layout script finds the top plate of N1's fine-gate capacitor on N2's fine gate (the slip of tests/faults/layout_gate_swap.patch) and stops before the GDS is written, so the fault's build fails, which signoff does not count as a catch. The fault must be given as a command that expects the script's message, or be replaced by a slip that both members share.
 
+The planted fault is now `tests/faults/layout_fine_plate_on_coarse.patch`: in both members the top plate of each N fine-gate capacitor is wired to the copier's own coarse gate. The members stay alike, DRC stays clean and LVS finds the missing capacitors on the fine gates.
+
+**Held-gate shares counted the devices' own capacitance as wiring.** `lescad.heldcaps` took every extracted capacitor on a held gate as wiring, so the P fine gate's 0.94 % at 9e27830 included the MIM's top plate, the switches' li strips and the memory's gate fingers beside its drain. The layout script now also extracts the device cells as placed, over the drawn wells and without any wiring, with each terminal of each instance labelled apart, and writes `build/layout/lescad_quad_devices.json`. `heldcaps.report(netlist, devices)` subtracts it and gives a wiring share and a device share for each held gate. Each cell extracted alone was tried first, but it gave the substrate the fringe that the held well takes in the quad (0.42 fF of a P coarse gate), which would have hidden as much wiring. At 9e27830 the wiring share was 0.471 % on the P fine gates and 0.080 % on the P coarse gates, against device shares of 0.472 % and 0.260 %.
+
+**Magic gave the MIM's top plate to the substrate.** A 7 x 7 um MIM alone gives 0.70 fF from its top plate to the substrate, the fringe of the met4 plate's edge past the bottom plate. A met2 plate of the rail under the capacitor moved none of it at the bottom plate's size and left 0.55 and 0.43 fF when it reached 2 and 4 um past it. A met4 ring of the bottom plate 0.4 um from the top plate takes it (0.4 um because met4.5a applies beside a plate over 3 um wide). Each held capacitor is now the kit's MIM inside such a ring, open only where the plate's tab leaves, and the tab runs between two met4 lines of the rail that close beyond its end. The capacitor alone then gives 0.064 fF to the substrate.
+
+**Lone held stubs over the well still reached the substrate.** Magic puts about 14 % of the fringe of a met1 strip on the substrate even 20 um inside an nwell, unless another strip runs beside it: a lone 20 um stub gave 0.25 fF, each of a pair 0.13 fF. Reaching the P well over the channels beside its rows changed little (0.411 to 0.404 fF on a P fine gate). What helped is rail metal beside every held wire. A reverse diode whose body is the held rail sends its body out on both sides of its ring, and a switch whose body is not the held rail gets a rail stub beside each held stub, for which it now has a single body contact. A rail stub runs between the two members' held stubs at the axis of the memory row as well as the switch row. A met1 plate of the rail lies under each held track and its shields, and the shields are bridged between two held nets that share a track.
+
+**Held stubs crossed the switches' guard rings.** The three fine-gate stubs that leave S3 and its dummy crossed the li of the guard ring and the notch in the well, 0.05 to 0.09 fF each to vssa beyond the switches' own capacitance. Drawing the held switches without li on the side of the ring that their held stubs cross brought the P fine gate's wiring to vssa from 0.260 to 0.186 fF, and the rail stubs that the single body contact made room for brought it to 0.096 fF.
+
+**Held trunks crossed the memory drain's track.** The P fine gate's trunk from its track to the memories' gates crossed the track of x, 0.034 fF. Wherever a held trunk crosses the track of a moving net, that track now dips onto a met1 jumper under a met2 patch of the rail, which joins the trunk's guards. A hop of the trunk onto met4 over a met3 plate of the rail was tried first and raised the P fine gate's capacitance to vssa from 0.10 to 0.41 fF, because Magic gives most of a narrow met4 line's fringe to the substrate.
+
+**P switches lined up on their held side made things worse.** With short held stubs, the notches of the nfet switches ran the height of the row beside the capacitors and the reverse diodes, and the P fine gate's wiring share rose from 0.42 to 0.75 %. The switches stay lined up on their gate side.
+
+With these changes the extracted quad of 4426165 gives wiring shares of 0.090 % on the P fine gates, 0.018 % on the P coarse gates, 0.052 % on the N fine gates and 0.042 % on the N coarse gates, with device shares of 0.228, 0.142, 0.206 and 0.131 %, and every held net equals its partner within 0.01 %. The P fine gate's whole capacitance grew from 132.3 to 144.2 fF, nearly all of it to vdda.
+
 **Bus left the window in compares at ff_hot and ss_cold.** The convert bench saw 931 mV on bus_b in bit 10 of code 512 at ff_hot. Three causes add up. First, the difference current was not constant: bit 1 of code 512 was decided 0 (about 40 nA of systematic offset at ff_hot from the class 3 step on bus_a, which settles for about 15 ns after the reset release), so the residue sat just above 2U and its excess doubled each bit. The N copies of P1 + P2 - 2U near 2U at ff_hot also came out 0.15 to 0.2 uA high, because their fine step had not settled when S3 opened (bus_a at 0.48 V, near the compliance of the sink units). The difference reached 43 uA in bit 10 against a source clamp of about 40 uA, and the bus collapsed. Second, the clamp's internal nodes idle at the rails, so it takes 8 to 15 ns to turn on, during which 10 uA moves the bus 200 to 260 mV. Third, its deadband depended on the ratio of vbn units to tail units, which moved over corners, and 10 uA held the bus at 95 to 115 mV. The clamp tail is now 10 units and the deadband sinks are units of a tail unit: 10 uA holds the bus at 70 to 90 mV, 40 uA at 150 to 260 mV instead of collapsing, and the turn-on peak is 135 to 200 mV (comparator alone with the bank, 230 fF on each bus). The first two causes lie outside the comparator and stand as findings.
 
 **Sink clamp rang with a 30 uA tail.** Doubling the tail to 15 units doubles the pair's gm, and near its onset the sink clamp then swung between 15 and 130 mV at ss_cold with a period of about 5 ns, because the diode node of the output mirror carries almost no current there and its pole falls far below the loop's crossover. The tail was kept at 10 units, where the ripple near onset stays within 20 to 40 mV.
