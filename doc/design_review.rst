@@ -255,7 +255,8 @@ that is not built yet says so; those parts are listed in ``signoff/pending``.
        worth 0.04 % (N) and 0.08 % (P) at ff_hot; a T-switch for S3 and S4 would remove it. The
        reflowed floorplan has not had an independent review.
      - ``copy`` on the extracted quad at every corner (``signoff/lescad_quad.toml``); the planted
-       fault ``layout_gate_swap``, caught by LVS.
+       fault ``layout_fine_plate_on_coarse`` (formerly a gate swap between members, which the
+       layout script's symmetry check now stops), caught by LVS.
    * - W5
      - S3 at minimum width with a dummy of the same width over-compensated: +5 to +13 nA (N),
        -8 to -16 nA (P).
