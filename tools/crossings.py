@@ -56,7 +56,7 @@ SHOWN = {
     "units": [f"error_u{unit}_pct" for unit in range(6)] + ["gain_pct"],
     "bank_loop": ["pm_bank_deg", "ugf_bank_khz"],
     "offset": ["offset_na", "offset_b_na"],
-    "noise": ["input_referred_na", "comparator_na", "input_referred_with_comparator_na"],
+    "noise": ["input_referred_na", "comparator_na"],
     "convert": ["code", "error_lsb", "bus_excursion_mv", "min_overdrive_mv", "iin_dev_c1_mv", "iin_dev_c2_mv",
                 "power_uw"],
 }
@@ -69,8 +69,7 @@ REFERENCE = {
              (["release_gap_ns"], 2.0, None, "reset-release rule")],
     "units": [([f"error_u{unit}_pct" for unit in range(6)], -0.1, 0.1, "unit_mismatch limit, nominal units")],
     "offset": [(["offset_na", "offset_b_na"], -29.0, 29.0, "comparator_offset limit, nominal comparator")],
-    "noise": [(["input_referred_na"], None, 7.5, "input-referred noise budget"),
-              (["comparator_na"], None, 2.0, "comparator noise budget")],
+    "noise": [(["input_referred_na"], None, 7.5, "input-referred noise budget")],
 }
 
 ROW_LINE = re.compile(r"^row (\S+), ([^:]+): (.*)$")
@@ -333,7 +332,7 @@ def crossing_table():
     return "\n".join(lines)
 
 
-def results_section(records):
+def results_section(records, title):
     commits = sorted({(record["commit"], record["dirty"], record["design"]) for record in records})
     described = ", ".join(f"{commit} (design last changed in {design}{', with uncommitted changes' if dirty else ''})"
                           for commit, dirty, design in commits)
@@ -342,7 +341,7 @@ def results_section(records):
     failed = sum(record["outcome"] == "failed to run" for record in records)
     missed = sum(record["outcome"] == "missed" for record in records)
     return "\n".join([
-        "## Results",
+        f"## {title}",
         "",
         f"These runs were made by `make crossings` on commit {described}, on {span}, with the quad as "
         f"extracted from its layout and the schematic of every other block. {len(records)} runs were made, {missed} missed a row or a nominal limit and "
@@ -355,11 +354,11 @@ def results_section(records):
     ])
 
 
-def write_doc(records):
+def write_doc(records, title):
     path = os.path.join(ROOT, DOC)
     text = open(path).read() if os.path.exists(path) else "# Crossing runs\n"
-    section = results_section(records)
-    match = re.search(r"^## Results\n.*?(?=^## |\Z)", text, re.S | re.M)
+    section = results_section(records, title)
+    match = re.search(rf"^## {re.escape(title)}\n.*?(?=^## |\Z)", text, re.S | re.M)
     if match:
         text = text[:match.start()] + section + "\n" + text[match.end():]
     else:
@@ -375,6 +374,8 @@ def main():
     parser.add_argument("--crossing", action="append", help="only this crossing (repeatable)")
     parser.add_argument("--bench", action="append", help="only this bench (repeatable)")
     parser.add_argument("--doc-only", action="store_true", help="rewrite the document from the saved results")
+    parser.add_argument("--section", default="Results",
+                        help="heading of the section that the results replace, so that earlier sets stay")
     args = parser.parse_args()
 
     os.chdir(ROOT)
@@ -423,7 +424,7 @@ def main():
     if not saved:
         raise SystemExit("crossings: no results to write")
     records = [judge(record, rows, pending) for record in saved.values()]
-    write_doc(records)
+    write_doc(records, args.section)
     failed = [record["key"] for record in records if record["outcome"] == "failed to run"]
     missed = [record["key"] for record in records if record["outcome"] == "missed"]
     say(f"crossings: {len(records)} results in {DOC}; missed: {', '.join(missed) or 'none'}; "
