@@ -88,45 +88,52 @@ xmp2b ps2 vgpu mp2m vdda sky130_fd_pr__pfet_01v8 w=84 l=20 ad=24.36 as=24.36 pd=
 xcp2 pd2 vcp ps2 vdda sky130_fd_pr__pfet_01v8_lvt w=200 l=2 ad=58 as=58 pd=400.58 ps=400.58 $ as xcpr0
 
 * vbp and vbn
-xb1a b1m iref vssa vssa sky130_fd_pr__nfet_01v8 w=16 l=20 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ stack of the unit cell's length, W/L 1/5 of it: 2 uA
-xb1b vbp iref b1m vssa sky130_fd_pr__nfet_01v8 w=16 l=20 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ as xb1a
-xb2 vbp vbp vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ vbp reference diode: the W=2 L=2 unit at 2 uA
-xc1 vbp vdda sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF: switching transients stay off vbp
-xb3 vbn vbp vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit of vbp, 2 uA into the vbn diode
-xb4 vbn vbn vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ vbn reference diode: the W=2 L=2 unit at 2 uA
-xc2 vbn vssa sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ as xc1
+xb1a b1m iref vssa vssa sky130_fd_pr__nfet_01v8 w=64 l=20 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ stack of the unit cell's length, W/L 4/5 of it: 8 uA
+xb1b vbp iref b1m vssa sky130_fd_pr__nfet_01v8 w=64 l=20 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ as xb1a
+xb2 vbp vbp vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ vbp reference diode: four W=2 L=2 units at 8 uA, whose gm holds vbp on vdda at 1.1 MHz
+xc1 vbp vdda sky130_fd_pr__cap_mim_m3_1 w=45 l=45 $ 4 pF: switching transients and supply ripple stay off vbp
+xb3 vbnd vbp vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit of vbp, 2 uA into the vbn diode
+xb4 vbnd vbnd vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ vbn reference diode: the W=2 L=2 unit at 2 uA
+
+* vbn carries gates only, so a filter keeps the ripple of xb3's current off it
+xr6 vbnd vbn vssa sky130_fd_pr__res_high_po w=0.35 l=500 $ 500 k: pole near 80 kHz with xc2
+xc2 vbn vssa sky130_fd_pr__cap_mim_m3_1 w=45 l=45 $ 4 pF: also holds vbn against the drains that ride on vdda
 
 * Cascode biases
 xb5 vcn vbp vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ four units of vbp: 8 uA charges the 20 pF of cascode gates within 3 us at start-up
 xb6 vcn vcn cn vssa sky130_fd_pr__nfet_01v8 w=96 l=4 ad=27.84 as=27.84 pd=192.58 ps=192.58 $ cascode density, same source level
 xr2 cn vssa vssa sky130_fd_pr__res_high_po w=0.35 l=50 $ N main drains at 0.3 V with 8 uA
-xc3 vcn vssa sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 2 pF: holds vcn while the units steer
+xc3 vcn vssa sky130_fd_pr__cap_mim_m3_1 w=64 l=64 $ 8 pF: holds vcn while the units steer and keeps supply ripple off the sink cascodes
 xr3 vdda cp vssa sky130_fd_pr__res_high_po w=0.35 l=58 $ P main drains 0.48 V below vdda with 8 uA
 xb7 vcp vcp cp vdda sky130_fd_pr__pfet_01v8_lvt w=160 l=2 ad=46.4 as=46.4 pd=320.58 ps=320.58 $ cascode density at 8 uA
 xb8a b8m iref vssa vssa sky130_fd_pr__nfet_01v8 w=64 l=20 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ 8 uA from the reference, not from vbn, so p2 cannot hold vcp off; fast vcp at start-up
 xb8b vcp iref b8m vssa sky130_fd_pr__nfet_01v8 w=64 l=20 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ as xb8a
-xc4 vcp vdda sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ as xc3
+xc4 vcp vdda sky130_fd_pr__cap_mim_m3_1 w=64 l=64 $ 8 pF to vdda, as xc3
 
 * Follower sink bias
 xb13 vbw vbp vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit of vbp, 2 uA into the follower's sink bias
 xb14 vbw vbw vssa vssa sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ weak inversion: biases the follower sink xf2 at 10x its current
 
 * vxn
-xb15 vxn vbp vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit of vbp, 2 uA through the vxn resistor
-xr4 vxn vssa vssa sky130_fd_pr__res_high_po w=0.35 l=149.8 $ 150 k at 2 uA
-xc7 vxn vssa sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF: holds vxn against the copier amplifiers' gate kicks
+xb15 vxnd vbp vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit of vbp, 2 uA through the vxn resistor
+xr4 vxnd vssa vssa sky130_fd_pr__res_high_po w=0.35 l=149.8 $ 150 k at 2 uA
+xc7 vxnd vssa sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF
+
+* vxn carries gates only, so a filter keeps the ripple of xb15's current off the N copiers' x nodes
+xr7 vxnd vxn vssa sky130_fd_pr__res_high_po w=0.35 l=500 $ 500 k: pole near 80 kHz with xc13
+xc13 vxn vssa sky130_fd_pr__cap_mim_m3_1 w=45 l=45 $ 4 pF: holds vxn against the copier amplifiers' gate kicks
 
 * vin_ref
 xr5 vdda vin_ref vssa sky130_fd_pr__res_high_po w=0.35 l=49.3 $ 50 k at 2 uA
 xb16 vin_ref vbn vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit of vbn, 2 uA through the vin_ref resistor
-xc8 vin_ref vdda sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ as xc1
+xc8 vin_ref vdda sky130_fd_pr__cap_mim_m3_1 w=45 l=45 $ 4 pF: vin_ref and so v(iin) ride on vdda at 1.1 MHz
 
 * vrst_a and the gate of the bus_a dump follower
 xb17 vgfa vbp vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit of vbp, 2 uA into the dump follower replica
 xb18 vgfa vgfa vrst_a vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ replica of xb20 at 2 uA
 xb19 vrst_a vrst_a vssa vssa sky130_fd_pr__nfet_01v8_lvt w=2.93 l=4 ad=0.85 as=0.85 pd=6.44 ps=6.44 $ N memories, W=22 L=4 at 15 uA, scaled to 2 uA
-xc9 vrst_a vssa sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ as xc3
-xc10 vgfa vssa sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ as xc1
+xc9 vrst_a vssa sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 2 pF: holds vrst_a while the bus resets
+xc10 vgfa vssa sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF: switching transients stay off vgfa
 
 * Dump for the sink units
 xb20 vdda vgfa dump_a vssa sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 8x xb18: level matched near 16 uA
@@ -135,13 +142,13 @@ xb21 dump_a vbn vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.5
 * vrst_b
 xb22 vrst_b vrst_b vdda vdda sky130_fd_pr__pfet_01v8 w=5.6 l=0.5 ad=1.62 as=1.62 pd=11.78 ps=11.78 $ P memories, W=42 L=0.5 at 15 uA, scaled to 2 uA
 xb23 vrst_b vbn vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xb21
-xc11 vrst_b vdda sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ as xc3
+xc11 vrst_b vdda sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 2 pF: holds vrst_b while the bus resets
 
 * Gate of the bus_b dump follower
 xb24 mb mb vdda vdda sky130_fd_pr__pfet_01v8 w=5.6 l=0.5 ad=1.62 as=1.62 pd=11.78 ps=11.78 $ matches xb22
 xb25 vgfb vgfb mb vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ replica of xb27 at 2 uA
 xb26 vgfb vbn vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ goes to triode at ss_cold, the dump then sits higher
-xc12 vgfb vdda sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ as xc1
+xc12 vgfb vdda sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF: switching transients stay off vgfb
 
 * Dump for the source units
 xb27 vssa vgfb dump_b vdda sky130_fd_pr__pfet_01v8_lvt w=64 l=0.5 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ 16x xb25, wide: lowest level with its gate at ground at ss_cold
