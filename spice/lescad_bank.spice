@@ -90,7 +90,10 @@ xcp2 pd2 vcp ps2 vdda sky130_fd_pr__pfet_01v8_lvt w=200 l=2 ad=58 as=58 pd=400.5
 * vbp and vbn
 xb1a b1m iref vssa vssa sky130_fd_pr__nfet_01v8 w=64 l=20 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ stack of the unit cell's length, W/L 4/5 of it: 8 uA
 xb1b vbp iref b1m vssa sky130_fd_pr__nfet_01v8 w=64 l=20 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ as xb1a
-xb2 vbp vbp vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ vbp reference diode: four W=2 L=2 units at 8 uA, whose gm holds vbp on vdda at 1.1 MHz
+xb2a vbp vbp vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ vbp reference diode: four W=2 L=2 units at 8 uA, whose gm holds vbp on vdda at 1.1 MHz
+xb2b vbp vbp vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xb2a; one W=8 device would sit in another size bin of the model
+xb2c vbp vbp vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xb2a
+xb2d vbp vbp vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xb2a
 xc1 vbp vdda sky130_fd_pr__cap_mim_m3_1 w=45 l=45 $ 4 pF: switching transients and supply ripple stay off vbp
 xb3 vbnd vbp vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit of vbp, 2 uA into the vbn diode
 xb4 vbnd vbnd vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ vbn reference diode: the W=2 L=2 unit at 2 uA
