@@ -12,7 +12,7 @@ xfollower p2 vgp vbw vdda vssa lescad_bank_follower
 * P reference gate drive: a level-shifted diode. The follower takes no current from p2,
 * so the P reference copies the feed exactly and no amplifier offset reaches the units.
 .subckt lescad_bank_follower p2 vgp vbw vdda vssa
-xf1 vdda p2 vgp vssa sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ lvt: p2 sits 0.6 V above vgp, 0.73 V at ss_cold, inside the feed cascode's window
+xf1 vdda p2 vgp vgp sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ lvt, body on its source in a p-well over deep nwell: vgp follows p2 at 1.1 MHz, which the body effect would move by 10 % of vdda ripple; p2 sits 0.58 V above vgp at ss_cold
 xf2 vgp vbw vssa vssa sky130_fd_pr__nfet_01v8 w=200 l=2 ad=58 as=58 pd=400.58 ps=400.58 $ 10x xb14, 20 uA: pulls the 110 pF of P gates down at start-up and puts their pole above 1 MHz
 xcm p2 vdda sky130_fd_pr__cap_mim_m3_1 w=141 l=141 $ 40 pF to vdda: dominant pole of the P loop, and p2 and the P gates follow supply ripple
 .ends lescad_bank_follower
@@ -68,10 +68,10 @@ xcf1 p2 vcn nf1 vssa sky130_fd_pr__nfet_01v8 w=120 l=4 ad=34.8 as=34.8 pd=240.58
 * P reference, two unit cells, gate driven from p2 through the follower
 xmpr0a mpr0m vgp vdda vdda sky130_fd_pr__pfet_01v8 w=84 l=20 ad=24.36 as=24.36 pd=168.58 ps=168.58 $ stack of two L=20: W/L=2.1 gives gm/ID 5 at 10 uA for matching, 3360 um2
 xmpr0b pr0 vgp mpr0m vdda sky130_fd_pr__pfet_01v8 w=84 l=20 ad=24.36 as=24.36 pd=168.58 ps=168.58 $ as xmpr0a
-xcpr0 p2 vcp pr0 vdda sky130_fd_pr__pfet_01v8_lvt w=200 l=2 ad=58 as=58 pd=400.58 ps=400.58 $ lvt: vcp stays above ground at ss_cold, wide for 0.1 V saturation
+xcpr0 p2 vcp pr0 vdda sky130_fd_pr__pfet_01v8_lvt w=50 l=2 ad=14.5 as=14.5 pd=100.58 ps=100.58 $ lvt: vcp stays above ground at ss_cold; W=50 saturates at 0.13 V in weak inversion with a quarter of the drain junction to the vdda well
 xmpr1a mpr1m vgp vdda vdda sky130_fd_pr__pfet_01v8 w=84 l=20 ad=24.36 as=24.36 pd=168.58 ps=168.58 $ unit cell
 xmpr1b pr1 vgp mpr1m vdda sky130_fd_pr__pfet_01v8 w=84 l=20 ad=24.36 as=24.36 pd=168.58 ps=168.58 $ as xmpr1a
-xcpr1 p2 vcp pr1 vdda sky130_fd_pr__pfet_01v8_lvt w=200 l=2 ad=58 as=58 pd=400.58 ps=400.58 $ as xcpr0
+xcpr1 p2 vcp pr1 vdda sky130_fd_pr__pfet_01v8_lvt w=50 l=2 ad=14.5 as=14.5 pd=100.58 ps=100.58 $ as xcpr0
 
 * Gate line of the source cells, behind a resistor so that the P loop drives the reference cells only
 xrip vgp vgpu vssa sky130_fd_pr__res_high_po w=0.35 l=32.4 $ 30 k: with the 70 pF of unit gates to vdda, keeps the units' gates on vdda above 0.1 MHz
@@ -79,13 +79,13 @@ xrip vgp vgpu vssa sky130_fd_pr__res_high_po w=0.35 l=32.4 $ 30 k: with the 70 p
 * Source units
 xmp0a mp0m vgpu vdda vdda sky130_fd_pr__pfet_01v8 w=84 l=20 ad=24.36 as=24.36 pd=168.58 ps=168.58 $ unit cell
 xmp0b ps0 vgpu mp0m vdda sky130_fd_pr__pfet_01v8 w=84 l=20 ad=24.36 as=24.36 pd=168.58 ps=168.58 $ as xmp0a
-xcp0 pd0 vcp ps0 vdda sky130_fd_pr__pfet_01v8_lvt w=200 l=2 ad=58 as=58 pd=400.58 ps=400.58 $ as xcpr0
+xcp0 pd0 vcp ps0 vdda sky130_fd_pr__pfet_01v8_lvt w=50 l=2 ad=14.5 as=14.5 pd=100.58 ps=100.58 $ as xcpr0: its drain junction is what a bus held by an N sampler sees of vdda ripple
 xmp1a mp1m vgpu vdda vdda sky130_fd_pr__pfet_01v8 w=84 l=20 ad=24.36 as=24.36 pd=168.58 ps=168.58 $ unit cell
 xmp1b ps1 vgpu mp1m vdda sky130_fd_pr__pfet_01v8 w=84 l=20 ad=24.36 as=24.36 pd=168.58 ps=168.58 $ as xmp1a
-xcp1 pd1 vcp ps1 vdda sky130_fd_pr__pfet_01v8_lvt w=200 l=2 ad=58 as=58 pd=400.58 ps=400.58 $ as xcpr0
+xcp1 pd1 vcp ps1 vdda sky130_fd_pr__pfet_01v8_lvt w=50 l=2 ad=14.5 as=14.5 pd=100.58 ps=100.58 $ as xcpr0: its drain junction is what a bus held by an N sampler sees of vdda ripple
 xmp2a mp2m vgpu vdda vdda sky130_fd_pr__pfet_01v8 w=84 l=20 ad=24.36 as=24.36 pd=168.58 ps=168.58 $ unit cell
 xmp2b ps2 vgpu mp2m vdda sky130_fd_pr__pfet_01v8 w=84 l=20 ad=24.36 as=24.36 pd=168.58 ps=168.58 $ as xmp2a
-xcp2 pd2 vcp ps2 vdda sky130_fd_pr__pfet_01v8_lvt w=200 l=2 ad=58 as=58 pd=400.58 ps=400.58 $ as xcpr0
+xcp2 pd2 vcp ps2 vdda sky130_fd_pr__pfet_01v8_lvt w=50 l=2 ad=14.5 as=14.5 pd=100.58 ps=100.58 $ as xcpr0: its drain junction is what a bus held by an N sampler sees of vdda ripple
 
 * vbp and vbn
 xb1a b1m iref vssa vssa sky130_fd_pr__nfet_01v8 w=64 l=20 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ stack of the unit cell's length, W/L 4/5 of it: 8 uA
@@ -108,7 +108,7 @@ xb6 vcn vcn cn vssa sky130_fd_pr__nfet_01v8 w=96 l=4 ad=27.84 as=27.84 pd=192.58
 xr2 cn vssa vssa sky130_fd_pr__res_high_po w=0.35 l=50 $ N main drains at 0.3 V with 8 uA
 xc3 vcn vssa sky130_fd_pr__cap_mim_m3_1 w=64 l=64 $ 8 pF: holds vcn while the units steer and keeps supply ripple off the sink cascodes
 xr3 vdda cp vssa sky130_fd_pr__res_high_po w=0.35 l=58 $ P main drains 0.48 V below vdda with 8 uA
-xb7 vcp vcp cp vdda sky130_fd_pr__pfet_01v8_lvt w=160 l=2 ad=46.4 as=46.4 pd=320.58 ps=320.58 $ cascode density at 8 uA
+xb7 vcp vcp cp vdda sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ cascode density at 8 uA
 xb8a b8m iref vssa vssa sky130_fd_pr__nfet_01v8 w=64 l=20 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ 8 uA from the reference, not from vbn, so p2 cannot hold vcp off; fast vcp at start-up
 xb8b vcp iref b8m vssa sky130_fd_pr__nfet_01v8 w=64 l=20 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ as xb8a
 xc4 vcp vdda sky130_fd_pr__cap_mim_m3_1 w=64 l=64 $ 8 pF to vdda, as xc3
