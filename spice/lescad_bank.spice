@@ -14,7 +14,7 @@ xfollower p2 vgp vbw vdda vssa lescad_bank_follower
 .subckt lescad_bank_follower p2 vgp vbw vdda vssa
 xf1 vdda p2 vgp vgp sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ lvt, body on its source in a p-well over deep nwell: vgp follows p2 at 1.1 MHz, which the body effect would move by 10 % of vdda ripple; p2 sits 0.58 V above vgp at ss_cold
 xf2 vgp vbw vssa vssa sky130_fd_pr__nfet_01v8 w=200 l=2 ad=58 as=58 pd=400.58 ps=400.58 $ 10x xb14, 20 uA: pulls the 110 pF of P gates down at start-up and puts their pole above 1 MHz
-xcm p2 vdda sky130_fd_pr__cap_mim_m3_1 w=141 l=141 $ 40 pF to vdda: dominant pole of the P loop, and p2 and the P gates follow supply ripple
+xcm p2 vdda sky130_fd_pr__cap_mim_m3_1 w=155 l=155 $ 48 pF to vdda: dominant pole of the P loop, sized for the follower's gain of 1 with its body tied, and p2 and the P gates follow supply ripple
 .ends lescad_bank_follower
 
 * Mirror arrays for the layout, so that gradients cancel. Every unit cell is two series halves,
