@@ -99,7 +99,7 @@ xb3 vbnd vbp vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 p
 xb4 vbnd vbnd vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ vbn reference diode: the W=2 L=2 unit at 2 uA
 
 * vbn carries gates only, so a filter keeps the ripple of xb3's current off it
-xr6 vbnd vbn vssa sky130_fd_pr__res_high_po w=0.35 l=500 $ 500 k: pole near 80 kHz with xc2
+xr6 vbnd vbn vssa sky130_fd_pr__res_high_po w=0.35 l=100 $ 100 k: pole near 300 kHz with xc2 and the gates; 500 k left vbn 4 mV low 10 us after the ramp at ss_cold
 xc2 vbn vssa sky130_fd_pr__cap_mim_m3_1 w=45 l=45 $ 4 pF: also holds vbn against the drains that ride on vdda
 
 * Cascode biases
