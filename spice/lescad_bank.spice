@@ -111,7 +111,7 @@ xr3 vdda cp vssa sky130_fd_pr__res_high_po w=0.35 l=58 $ P main drains 0.48 V be
 xb7 vcp vcp cp vdda sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ cascode density at 8 uA
 xb8a b8m iref vssa vssa sky130_fd_pr__nfet_01v8 w=64 l=20 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ 8 uA from the reference, not from vbn, so p2 cannot hold vcp off; fast vcp at start-up
 xb8b vcp iref b8m vssa sky130_fd_pr__nfet_01v8 w=64 l=20 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ as xb8a
-xc4 vcp vdda sky130_fd_pr__cap_mim_m3_1 w=64 l=64 $ 8 pF to vdda, as xc3
+xc4 vcp vdda sky130_fd_pr__cap_mim_m3_1 w=100 l=100 $ 20 pF to vdda: at ss_cold the reference cascodes sit near triode, and their gate-drain capacitance would otherwise move vcp by 10 % of the ripple
 
 * Follower sink bias
 xb13 vbw vbp vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit of vbp, 2 uA into the follower's sink bias

@@ -20,6 +20,8 @@ Each entry is a failure met while designing Lescad, with its cause and the fix t
 
 **Convert bench ran 88 s per conversion.** The transient's print step of 0.1 ns is also ngspice's default step limit, so it took a point every 0.1 ns. A step limit of 1 ns and the KLU solver bring one conversion at tt to about 72 s on one core with the same codes and bus waveforms within 0.4 mV.
 
+**N held gates followed the supply through their dummies.** The dummies of S3 and S4 sit with their gates high while the gate they serve holds, and their drivers' complement came from vdda, so about 0.8 fF of on-channel tied each N fine gate to vdda: 0.50 % of the ripple on N1's and N2's fine gates and 0.16 % on their coarse gates (psrr, tt, 5faefd2), against 0.1 %. The N copier's drivers now take that complement from vquiet, vdda through 200 kohm with 10 pF to vssa, which equals vdda at DC, so that the dummies' charge still follows the supply range, and moves by 7 % of the ripple at 1.1 MHz. The fine gates then read 0.12 % and the coarse gates 0.10 %, and the rest came from vxn through x and from vbn through the reverse diodes' wells (next section). The P copiers keep their dummies on vdda, the rail their gates hold to. The dummies no longer cancel the part of S3's charge that follows the ripple at the moment it opens, about 13 aC or 1.5 nA on an N fine gate.
+
 ## Copiers
 
 **Provisional fine memories put vf outside the switch window.** Mf_n = nfet_01v8_lvt 1/4 gave vfn = 0.75 V at ss_cold, where the gate switches are off, and Mf_p = pfet_01v8 1/4 gave vfp = 0.09 V. Mf is now a same-density copy of Mc (3/1 and 6/0.5), so vf sits in the middle of the memory's gate range at every corner, and the bank's replicas follow.
@@ -60,6 +62,8 @@ Each entry is a failure met while designing Lescad, with its cause and the fix t
 
 **Copy bench measured N1 and P1 only, into samplers that never made a fine step.** copy_error was formed from N1 and P1, and the external samplers stayed in their coarse step, so the deliverers' load was a diode, not the next stage as it behaves in a conversion. The bench now measures all four copiers at 20 and 10 uA, each holding for 500 ns through a delivery level, a compare at one U and the compare level, and delivering into an external sampler (xpx for the N copiers, a new xns for the P copiers) that makes its coarse and fine steps as the sequencer runs them. A third external copier, xnx, samples iin and delivers it into P1 and P2. The run is 4 us instead of 3 us. With the fine step, the current read at the end of a delivery includes the sampler's fine loop still settling from the bus level left by the cycle before, so the droop figure of N1 (delivery 125 ns after sampling against the one 500 ns after) moved from -2.9 to -8.6 nA at tt on the same layout.
 
+**The psrr bench hid supply ripple that lagged vdda.** It took the magnitude of each node's transfer from vdda and then its distance from 1, so a node at 0.99 and -10 deg read 1 % where it misses vdda by 17.4 %. Its gate holders were 10 Mohm to sources on node 0, which against a fine gate of about 125 fF (1.2 Mohm at 1.1 MHz) pulled every held gate towards ground, and it read v(iin) with no sensor current. The bench now takes the complex deviation from each line's own rail (lescad/ripple.py, with its tests), holds each gate from a source on its own rail behind 1 MH, which keeps the DC level and is about 7 Tohm at 1.1 MHz, runs the sensor at 8 uA, the row's 0.4 of full scale, in every case, adds N1 sampling the input with source unit 0, and prints every copier's two gates in every case. On 5faefd2 at tt the fixed bench read v(iin) 2.41 % off vdda (0.58 % before) and vbp 2.80 % (1.65 %).
+
 ## Input stage and bank
 
 **Loop amplifier could not reach the common gate's gate at ss_cold.** A five-transistor amplifier with an lvt common gate ran out of swing at ss_cold and had a gain of 48 at ff_hot (8.6 mV of input error). A symmetric amplifier and a pfet_01v8 common gate fixed both.
@@ -85,6 +89,14 @@ Each entry is a failure met while designing Lescad, with its cause and the fix t
 **First valid code after the vdda ramp read 3 LSB low at tt.** A power-on reset released when vdda reached its final value left the units settling through the first valid frame, and code 1000 read 997. A hold of 5 us was enough while a priming frame followed reset. Without it the first frame starts 6.5 us after vdda is final, and code 1000 read 994 at ss_cold, so the power-on reset must hold rst_n for 10 us after vdda is final.
 
 **Supply ripple moved the source units by 9 uA per volt.** The follower's 40 pF on p2 went to vssa, so at 1.1 MHz p2, and with it the P reference and unit gates, stayed put while vdda moved, and every source unit's current followed the ripple. The ripple bench read 16 LSB at ss_cold. The capacitor now goes to vdda, so p2 and the gates ride on the supply, and the unit gates' filter is 30 kohm against their 70 pF to vdda: about 0.9 uA per volt at ss_cold, and the ripple bench reads 4 LSB.
+
+**Bias lines rode on the wrong rail at 1.1 MHz.** Every N bias line takes its current from a pfet on vbp, so vbp's lag behind vdda (2.8 % at tt, 5.6 % at ss_cold) and the pfets' output conductance put 1.9 to 3.3 % of the ripple on vbn, 6 to 14 % on vxn and 4 to 7 % on vcn (psrr on 5faefd2). Through vxn and x the N deliverers moved by 0.37 uA per volt of ripple at tt, through vcn the sink units by 0.21 uA per volt. vbp now comes from four diode units at 8 uA with 4 pF to vdda, vxn reaches its line through 500 kohm and vbn through 100 kohm, each with 4 pF to vssa (both lines carry gates only), and vcn, vcp and vin_ref have larger capacitors. At tt the N deliverers then move by 0.12 and the sinks by 0.08 uA per volt, the N held gates take 0.011 % (coarse) and 0.060 % (fine), and v(iin) follows vdda within 0.65 % instead of 2.5 %. Each remaining line stops near the ratio of its capacitance to the other rail, mostly gate-drain overlaps of the devices it biases, against its decoupling capacitor.
+
+**One W=8 vbp diode put vbp 32 mV low at ss_cold.** A single pfet_01v8 of W=8 L=2 falls in another size bin of the model than the W=2 L=2 units that mirror it, so at ss_cold it carried 7.95 uA where its mirrors gave 2.59 uA each. vxn rose from 0.32 to 0.42 V, the N deliverers' cascodes left saturation on bus_b and moved by 4.4 uA per volt of ripple, and the ripple bench read 4 LSB at ss_cold. The diode is four W=2 instances.
+
+**A 500 kohm filter on vbn spoilt the first code after the ramp.** Behind 500 kohm vbn reached only 0.60 V 2 us after the end of the vdda ramp at ss_cold and was still 4 mV low when the first frame started, and code 1000 read 964 (startup, ramp). With 100 kohm it reads 999, as before the change.
+
+**Source units followed the follower's body effect.** The P reference's gate follower is an nfet whose source vgp rides on vdda, so its threshold follows the ripple through the body effect and vgp missed vdda by 14 % at 1.1 MHz (11 % with p2 held ideally), and the units' gate vgpu by 1.2 % behind its 30 kohm filter. A source unit moved by about 0.45 uA per volt at tt and 0.8 uA per volt at ss_cold, and with vgpu held ideally the ripple bench's miss at tt went away. A larger filter would slow the units after a late iref. The follower now has its body on its source, in a p-well over deep nwell, which brings vgpu to 0.29 %, and the loop's gain rises with the follower's, so p2 gets 48 pF instead of 40 pF to keep the phase margin. With the gate term gone, the drain junction of each unit's W=200 cascode to its vdda well (about 80 fF) took over on bus_a while an N copier samples, 1.26 uA per volt at ss_cold. The P cascodes are now W=50 and the vcp diode W=40, a quarter of that junction, which leaves 0.24 uA per volt. The lighter bus_b speeds the P copiers' fine loop (7.4 to 9.0 MHz at ff_hot) and raises the estimated input-referred noise by about 1 %.
 
 **N mirrors at gm/ID 8 left saturation at ff_hot.** With W/L 1.5 the mains need 0.27 V at ff_hot and get 0.28 V behind their cascodes, so the sinks read -0.09 % at the reset level of bus_a. The cells are W/L 2 (gm/ID 9.4 at tt), which reads -0.04 % there.
 
