@@ -1,6 +1,8 @@
 # Supply ripple
 
-The specification's row `supply_ripple` allows the code to move by 1 LSB at most over four conversions with 50 mVpp at 1.1 MHz on vdda, the input at 0.4 of full scale, at two ripple phases and every corner, on the extracted core. The `ripple` bench converts once quietly and four times with the ripple, and the `psrr` bench gives the .ac transfer from vdda at 1.1 MHz to the held gates, the bias lines and v(iin), against the plan's budget: nodes referred to vssa move by at most 0.1 % of the ripple, nodes referred to vdda follow it within 0.2 %, and v(iin) follows it within 2.3 %.
+The specification's row `supply_ripple` allows the code to move by 1 LSB at most over four conversions with 50 mVpp at 1.1 MHz on vdda, the input at 0.4 of full scale, at two ripple phases and every corner, on the extracted core. The `ripple` bench converts once quietly and four times with the ripple. The `psrr` bench gives the .ac transfer from vdda at 1.1 MHz to every held gate, the bias lines and v(iin), as complex deviations from each line's own rail, against the plan's budget: nodes referred to vssa move by at most 0.1 % of the ripple, nodes referred to vdda follow it within 0.2 %, and v(iin) follows it within 2.3 %.
+
+Each figure below names its run as bench, corner, ripple phase and commit. Codes are given as the quiet frame, then the four rippled ones.
 
 ## Starting point
 
@@ -8,8 +10,59 @@ The first landed design moved the code by 2 LSB at ss_cold, phase 0 (codes 410, 
 
 ## Attempt 1
 
-The 40 pF capacitor goes from p2 to vdda, which keeps the same dominant pole in the P loop (63 to 67 deg at every corner, `bank_loop`), and the filter on the unit gates grows from 10 to 30 kohm against their 70 pF to vdda. A source unit then moves by 0.53 uA per volt at tt and 0.88 uA per volt at ss_cold, and a sink unit by 0.13 and 0.25 uA per volt (bank-only .ac, buses held at 0.55 and 0.75 V). The ripple bench reads 4 LSB at ss_cold, phase 0 (codes 409, then 408 413 407 413, schematic quad, `signoff sim signoff/lescad.toml ripple --corner ss_cold --at ripple_phase=0` on commit 937aba8).
+The 40 pF capacitor goes from p2 to vdda, which keeps the same dominant pole in the P loop (63 to 67 deg at every corner, `bank_loop`), and the filter on the unit gates grows from 10 to 30 kohm against their 70 pF to vdda. A source unit then moves by 0.53 uA per volt at tt and 0.88 uA per volt at ss_cold, and a sink unit by 0.13 and 0.25 uA per volt (bank-only .ac, buses held at 0.55 and 0.75 V). The ripple bench reads 4 LSB at ss_cold, phase 0 (codes 409, then 408 413 407 413, schematic quad, `signoff sim signoff/lescad.toml ripple --corner ss_cold --at ripple_phase=0` on commit 937aba8). The CI run of abe3a75 read 2 to 4 LSB on the extracted quad.
+
+## Where the ripple entered
+
+The psrr bench of 5faefd2 took magnitudes, so it was first fixed to take complex deviations (doc/design_notes.md). On 5faefd2 it then read, at tt, ss_cold and ff_hot:
+
+| Path | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| P fine gate, away from vdda | 9.02 % | 8.35 % | 9.82 % |
+| P coarse gate, away from vdda | 1.31 % | 1.22 % | 1.44 % |
+| N fine gate | 0.51 % | 0.52 % | 0.59 % |
+| N coarse gate | 0.17 % | 0.23 % | 0.24 % |
+| vxn, vcn, vbn, vrst_a | 6.2, 3.9, 1.9, 2.3 % | 13.9, 7.1, 3.3, 2.5 % | 5.4, 3.7, 1.9, 2.4 % |
+| vbp, vcp, vrst_b, vin_ref, away from vdda | 2.8, 1.3, 2.5, 3.9 % | 5.6, 1.3, 2.9, 6.7 % | 2.8, 1.2, 2.9, 3.4 % |
+| v(iin) at 8 uA, away from vdda | 2.41 % | 4.16 % | 1.76 % |
+
+A held gate counts through its memory's gm, so the shares were turned into currents. With a bus held at its level by a source on the rail that holds it in a conversion (vssa while an N copier samples, vdda while a P copier samples), each block's current moved by (uA per volt of ripple, tt, bank of 5faefd2, quad of the layout fix below): a delivering P copier 1.07 (4.64 before the layout fix), a source unit 0.48 on bus_a and 0.66 on bus_b, a delivering N copier 0.37, a sink unit 0.21 and the input at 8 uA 0.18. At 25 mV of ripple amplitude a P copier then moved by 27 nA and a source unit by 12 to 17 nA, against 19.5 nA for 1 LSB.
+
+The P gates were the layout's wiring over the substrate, mended beside this work by an nwell on vdda under the P pair's held wiring. The N gates took the ripple through the S3 and S4 dummies, whose gates sat at vdda, and through vxn and vbn. The bias lines took it from vbp, whose diode could not hold it on vdda against its load to vssa, and the source units from their gate line vgpu, which missed vdda by 1.2 % because the P reference's nfet follower moves with vdda through its body effect. The layout fix and the dummy fix (a filtered supply for the N copiers' dummy drives) together gave, before any bank change (commit 8f4b3c2): 2 LSB at ss_cold, phase 0 (407, then 406 409 405 409), 1 LSB at ss_cold, phase 90 (407, then 406 408 406 408) and 1 LSB at ff_hot, phase 90 (410, then 411 409 411 409).
+
+## Attempt 2
+
+The bank's bias lines are held on their own rails at 1.1 MHz. vbp comes from four diode units at 8 uA with 4 pF to vdda, vbn and vxn reach their lines through 500 kohm with 4 pF to vssa, and vcn, vcp and vin_ref get 8, 8 and 4 pF. At tt a delivering N copier then moves by 0.12 uA per volt, a sink unit by 0.08 and the input by 0.17, and v(iin) follows vdda within 0.65 %. The source units did not move.
+
+The first build of this (commit c0ab38d) used one W=8 vbp diode, which sits in another size bin of the model and put vbp 32 mV low at ss_cold, so the N deliverers' cascodes left saturation: 4 LSB at ss_cold, phase 0 (408, then 404 409 404 409), 2 LSB at phase 90 (408, then 408 406 409 406), 1 LSB at tt, phase 0. With four W=2 diode units (commit f9a71ee):
+
+| Corner | Phase 0 | Phase 90 |
+|---|---|---|
+| tt | 1 LSB (409; 408 409 408 409) | 2 LSB (409; 410 407 410 407) |
+| ss_cold | 1 LSB (407; 407 408 406 408) | 1 LSB (407; 406 408 406 408) |
+| ff_hot | 1 LSB (410; 410 411 409 411) | 1 LSB (410; 411 409 411 409) |
+
+The ripple was then started from the operating point at t = 0 instead of after the quiet frame, with every frame rippled, to see which path sets the miss at tt, phase 90 (diagnostic runs outside signoff on the deck of f9a71ee, against the quiet code 409). As built every frame read 407 or 410. With every bias line held ideally on its rail except the source units' gate line, still 407 or 410. With the P held gates' extracted couplings to vssa moved onto vdda, 407 or 409. With the source units' gate line held ideally on vdda, 408 or 409. The source units' gate line was therefore the path to mend.
+
+## Attempt 3
+
+The P reference's follower has its body on its source, in a p-well over deep nwell, so that vgp follows p2 without the body effect, and the P cascodes of the units and the reference narrow from W=200 to W=50 (the vcp diode from 160 to 40), which leaves a quarter of the drain junction to their vdda well. A source unit then moves by 0.05 to 0.08 uA per volt on bus_a and 0.19 on bus_b at tt (0.24 and 0.29 at ss_cold). The narrower cascodes alone would have left the gate term, and the body tie alone doubled the junction term at ss_cold. With the follower's gain now 1, p2 gets 48 pF instead of 40 pF, which keeps the P loop's phase margin at 62.6 to 66.6 deg (62.4 to 67.1 deg before, `bank_loop`). On commit 0fd1d0a:
+
+| Corner | Phase 0 | Phase 90 |
+|---|---|---|
+| tt | 1 LSB (408; 409 407 409 407) | 1 LSB (408; 409 407 409 407) |
+| ss_cold | 1 LSB (407; 408 407 408 407) | 0 LSB (407; 407 407 407 407) |
+| ff_hot | 1 LSB (410; 410 409 410 409) | 1 LSB (410; 411 409 411 409) |
+
+The row holds at every corner and phase, each by one code at most. The quiet code at tt moved from 409 to 408 with the narrower cascodes. The follower's body tie needs a deep nwell under one device of the bank, which is not drawn yet.
 
 ## What remains
 
-With the source unit's gate held ideally on vdda the unit still moves by 1.5 uA per volt, so its gate is no longer what moves it. The output drain of each source unit's cascode (W = 200 um) is a junction of about 0.1 pF to its well, which sits on vdda, while the bus holds the drain still: at 1.1 MHz that alone gives about 0.7 uA per volt. The cascode's gate line vcp deviates from vdda by 6 %, vxn carries 13 % of the ripple, vcn 6 %, vbn and the reset levels 3 %, and the P fine gates 1.6 % (`psrr` at ss_cold), all over their budgets. Smaller P unit cascodes, or cascode wells on their sources, and decoupled bias lines are the next steps; they touch the units' compliance at the bus extremes and the bank's start-up, which would have to be shown again. The row stays on `signoff/pending`.
+The swing of one code is left to three paths of about equal size at tt: a delivering P copier (1.05 uA per volt, of which the coarse gate's 0.34 % off vdda is most), the source units on bus_b while a P copier samples (0.19 uA per volt, from the junctions of the steering nfets on their drains), and the input (0.17 uA per volt). The P coarse gate's share comes from its nfet switches' junctions in the substrate and from Magic's extraction of the MIM top plate as area capacitance to the substrate (about half of it, doc/design_notes.md). The N held gates are at 0.011 % (coarse) and 0.060 % (fine).
+
+The bias lines stay above the plan's budget, at the ratio of each line's capacitance to the other rail against its decoupling capacitor, so `ripple_path_n` and `ripple_path_p` are still missed by lines, not by held gates:
+
+| Row | Floor of the held gates | Bias lines (psrr, tt, 0fd1d0a) |
+|---|---|---|
+| ripple_path_n | N coarse 0.011 %, N fine 0.060 % | see the psrr run of the final commit |
+| ripple_path_p | P coarse 0.34 %, P fine 1.83 %, set by the nfet switches and the MIMs' extraction | see the psrr run of the final commit |
