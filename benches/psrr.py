@@ -9,6 +9,7 @@ sys.path.insert(0, ROOT)
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 import noise  # noqa: E402
+from lescad import heldcaps  # noqa: E402
 from lescad import ripple  # noqa: E402
 
 RIPPLE_HZ = 1.1e6
@@ -97,6 +98,14 @@ def main():
     print(f"psrr: {RIPPLE_HZ / 1e6:g} MHz on vdda at {os.environ.get('SIGNOFF_CORNER', '?')}, "
           f"sensor {SENSOR_A * 1e6:g} uA", flush=True)
     print(f"# a fine gate counts {ratios['n']:.3g} (N) and {ratios['p']:.3g} (P) of a coarse gate by gm")
+
+    # split each held gate's capacitance into wiring and devices, and compare the pair members
+    devices = os.path.join(ROOT, "build", "layout", "lescad_quad_devices.json")
+    lines, held_figures = heldcaps.report(netlist, devices)
+    print("\n".join(lines))
+    for name in ("p_wiring_share_pct", "n_wiring_share_pct", "p_device_share_pct", "n_device_share_pct",
+                 "partner_mismatch_pct"):
+        print(f"{name} = {held_figures[name]:.4f}")
 
     common = noise.common_deck(header, netlist, top, vdd, SENSOR_A, naming, "* Lescad supply ripple, power-up")
     start = noise.power_up(common, vdd, workdir)

@@ -3,7 +3,7 @@ Design review of Lescad
 
 The plan was reviewed before design work by readers who had no part in it, each working concrete
 failing cases through it. A second reading of the plan and the specification added two cases, a
-review of the landed design added V1 to V9, and each change of architecture made for them was read
+review of the landed design added V1 to V9, a review of the drawn quad added V10 to V15, and each change of architecture made for them was read
 by a reviewer who had no part in it before it was built (W1 to W8 for the first form of the copier
 change, X1 to X6 for the form that was built). This table keeps every finding, the fix the design
 carries, and the bench or run of this project that covers it. A finding whose run belongs to a part
@@ -315,3 +315,61 @@ that is not built yet says so; those parts are listed in ``signoff/pending``.
      - minor
      - Updated with this change.
      - Reading.
+   * - V10
+     - The layout put 10 to 14 fF of each P held gate's wiring on vssa: at 1.1 MHz the P fine gates
+       moved 9.1 to 9.8 % away from vdda and the coarse gates 1.4 %, about 130 nA peak to peak per
+       P copy, the size of the supply_ripple miss (2 to 4 LSB).
+     - critical
+     - An nwell on vdda under the P pair's held rows and channels, a met4 ring of the rail round
+       each held MIM plate, rail metal beside and under every held wire, and held trunks crossing
+       moving tracks over a rail patch. Each held gate's capacitance off its own rail is split into
+       what the device cells carry as placed and what the wiring adds: wiring 0.018 % (P coarse),
+       0.090 % (P fine), 0.042 % and 0.052 % (N), devices 0.142, 0.228, 0.131 and 0.206 %, from
+       ``signoff extract`` of commit 4426165.
+     - ``psrr`` prints every held gate's wiring and device share from ``$SIGNOFF_NETLIST`` and the
+       devices file of ``make layout``, and the complex deviation of every held gate at 1.1 MHz;
+       ``ripple`` at every corner and both phases (row supply_ripple).
+   * - V11
+     - The psrr bench took abs(1 - mag(v)), so it could not see a deviation out of phase with vdda
+       (0.99 at -10 degrees read 1 % for 17.4 %); its holders were referred to node 0 and added an
+       11.6 % quadrature term on a P fine gate; the input node was taken at 0 A.
+     - major
+     - Complex deviation against each line's own rail (``lescad/ripple.py``), holders referred to
+       the gate's rail behind an inductor of about 7e12 ohm at 1.1 MHz, every copier's held gates in
+       every case, and an 8 uA input case (0.4 of full scale).
+     - ``tests/test_ripple.py`` (17.4 % at -10 degrees, 2 % and 98 % for 0.02 on N and P lines,
+       worst pick in both orders, missing and garbled logs fail); ``psrr`` at every corner.
+   * - V12
+     - The copy row was formed from N1 and P1 only, and the second member of each pair was wired
+       differently (gc 86.3 against 78.7 fF, x 52.3 against 41.0 fF, one-way couplings).
+     - major
+     - Memory rows mirror the members and the routing is mirror-symmetric; the layout script stops
+       when a held net (gc, gf, x) and its partner differ by more than 1 % in drawn length on any
+       layer or run beside different nets. The extracted partners now agree within 0.01 %. The
+       copy bench measures all four copiers and the row takes the worst.
+     - ``make layout`` (the symmetry check); ``copy`` prints ``error_n1_pct`` to ``error_p2_pct``
+       at every corner; ``psrr`` prints each held net against its partner.
+   * - V13
+     - The copy bench's external samplers never made a fine step, so the deliverers' load did not
+       behave as the next stage does.
+     - minor
+     - The external samplers make their coarse and fine steps through the drivers' class timing, and
+       an external N sampler takes the P deliveries.
+     - ``copy`` at every corner.
+   * - V14
+     - With ideal biases the N fine gates took 0.42 and 0.47 % of the ripple, through the S3 and
+       S4 dummies whose gates sat at vdda while their nodes held.
+     - major
+     - The N copiers' dummy drivers run from a supply filtered to vdda at DC and quiet at 1.1 MHz,
+       so the dummies' charge still matches their switches across 1.62 to 1.98 V. The N fine gates
+       then read 0.06 % and the coarse gates 0.011 % (``psrr`` at tt, commit 206b261).
+     - ``psrr`` at every corner (row ripple_path_n); ``copy`` at every corner for the dummies'
+       charge.
+   * - V15
+     - The noise bench summed the comparator's noise as input noise at every decision (weight
+       1.33), and the README and the crossings held it to a budget of 2 nA.
+     - minor
+     - The bench prints the comparator's noise per decision without summing it into the input, and
+       no budget of 2 nA is claimed; the model is to draw the comparator's noise at every decision.
+       No row moves.
+     - ``noise`` at every corner (diagnostic ``comparator_na``); the model's ``sndr`` when built.
