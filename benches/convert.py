@@ -19,6 +19,15 @@ from lescad import spicedata  # noqa: E402
 from lescad.quadnet import QuadNets  # noqa: E402
 
 CYCLE_NS = 125.0
+# Timestep control. With an XSPICE device in the circuit ngspice cuts the truncation-error
+# tolerance trtol from 7 to 1 for every device, and the bus, held-gate and clamp figures of
+# the convert bench need that accuracy (at 2 they moved by up to 1.5 mV, at 7 by up to 7 mV
+# and one code by 1 LSB). A run that reads codes alone takes ngspice's default of 7 back
+# (xtrtol) and a step limit of 4 ns, which halves its time with the same codes; at 10 ns one
+# rippled code moved by 1 LSB.
+STEP_LIMIT_NS = 1
+CODES_TRTOL = 7
+CODES_STEP_LIMIT_NS = 4
 RESET_NS = 300.0
 FRAME_CYCLES = 40
 LOAD_CYCLE = 28
@@ -123,7 +132,25 @@ def internal_vectors(nets):
     return names
 
 
-def sources(code_in, vdd, vddd, ripple_phase=None):
+def clock(vddd, stop_ns):
+    """The clock source, 50 % duty with 200 ps edges, written out corner by corner up to stop_ns.
+
+    ngspice's pulse source loses the breakpoint at the top of some rising edges
+    when the step before the edge is long, so the sequencer sees those edges up
+    to a step late. Every corner of a PWL source is a breakpoint.
+    """
+    if not stop_ns > 0:
+        raise ValueError(f"the clock needs a positive end time, not {stop_ns}")
+    edge_ns = 0.2
+    corners = ["0 0"]
+    for period in range(math.ceil(stop_ns / CYCLE_NS) + 1):
+        start = period * CYCLE_NS
+        corners.append(f"{start + edge_ns:.3f}n {vddd} {start + CYCLE_NS / 2:.3f}n {vddd} "
+                       f"{start + CYCLE_NS / 2 + edge_ns:.3f}n 0 {start + CYCLE_NS:.3f}n 0")
+    return ["vclock clk 0 pwl(" + corners[0], *(f"+ {corner}" for corner in corners[1:]), "+ )"]
+
+
+def sources(code_in, vdd, vddd, stop_ns, ripple_phase=None):
     """Supply, sensor, reference, clock and reset of a conversion from a settled supply."""
     iin_ua = measure.input_current_ua(code_in)
     return [
@@ -143,20 +170,21 @@ def sources(code_in, vdd, vddd, ripple_phase=None):
         "creference iref 0 0.5p",
         "",
         "* clock and reset, 200 ps edges",
-        f"vclock clk 0 pulse(0 {vddd} 0 0.2n 0.2n {CYCLE_NS / 2 - 0.2}n {CYCLE_NS}n)",
+        *clock(vddd, stop_ns),
         f"vreset rst_n 0 pwl(0 0 {RESET_NS}n 0 {RESET_NS + 0.2}n {vddd})",
     ]
 
 
 def deck(header, netlist, code_in, vdd, vddd, frames=1, ripple_phase=None, sim_args=sequencer.LINK,
-         stimulus=None, stop_ns=None, inner=None):
+         stimulus=None, stop_ns=None, inner=None, codes_only=False):
     """A conversion deck. stimulus replaces the lines of sources(), stop_ns the end of the
-    run, and inner (default: no ripple) saves the quad's nodes and the switch replicas."""
+    run, inner (default: no ripple) saves the quad's nodes and the switch replicas, and
+    codes_only takes the looser timestep control of a run that reads codes alone."""
     top = os.path.join(ROOT, "spice", "lescad_adc.spice")
     if stop_ns is None:
         stop_ns = frame_start(frames)
     if stimulus is None:
-        stimulus = sources(code_in, vdd, vddd, ripple_phase)
+        stimulus = sources(code_in, vdd, vddd, stop_ns, ripple_phase)
     digital = " ".join(f"d_{name}" for name in SWITCHES + OTHERS + CODE_BITS + ["valid"])
     analog_controls = " ".join(SWITCHES + OTHERS)
     # the ripple bench reads codes only
@@ -200,8 +228,8 @@ def deck(header, netlist, code_in, vdd, vddd, frames=1, ripple_phase=None, sim_a
         "save v(iin) v(vdda) i(vsupply) v(xadc.bus_a) v(xadc.bus_b) v(xadc.vrst_a) v(xadc.vrst_b)",
         "+ v(xadc.vin_ref) " + " ".join(f"v({name})" for name in CODE_BITS + ["valid"]),
         *saves,
-        # a step limit of 1 ns instead of the 0.1 ns print step runs 5x faster at reltol 1e-4
-        f"tran 0.1n {stop_ns}n 0 1n",
+        *([f"set xtrtol={CODES_TRTOL}"] if codes_only else []),
+        f"tran 0.1n {stop_ns}n 0 {CODES_STEP_LIMIT_NS if codes_only else STEP_LIMIT_NS}n",
         "wrdata waves.dat v(iin) v(xadc.vin_ref) v(xadc.bus_a) v(xadc.vrst_a) v(xadc.bus_b) v(xadc.vrst_b)"
         " v(vdda) i(vsupply) " + " ".join(f"v({name})" for name in CODE_BITS + ["valid"]),
         *writes,
@@ -319,7 +347,8 @@ def main():
     sim_args = sequencer.link(os.path.join(ROOT, "build", "lescad_seq.vvp"), workdir)
     path = os.path.join(workdir, f"{args.bench}.sp")
     with open(path, "w") as handle:
-        handle.write(deck(header, netlist, code_in, vdd, vddd, frames, ripple_phase, sim_args))
+        handle.write(deck(header, netlist, code_in, vdd, vddd, frames, ripple_phase, sim_args,
+                          codes_only=args.bench == "ripple"))
     result = subprocess.run(["ngspice", "-b", path], cwd=workdir, capture_output=True, text=True)
     with open(os.path.join(workdir, "ngspice.log"), "w") as handle:
         handle.write(result.stdout + result.stderr)

@@ -23,6 +23,8 @@ INTEGRATION_NS = 52.5
 FINE_NS = 61.0
 # settling after the operating point of the parked converter
 START_US = 1
+# step limit of the settling transients, where the truncation error sets the step
+SETTLE_STEP_LIMIT_NS = 10
 
 SWITCHES = [f"{copier}_s{k}" for copier in ("n1", "n2", "p1", "p2") for k in (1, 2, 3, 4, 6)]
 OTHERS = ["snk0_a", "snk1_a", "snk2_a", "src0_a", "src0_b", "src1_b", "src2_b", "in_a",
@@ -156,11 +158,15 @@ def settle_run(name, common, state, held, vdd, workdir, start=None, currents=Non
         for gate in ("gc", "gf"):
             holders[f"{copier}_{gate}"] = "1t" if sampling else "100k"
     lines = fixed_deck(common, state, held, None, vdd, currents, holders)
+    # Only the last points are kept, and ngspice would take a fiftieth of that span (0.1 to
+    # 0.4 ns) as its step limit for the whole run, so the limit is given.
     if start is None:
-        analysis = f"tran 10n {START_US}u {START_US - 0.02:.2f}u"
+        analysis = f"tran 10n {START_US}u {START_US - 0.02:.2f}u {SETTLE_STEP_LIMIT_NS}n"
+        fallback = f"tran 0.1n {START_US}u {START_US - 0.02:.2f}u"
     else:
         lines += [f".ic v({node})={level:.9g}" for node, level in start.items()]
-        analysis = f"tran 1n {stop_ns}n {stop_ns - 5}n uic"
+        analysis = f"tran 1n {stop_ns}n {stop_ns - 5}n {SETTLE_STEP_LIMIT_NS}n uic"
+        fallback = f"tran 0.1n {stop_ns}n {stop_ns - 5}n uic"
     control = [".control", "set num_threads=1", "option reltol=1e-5", analysis, "set filetype=ascii",
                f"write {name}.raw", ".endc", ".end"]
     try:
@@ -173,7 +179,7 @@ def settle_run(name, common, state, held, vdd, workdir, start=None, currents=Non
             if "timestep too small" not in handle.read().lower():
                 raise
         print(f"# {name}: timestep too small, run again with a step of 0.1 ns", flush=True)
-        control[3] = analysis.replace("tran 10n ", "tran 0.1n ").replace("tran 1n ", "tran 0.1n ")
+        control[3] = fallback
         run(lines + control, workdir, f"{name}_fine_step")
     return spicedata.read_op_raw(os.path.join(workdir, f"{name}.raw"), last=True)
 

@@ -54,16 +54,16 @@ def main():
     print(f"recovery: {CASES[first_ua]['name']} at {first_ua:g} uA, then code {SECOND_CODE} "
           f"at {os.environ.get('SIGNOFF_CORNER', '?')}", flush=True)
 
+    stop_ns = convert.frame_start(1) + (convert.LOAD_CYCLE + 1) * convert.CYCLE_NS
     stimulus = [sensor_pwl(first_ua) if line.startswith("isensor ") else line
-                for line in convert.sources(SECOND_CODE, vdd, vddd)]
+                for line in convert.sources(SECOND_CODE, vdd, vddd, stop_ns)]
     if sum(line.startswith("isensor ") for line in stimulus) != 1:
         raise SystemExit("recovery: the conversion sources hold no single sensor line")
-    stop_ns = convert.frame_start(1) + (convert.LOAD_CYCLE + 1) * convert.CYCLE_NS
     sim_args = sequencer.link(os.path.join(ROOT, "build", "lescad_seq.vvp"), workdir)
     path = os.path.join(workdir, "recovery.sp")
     with open(path, "w") as handle:
         handle.write(convert.deck(header, netlist, SECOND_CODE, vdd, vddd, sim_args=sim_args, stimulus=stimulus,
-                                  stop_ns=stop_ns, inner=False))
+                                  stop_ns=stop_ns, inner=False, codes_only=True))
     result = subprocess.run(["ngspice", "-b", path], cwd=workdir, capture_output=True, text=True)
     with open(os.path.join(workdir, "ngspice.log"), "w") as handle:
         handle.write(result.stdout + result.stderr)

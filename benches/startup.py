@@ -183,7 +183,7 @@ def first_frame(case):
     return origin_ns, max(frame, convert.WARM_FRAMES), LATE_RESET_NS
 
 
-def converter_stimulus(case, code_in, vdd, vddd, release_ns):
+def converter_stimulus(case, code_in, vdd, vddd, release_ns, stop_ns):
     iin_ua = measure.input_current_ua(code_in)
     enable_ns = None if case == "ramp" else LATE_IREF_NS
     return [
@@ -201,7 +201,7 @@ def converter_stimulus(case, code_in, vdd, vddd, release_ns):
         *reference_lines(enable_ns),
         "",
         "* clock from the start, reset released as the power-on reset releases it, 200 ps edges",
-        f"vclock clk 0 pulse(0 {vddd} 0 0.2n 0.2n {convert.CYCLE_NS / 2 - 0.2}n {convert.CYCLE_NS}n)",
+        *convert.clock(vddd, stop_ns),
         f"vreset rst_n 0 pwl(0 0 {release_ns}n 0 {release_ns + 0.2}n {vddd})",
     ]
 
@@ -211,10 +211,10 @@ def first_code(header, netlist, workdir, case, code_in, vdd, vddd):
     load_ns = convert.frame_start(frame, origin_ns) + (convert.LOAD_CYCLE + 1) * convert.CYCLE_NS
     print(f"startup: converter, {case}, reset released at {release_ns / 1e3:.3f} us, "
           f"frame {frame} from {convert.frame_start(frame, origin_ns) / 1e3:.3f} us counted", flush=True)
-    stimulus = converter_stimulus(case, code_in, vdd, vddd, release_ns)
+    stimulus = converter_stimulus(case, code_in, vdd, vddd, release_ns, load_ns)
     sim_args = sequencer.link(os.path.join(ROOT, "build", "lescad_seq.vvp"), workdir)
     text = convert.deck(header, netlist, code_in, vdd, vddd, sim_args=sim_args, stimulus=stimulus,
-                        stop_ns=load_ns, inner=False)
+                        stop_ns=load_ns, inner=False, codes_only=True)
     run_ngspice(workdir, f"convert_{case}", text)
     names = ["iin", "vin_ref", "bus_a", "vrst_a", "bus_b", "vrst_b", "vdda", "isupply"]
     waves = spicedata.read_wrdata(os.path.join(workdir, "waves.dat"), names + convert.CODE_BITS + ["valid"])
