@@ -39,9 +39,6 @@ COPIERS = ("n1", "n2", "p1", "p2")
 WEIGHT_INPUT = 2 * 0.5 ** 2
 WEIGHT_P = sum(2 * 0.25 ** k for k in (2, 4, 6, 8))
 WEIGHT_N = sum(2 * 0.25 ** k for k in (3, 5, 7, 9))
-# Comparator noise enters each decision: b1 on the input itself, bit k on 2H, which
-# stands for the input times 2^(k-1).
-WEIGHT_COMPARATOR = sum(0.25 ** (k - 1) for k in range(1, 11))
 
 
 def copier_state(copier, mode):
@@ -510,16 +507,16 @@ def main():
     common = common_deck(header, netlist, top, vdd, 0.0, naming, "* Lescad noise, comparator")
     comparator, capacitance = comparator_noise(common, naming, vdd, os.path.abspath(workdir))
     print(f"# comparator input node {capacitance * 1e15:.0f} fF, integration {INTEGRATION_NS} ns")
+    # A wrong decision near a threshold costs at most the distance to it, so the comparator's
+    # noise is not input noise and stays out of the total; the model draws it at every decision.
     print(f"comparator_na = {comparator * 1e9:.3f}")
 
     per_input = max(figures[name] for name in figures if name.startswith("n_from_input"))
     per_n = max(figures["n_from_p_20u"], figures["n_from_p_10u"])
     per_p = max(figures["p_from_n_20u"], figures["p_from_n_10u"])
     total = math.sqrt(WEIGHT_INPUT * per_input ** 2 + WEIGHT_P * per_p ** 2 + WEIGHT_N * per_n ** 2)
-    with_comparator = math.sqrt(total ** 2 + WEIGHT_COMPARATOR * comparator ** 2)
     print("# input-referred, worst case of each kind of copy, estimates from .noise")
     print(f"input_referred_na = {total * 1e9:.3f}")
-    print(f"input_referred_with_comparator_na = {with_comparator * 1e9:.3f}")
 
 
 if __name__ == "__main__":
