@@ -3,11 +3,13 @@ Design review of Lescad
 
 The plan was reviewed before design work by readers who had no part in it, each working concrete
 failing cases through it. A second reading of the plan and the specification added two cases, a
-review of the landed design added V1 to V9, a review of the drawn quad added V10 to V15, and each change of architecture made for them was read
-by a reviewer who had no part in it before it was built (W1 to W8 for the first form of the copier
-change, X1 to X6 for the form that was built). This table keeps every finding, the fix the design
-carries, and the bench or run of this project that covers it. A finding whose run belongs to a part
-that is not built yet says so; those parts are listed in ``signoff/pending``.
+review of the landed design added V1 to V9, and a review of the drawn quad added V10 to V15. The
+copier change made for V1 to V9 was read by a reviewer who had no part in it before it was built
+(W1 to W8 for its first form, X1 to X6 for the form that was built). The change of the bank's bias
+filters and the N dummy drivers made for supply ripple was read only after it was built (Y rows). This
+table keeps every finding, the fix the design carries, and the bench or run of this project that
+covers it. A finding whose run belongs to a part that is not built yet says so; those parts are
+listed in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1

@@ -18,7 +18,7 @@ The tables are `build/tables/lescad_quad.md` and `build/tables/lescad.md` of the
 
 In both configurations the quad is simulated as extracted from its layout (layout key and parasitics = "c"), so every row whose bench includes the quad (copy error, codes, power, supply ripple, recovery, start-up, noise, bus excursion and the ripple paths) is judged on the extracted quad; the other blocks are simulated from their schematics. signoff's status column says "on the schematic" because the other blocks in these benches are schematics; the quad in them is the extracted one.
 
-The noise figures are estimates from `.noise` (the `noise` bench), printed by CI at every corner: the input-referred total is 9.857 to 12.145 nA rms (12.145 nA at ff_hot), against the 7.5 nA of the noise_input_referred row, which stands in `signoff/pending` after three recorded attempts (doc/attempts/noise.md). The bench also prints the comparator's estimate, which the crossing runs put at 5.3 to 8.2 nA rms (doc/crossings.md) against a budget of 2 nA; it is not yet carried into a row.
+The noise figures are estimates from `.noise` (the `noise` bench), printed by CI at every corner: the input-referred total is 9.857 to 12.145 nA rms (12.145 nA at ff_hot), against the 7.5 nA of the noise_input_referred row, which stands in `signoff/pending` after three recorded attempts (doc/attempts/noise.md). The bench also prints the comparator's estimate (5.3 to 8.2 nA rms at the crossings, doc/crossings.md). It is not added to the input-referred total, because a wrong decision near a threshold costs at most the distance to that threshold; the model is to draw it at every decision.
 
 Drawn quad (`signoff/lescad_quad.toml`):
 

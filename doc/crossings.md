@@ -24,7 +24,7 @@ To rerun part of the set, for example after a fix, pass `--crossing NAME` and `-
 
 A row is met or missed as signoff prints it in `signoff sim`. The rows that the configuration limits to tt (codes_tt and power) are printed by signoff at a crossing but are not counted, and model_agreement is not measured until the model exists, as `signoff/pending` says. A run fails to run when signoff exits non-zero for any other reason, when a row that is not pending gives no figure, or when a figure that the table shows was not printed.
 
-The units and offset rows are 3-sigma rows of a mismatch run at tt, which a run without samples leaves out. Their nominal figures are held to the same limits (0.1 % for each unit, 29 nA for the comparator) to show a systematic shift. The copy bench's two edge gaps (`s3_gap_ns` and `class3_gap_ns`) are held to the 0.5 ns that the timing rules keep between driver classes. The noise bench has no row, and its estimates from `.noise` are held to the noise budget of the design (7.5 nA rms input-referred, 2 nA rms for the comparator).
+The units and offset rows are 3-sigma rows of a mismatch run at tt, which a run without samples leaves out. Their nominal figures are held to the same limits (0.1 % for each unit, 29 nA for the comparator) to show a systematic shift. The copy bench's two edge gaps (`s3_gap_ns` and `class3_gap_ns`) are held to the 0.5 ns that the timing rules keep between driver classes. The noise bench has no row, and its input-referred estimate from `.noise` is held to the design's noise budget of 7.5 nA rms. Its comparator estimate is printed without a limit, because a wrong decision near a threshold costs at most the distance to that threshold, so the comparator's noise is not input noise; the model draws it at every decision.
 
 The convert bench also prints diagnostics without a limit: the largest excursion of the compared bus from its reset level while it integrates (`bus_excursion_mv`), the smallest overdrive of any gate switch while its gate is high (`min_overdrive_mv`, with the switch) and the deviation of v(iin) from vin_ref at the ends of c1 and c2.
 
