@@ -28,14 +28,14 @@ FINAL_DRIFT = 2e-4
 # The converter run of the late case starts from the operating point with vdda at its
 # final value and no iref, which stands for a supply that settled long before. Frames
 # that start less than the datasheet wait after iref are not counted; the units settle to
-# 0.1 % within 14.8 us of iref at ss_cold. Here iref arrives 50 ns before the first
+# 0.1 % within 13.9 us of iref at ss_cold. Here iref arrives 50 ns before the first
 # frame after reset, so the frame counted is the fourth.
 WAIT_AFTER_IREF_US = 15.0
 LATE_RESET_NS = convert.RESET_NS
 LATE_IREF_NS = convert.FRAME_START_NS - 50.0
 
 # The power-on reset holds rst_n for 10 us after vdda reaches its final value; the bank
-# settles to 0.1 % within 9.1 us of the end of the ramp at ss_cold. The 30 ns keep the
+# settles to 0.1 % within 8.8 us of the end of the ramp at ss_cold. The 30 ns keep the
 # release off a clock edge.
 POR_HOLD_US = 10.0
 RAMP_RESET_NS = (RAMP_US + POR_HOLD_US) * 1e3 + 30.0

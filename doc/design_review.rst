@@ -375,3 +375,62 @@ listed in ``signoff/pending``.
        no budget of 2 nA is claimed; the model is to draw the comparator's noise at every decision.
        No row moves.
      - ``noise`` at every corner (diagnostic ``comparator_na``); the model's ``sndr`` when built.
+   * - Y1
+     - The P reference follower xf1 has its body on its source, which needs an isolated p-well over
+       a deep nwell. The well is only in a comment, so no check carries it, and a bank drawn with the
+       body tap in the common substrate ties vgp to vssa (a source unit +9.3 % with 1 kohm of
+       substrate at ff_hot).
+     - major
+     - The bank has no layout yet. ``signoff/pending`` holds a row (bank_deep_nwell) that keeps the
+       deep nwell on vdda under xf1, with its ring, as a condition of drawing the bank. An attempt
+       to put the well's junction into the schematic as the kit's pw2dn diode stopped ngspice's
+       start-up transient at tiny steps, so the schematic carries the well in the device's comment
+       only.
+     - None until the bank is drawn; the row stays on ``signoff/pending``.
+   * - Y2
+     - The P cascodes narrowed to W=50 lose 40 to 50 mV of bus_b compliance. At ff_hot_1v62 a source
+       unit reads -0.087 % at vrst_b + 160 mV (-0.037 % at W=200), and xcp1 keeps 3.5 mV of triode
+       margin with bus_b at 0.9 V.
+     - minor
+     - Not changed. Every figure stays within the unit row's 0.1 %, and a compare needs only the
+       sign of the bus. The shorter cascode (W=50 L=1) that the review suggests is the next lever if
+       bus_excursion is mended.
+     - ``units`` at every corner; ``convert`` at the crossings (``doc/crossings.md``).
+   * - Y3
+     - The source units settled 21.4 us after a late iref at ss_cold (18.4 us at ff_hot) and 14.1 us
+       after the end of the ramp, against the 15 us wait and the 10 us power-on reset that the
+       benches and the README quote.
+     - minor
+     - The source units' gate filter is 10 kohm instead of 30 kohm (0.7 us with the units' 70 pF),
+       and vcn's capacitor 4 pF instead of 8 pF, whose slow tail through xr2 held every unit at
+       ff_hot. Bank-only runs of the startup deck then give 13.9 us (ss_cold) and 11.9 us (ff_hot)
+       after a late iref, and 8.9 and 3.5 us after the end of the ramp.
+     - ``startup`` at every corner (``unit_settle_us``, row startup_code).
+   * - Y4
+     - vxn and vcp still moved at the reset release and at the late-iref wait: vxn 4.1 mV low 15 us
+       after a late iref at ss_cold behind its 500 kohm filter, vcp 0.9 mV low at ff_hot.
+     - minor
+     - vxn's filter is 200 kohm (pole near 190 kHz). vcp is left as it is: its 0.9 mV reaches the
+       source units only through their cascodes' output conductance.
+     - ``startup`` at every corner; ``psrr`` (vxn in ripple_path_n).
+   * - Y5
+     - vquiet sits 5.4 to 13.5 mV below vdda (leakage of the quiet inverters into 200 kohm at
+       125 C), and after a +0.1 V step of vdda it lags by 55 to 65 mV after 1 us.
+     - minor
+     - Not changed. The DC drop costs about 0.8 nA on an N fine gate. No row holds a supply step,
+       and the datasheet is to state the recovery after one.
+     - None in CI; the review's runs only.
+   * - Y6
+     - ``signoff/pending``, the attempts record of supply ripple and the crossings still gave the
+       figures of earlier commits.
+     - minor
+     - Updated from the CI run that the README names; the crossings were rerun after the layout
+       and bank changes.
+     - ``signoff/pending`` as printed by CI; ``doc/crossings.md``.
+   * - Y7
+     - The reason given for vcp's 20 pF (reference cascodes near triode at ss_cold) did not match
+       the operating point, where xcpr0 keeps 0.315 V of margin.
+     - minor
+     - The capacitor's comment gives the real reason: vcp sits behind about 60 kohm, so the
+       cascodes' gate-drain capacitance would carry their drains' ripple onto it.
+     - ``psrr`` (vcp in ripple_path_p).

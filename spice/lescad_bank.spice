@@ -74,7 +74,7 @@ xmpr1b pr1 vgp mpr1m vdda sky130_fd_pr__pfet_01v8 w=84 l=20 ad=24.36 as=24.36 pd
 xcpr1 p2 vcp pr1 vdda sky130_fd_pr__pfet_01v8_lvt w=50 l=2 ad=14.5 as=14.5 pd=100.58 ps=100.58 $ as xcpr0
 
 * Gate line of the source cells, behind a resistor so that the P loop drives the reference cells only
-xrip vgp vgpu vssa sky130_fd_pr__res_high_po w=0.35 l=32.4 $ 30 k: with the 70 pF of unit gates to vdda, keeps the units' gates on vdda above 0.1 MHz
+xrip vgp vgpu vssa sky130_fd_pr__res_high_po w=0.35 l=10.8 $ 10 k: with the 70 pF of unit gates, 0.7 us, so that the source units settle within 15 us of a late iref; 30 k took 21 us at ss_cold
 
 * Source units
 xmp0a mp0m vgpu vdda vdda sky130_fd_pr__pfet_01v8 w=84 l=20 ad=24.36 as=24.36 pd=168.58 ps=168.58 $ unit cell
@@ -106,12 +106,12 @@ xc2 vbn vssa sky130_fd_pr__cap_mim_m3_1 w=45 l=45 $ 4 pF: also holds vbn against
 xb5 vcn vbp vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ four units of vbp: 8 uA charges the 20 pF of cascode gates within 3 us at start-up
 xb6 vcn vcn cn vssa sky130_fd_pr__nfet_01v8 w=96 l=4 ad=27.84 as=27.84 pd=192.58 ps=192.58 $ cascode density, same source level
 xr2 cn vssa vssa sky130_fd_pr__res_high_po w=0.35 l=50 $ N main drains at 0.3 V with 8 uA
-xc3 vcn vssa sky130_fd_pr__cap_mim_m3_1 w=64 l=64 $ 8 pF: holds vcn while the units steer and keeps supply ripple off the sink cascodes
+xc3 vcn vssa sky130_fd_pr__cap_mim_m3_1 w=45 l=45 $ 4 pF: holds vcn while the units steer and keeps supply ripple off the sink cascodes; 8 pF behind xr2 held the units 0.1 % off for 15 us after a late iref at ff_hot
 xr3 vdda cp vssa sky130_fd_pr__res_high_po w=0.35 l=58 $ P main drains 0.48 V below vdda with 8 uA
 xb7 vcp vcp cp vdda sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ cascode density at 8 uA
 xb8a b8m iref vssa vssa sky130_fd_pr__nfet_01v8 w=64 l=20 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ 8 uA from the reference, not from vbn, so p2 cannot hold vcp off; fast vcp at start-up
 xb8b vcp iref b8m vssa sky130_fd_pr__nfet_01v8 w=64 l=20 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ as xb8a
-xc4 vcp vdda sky130_fd_pr__cap_mim_m3_1 w=100 l=100 $ 20 pF to vdda: at ss_cold the reference cascodes sit near triode, and their gate-drain capacitance would otherwise move vcp by 10 % of the ripple
+xc4 vcp vdda sky130_fd_pr__cap_mim_m3_1 w=100 l=100 $ 20 pF to vdda: vcp sits behind about 60 k (xr3 and xb7), so the gate-drain capacitance of the five cascodes would otherwise carry the ripple of their drains onto it
 
 * Follower sink bias
 xb13 vbw vbp vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit of vbp, 2 uA into the follower's sink bias
@@ -123,7 +123,7 @@ xr4 vxnd vssa vssa sky130_fd_pr__res_high_po w=0.35 l=149.8 $ 150 k at 2 uA
 xc7 vxnd vssa sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF
 
 * vxn carries gates only, so a filter keeps the ripple of xb15's current off the N copiers' x nodes
-xr7 vxnd vxn vssa sky130_fd_pr__res_high_po w=0.35 l=500 $ 500 k: pole near 80 kHz with xc13
+xr7 vxnd vxn vssa sky130_fd_pr__res_high_po w=0.35 l=200 $ 200 k: pole near 190 kHz with xc13; 500 k left vxn 4 mV low 15 us after a late iref at ss_cold
 xc13 vxn vssa sky130_fd_pr__cap_mim_m3_1 w=45 l=45 $ 4 pF: holds vxn against the copier amplifiers' gate kicks
 
 * vin_ref

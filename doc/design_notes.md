@@ -64,6 +64,27 @@ Each entry is a failure met while designing Lescad, with its cause and the fix t
 
 **The psrr bench hid supply ripple that lagged vdda.** It took the magnitude of each node's transfer from vdda and then its distance from 1, so a node at 0.99 and -10 deg read 1 % where it misses vdda by 17.4 %. Its gate holders were 10 Mohm to sources on node 0, which against a fine gate of about 125 fF (1.2 Mohm at 1.1 MHz) pulled every held gate towards ground, and it read v(iin) with no sensor current. The bench now takes the complex deviation from each line's own rail (lescad/ripple.py, with its tests), holds each gate from a source on its own rail behind 1 MH, which keeps the DC level and is about 7 Tohm at 1.1 MHz, runs the sensor at 8 uA, the row's 0.4 of full scale, in every case, adds N1 sampling the input with source unit 0, and prints every copier's two gates in every case. On 5faefd2 at tt the fixed bench read v(iin) 2.41 % off vdda (0.58 % before) and vbp 2.80 % (1.65 %).
 
+## Simulation time
+
+CI took 51.7 minutes and 340 CPU minutes on 8 cores at commit 5faefd2, against the 30 minutes and 150 CPU minutes that CI is held to. Each change below was tried as an A/B on the same inputs, A the deck before and B the deck after, and a change stands only where codes stayed identical, copy error within 0.005 %, bus_excursion_mv within 2 mV, power_uw within 0.5 % and noise within 2 %. CPU minutes are ngspice's user time from `/usr/bin/time`, on this machine, with other runs beside them.
+
+**The clock lost edges at long steps.** ngspice's pulse source drops the breakpoint at the top of some rising edges when the step before the edge is long, so the sequencer saw those edges up to a step late once the step limit was raised. The benches now write the clock as a PWL source with a corner at each end of every edge, each of which is a breakpoint. With the 1 ns step limit unchanged the convert bench gave the same codes, bus figures and power as with the pulse source (A/B on 5faefd2).
+
+**Codes-only runs at ngspice's own truncation tolerance.** With an XSPICE device in the circuit ngspice lowers trtol from 7 to 1 for every device, which holds the step at tens of picoseconds for about 10 ns after each clock edge. The ripple, recovery and start-up benches read codes alone, so they take trtol 7 back (`set xtrtol=7`) with a step limit of 4 ns:
+
+| Bench | A/B inputs | Codes | CPU minutes, A to B |
+|---|---|---|---|
+| ripple | tt, ss_cold, ff_hot, phases 0 and 90, on 5faefd2 | identical in all six runs | 88 in the CI run of 5faefd2, 30.6 for B |
+| startup | ss_cold, on 5faefd2 | identical | 32 to 19.8 |
+| recovery, 10 ns step limit | tt, on 5faefd2 | identical | 34 to 18 |
+| recovery, 4 ns step limit | ss_cold and ff_hot, three first frames each, on 9b48268 | identical (1023, 0, 512 then 407 at ss_cold; 1023, 0, 512 then 408, 410, 410 at ff_hot) | 13.6 to 7.3 (ss_cold), 12.4 to 7.1 (ff_hot) |
+
+At a 10 ns step limit one rippled code moved by 1 LSB, so 4 ns is kept.
+
+**Noise set-ups.** The noise bench sets each copy's state with a short transient before its .noise run. A step limit of 10 ns in these set-ups gave the same noise figures at tt, ss_cold and ff_hot and cut the bench from 25 to 6.3 CPU minutes for the three corners (A/B on 5faefd2).
+
+**Rejected for the convert bench.** The convert bench reads bus, clamp and power figures beside the codes. At trtol 7 and a 4 ns step limit the code of input 1000 at ff_hot moved from 999 to 1000 and power by 3 %. At trtol 2 the bus figures moved by up to 1.5 mV for a saving of about 10 %, and that A/B was not completed over every input. The convert bench keeps trtol 1 and the 1 ns step limit, and its 24 runs of about 2.4 CPU minutes are the largest share of CI.
+
 ## Input stage and bank
 
 **Loop amplifier could not reach the common gate's gate at ss_cold.** A five-transistor amplifier with an lvt common gate ran out of swing at ss_cold and had a gain of 48 at ff_hot (8.6 mV of input error). A symmetric amplifier and a pfet_01v8 common gate fixed both.
@@ -103,6 +124,8 @@ Each entry is a failure met while designing Lescad, with its cause and the fix t
 **Shared cells built as longer stacks read 2.5 % high.** Reference, feed and P reference cells of three L = 20 thirds beside unit cells of two halves, at the same W/L, gave the sinks +2.5 % and the sources +1.4 %. A stack's current does not scale with its W/L alone, so every cell of a ratio is the same two-half cell.
 
 **Mismatch bench read the first unit 0.005 % off.** The first steering from the operating point kicked vcn and the P loop with no opposite kick, and they had not recovered 1.5 us later. Units 2 now start on the buses, so the first slot opens with a swap like the others.
+
+**Source units settled 21 us after a late iref at ss_cold.** After the bias lines were held on their rails for supply ripple, the `startup` bench at ss_cold read unit_settle_us 21.4 after a late iref and 24.1 after the start of the ramp (14.1 us after its end), against the 15 us wait of the datasheet and the 10 us power-on reset. The sinks settled in 13.2 and 17.7 us. A bank-only run of the same deck showed vgp settled to 0.2 % about 14 us after iref, while the source units' gate line vgpu still sat 6 % off. vgpu falls by about 1.5 V at ss_cold, 1.62 V, through the 30 kohm filter into the units' 70 pF (2.1 us), and 0.1 % of the units' current needs it within about 0.2 mV, which takes some 9 time constants. The filter is now 10 kohm (0.7 us), which gives 14.5 us after a late iref and 19.0 us after the start of the ramp (9.0 us after its end) in the same bank-only run. At ff_hot the `startup` bench then read 15.3 us after a late iref. There the units were held by a slow tail of vcn, which sits behind xr2's 50 kohm with 8 pF and the cascode gates, and moves the reference diode's drain, so the whole bank's gate line, through the mains' output conductance. vcn's capacitor is now 4 pF, which gives 11.9 us after a late iref at ff_hot and 13.9 us at ss_cold (bank-only runs). vxn's filter is 200 kohm instead of 500 kohm, because vxn was still 4 mV low 15 us after a late iref at ss_cold. With these changes the `startup` bench reads unit_settle_us 13.9 and 11.9 after a late iref and 18.8 and 13.5 from the start of the ramp, at ss_cold and ff_hot. Its first code at ss_cold moved from 999 to 998 (code 1000). The `convert` bench reads 998 at ss_cold for code 1000 with the bank before and after the change, so the first frame now reads as a settled conversion does. At 1.1 MHz it lets more of vgp's ripple through: vgpu moves 1.4 % off vdda instead of 0.6 % in a bank-only .ac at ss_cold. Most of vgp's ripple there comes through the follower sink: its gate vbw takes about 2 % of the ripple from vgp through its own gate-drain capacitance, and in weak inversion that moves its current as much as the follower's. A cap on vbw large enough to hold it (16 pF) delayed vbw at start-up by about 5 us and the units with it, so vbw was left as it is.
 
 ## Comparator
 

@@ -56,13 +56,27 @@ The P reference's follower has its body on its source, in a p-well over deep nwe
 
 The row holds at every corner and phase, each by one code at most. The quiet code at tt moved from 409 to 408 with the narrower cascodes. The follower's body tie needs a deep nwell under one device of the bank, which is not drawn yet.
 
+## The design as it stands
+
+Three later bank changes came after attempt 3. vbn's filter was cut from 500 to 100 kohm (e4ad7f5) and vcp got 20 pF to vdda (206b261). Then a review of the change found that the source units settled too slowly after a late iref (doc/design_review.rst, Y3 and Y4), so the source units' gate filter went from 30 to 10 kohm, vcn's capacitor from 8 to 4 pF and vxn's filter from 500 to 200 kohm (doc/design_notes.md). Each run below used `signoff sim signoff/lescad.toml ripple --corner C` on this last bank, with the extracted quad of 9b48268:
+
+| Corner | Phase 0 | Phase 90 |
+|---|---|---|
+| tt | 1 LSB (408; 409 408 408 408) | 1 LSB (408; 409 407 409 407) |
+| ss_cold | 1 LSB (407; 408 407 407 407) | 1 LSB (407; 407 406 407 406) |
+| ff_hot | 0 LSB (410; 410 410 410 410) | 1 LSB (410; 411 409 411 409) |
+
+The row holds at every corner and phase, with no margin. The review's runs on 9b48268, with the 30 kohm filter, also read 1 LSB at the crossings ff_hot_1v62 and ss_hot_1v62 at phase 90. The CI run that the README names gives the row's figures.
+
 ## What remains
 
-The swing of one code is left to three paths of about equal size at tt: a delivering P copier (1.05 uA per volt, of which the coarse gate's 0.34 % off vdda is most), the source units on bus_b while a P copier samples (0.19 uA per volt, from the junctions of the steering nfets on their drains), and the input (0.17 uA per volt). The P coarse gate's share comes from its nfet switches' junctions in the substrate and from Magic's extraction of the MIM top plate as area capacitance to the substrate (about half of it, doc/design_notes.md). The N held gates are at 0.011 % (coarse) and 0.060 % (fine).
+The swing of one code is left to three paths of about equal size at tt. The first is a delivering P copier (1.05 uA per volt), mostly through the P coarse gate's 0.34 % off vdda. The second is the source units on bus_b while a P copier samples (0.19 uA per volt), from the junctions of the steering nfets on their drains, plus the part of vgp's ripple that the 10 kohm gate filter lets through. The third is the input (0.17 uA per volt). The P coarse gate's share comes from its nfet switches' junctions in the substrate and from Magic's extraction of the MIM top plate as area capacitance to the substrate (about half of it, doc/design_notes.md).
 
-The bias lines stay above the plan's budget, at the ratio of each line's capacitance to the other rail against its decoupling capacitor, so `ripple_path_n` and `ripple_path_p` are still missed by lines, not by held gates:
+The bias lines stay above the plan's budget, each at about the ratio of the line's capacitance to the other rail against its decoupling capacitor. So `ripple_path_n` and `ripple_path_p` are missed by the lines, not by the held gates. The `psrr` bench on this bank gives:
 
-| Row | Floor of the held gates | Bias lines (psrr, tt, 0fd1d0a) |
-|---|---|---|
-| ripple_path_n | N coarse 0.011 %, N fine 0.060 % | see the psrr run of the final commit |
-| ripple_path_p | P coarse 0.34 %, P fine 1.83 %, set by the nfet switches and the MIMs' extraction | see the psrr run of the final commit |
+| Row | Held gates, wiring share (device share) | Worst bias line, tt | Worst bias line, ss_cold |
+|---|---|---|---|
+| ripple_path_n | 0.053 % (0.206 %) | vcn 1.85 % | vcn 4.82 % |
+| ripple_path_p | 0.090 % (0.228 %) | vrst_b 1.63 % (vbp 1.39 %) | vbp 4.97 % (vcp 4.68 %) |
+
+The held gates' floors are their device cells: the nfet gate switches' junctions in the substrate (S3 and its dummy give a P fine gate about 1 fF to vssa-referred nodes, 0.7 to 0.9 % of its capacitance) and the MIM top plate's extraction. The wiring shares are below 0.1 % on every held gate. vcn, vbp and vcp were given more capacitance in attempt 2, and each pF more on vcn or vcp slows the units after a late iref (doc/design_notes.md), so the next lever is a lower source impedance for these lines rather than larger capacitors.
