@@ -317,7 +317,7 @@ def table(records):
     lines = ["| Bench | Crossing | Figures | Met | Run |", "|---|---|---|---|---|"]
     for record in records:
         bench = record["bench"] + "".join(f" {option}" for option in record["options"] if "=" in option)
-        run = f"`{record['command']}`, {record['date']}"
+        run = f"`{record['command']}`, commit {record['commit'][:7]}{' with uncommitted changes' if record['dirty'] else ''}, {record['date']}"
         lines.append(f"| {bench} | {record['crossing']} | {figures_cell(record)} | {met_cell(record)} | {run} |")
     return "\n".join(lines)
 
@@ -343,7 +343,7 @@ def results_section(records, title):
     return "\n".join([
         f"## {title}",
         "",
-        f"These runs were made by `make crossings` on commit {described}, on {span}, with the quad as "
+        f"These runs were made by `make crossings` on {'commits' if len(commits) > 1 else 'commit'} {described}, on {span}, with the quad as "
         f"extracted from its layout and the schematic of every other block. {len(records)} runs were made, {missed} missed a row or a nominal limit and "
         f"{failed} failed to run.",
         "",

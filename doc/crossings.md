@@ -116,3 +116,51 @@ These findings are read from the results above. Every feedback loop, every copy 
 **The input loop holds v(iin) least well at sf_cold_1v62.** v(iin) sits 7.5 mV (code 300) and 9.4 mV (code 1000) from vin_ref at the end of c1, against at most 1.7 mV at the other crossings. The input loop's phase margin there is 88 deg, and the extra 1 nA through the sensor's 10 MOhm is 0.05 LSB, so no row moves.
 
 **The gate switches have least overdrive at fs_cold_1v62.** The smallest overdrive of any gate switch while its gate is high is 35 mV there (N2 S3, code 1000), against 53.7 mV for code 300 at the same crossing and at least 61 mV elsewhere. This figure has no limit.
+
+## Results after the quad's repair
+
+These runs were made by `make crossings` on commits 9b482684653b (design last changed in 356db49), f93e82f48788 (design last changed in f93e82f), on 2026-12-24, with the quad as extracted from its layout and the schematic of every other block. 25 runs were made, 11 missed a row or a nominal limit and 0 failed to run.
+
+| Crossing | Process | vdda and vddd (V) | Temperature (C) | Resistors and capacitors | Stresses |
+|---|---|---|---|---|---|
+| ss_hot_1v62 | ss | 1.62 | 125 | typical | least switch overdrive with the most leakage |
+| ff_hot_1v62 | ff | 1.62 | 125 | typical | lowest bus levels with the least supply |
+| ff_cold_1v98 | ff | 1.98 | -40 | typical | fastest edges, so the least time between driver classes |
+| sf_cold_1v62 | sf | 1.62 | -40 | typical | N and P windows on each bus pulled apart |
+| fs_cold_1v62 | fs | 1.62 | -40 | typical | N and P windows on each bus pulled apart the other way |
+| ss_cold_rc_low | ss | 1.62 | -40 | low | ss_cold with the passives of ff_hot |
+| ff_hot_rc_high | ff | 1.98 | 125 | high | ff_hot with the passives of ss_cold |
+
+| Bench | Crossing | Figures | Met | Run |
+|---|---|---|---|---|
+| copy | ss_hot_1v62 | error_n1_pct -0.03585, error_n2_pct -0.00995, error_p1_pct 0.0057, error_p2_pct 0.01545, error_10u_pct 0.03728, droop_na -10.41, s3_gap_ns 1.753, class3_gap_ns 2.109, release_gap_ns 5.296 | met copy_error; met copy_error_stretch; within at least 0.5 (edge-class rule); within at least 2 (reset-release rule) | `signoff sim build/crossings/lescad.toml copy --corner ss_hot_1v62`, commit f93e82f, 2026-12-24 |
+| copy | ff_hot_1v62 | error_n1_pct -0.0059, error_n2_pct 0.01105, error_p1_pct 0.0151, error_p2_pct 0.0253, error_10u_pct 0.05044, droop_na -7.027, s3_gap_ns 1.257, class3_gap_ns 1.45, release_gap_ns 3.659 | met copy_error; met copy_error_stretch; within at least 0.5 (edge-class rule); within at least 2 (reset-release rule) | `signoff sim build/crossings/lescad.toml copy --corner ff_hot_1v62`, commit f93e82f, 2026-12-24 |
+| copy | ff_cold_1v98 | error_n1_pct 0.0086, error_n2_pct 0.0302, error_p1_pct 0.0198, error_p2_pct 0.0193, error_10u_pct 0.02199, droop_na -3.627, s3_gap_ns 0.9406, class3_gap_ns 0.827, release_gap_ns 2.148 | met copy_error; met copy_error_stretch; within at least 0.5 (edge-class rule); within at least 2 (reset-release rule) | `signoff sim build/crossings/lescad.toml copy --corner ff_cold_1v98`, commit f93e82f, 2026-12-24 |
+| copy | sf_cold_1v62 | error_n1_pct -0.0143, error_n2_pct -0.00815, error_p1_pct -0.0384, error_p2_pct -0.03575, error_10u_pct 0.01112, droop_na -1.187, s3_gap_ns 2.694, class3_gap_ns 0.545, release_gap_ns 4.256 | met copy_error; met copy_error_stretch; within at least 0.5 (edge-class rule); within at least 2 (reset-release rule) | `signoff sim build/crossings/lescad.toml copy --corner sf_cold_1v62`, commit f93e82f, 2026-12-24 |
+| copy | fs_cold_1v62 | error_n1_pct -0.05545, error_n2_pct -0.0389, error_p1_pct -0.0614, error_p2_pct -0.0601, error_10u_pct 0.01834, droop_na -3.867, s3_gap_ns 1.815, class3_gap_ns 1.405, release_gap_ns 3.155 | met copy_error; stretch copy_error_stretch missed; within at least 0.5 (edge-class rule); within at least 2 (reset-release rule) | `signoff sim build/crossings/lescad.toml copy --corner fs_cold_1v62`, commit f93e82f, 2026-12-24 |
+| copy | ss_cold_rc_low | error_n1_pct -0.0747, error_n2_pct -0.0714, error_p1_pct -0.06635, error_p2_pct -0.0652, error_10u_pct 0.01719, droop_na -1.32, s3_gap_ns 2.421, class3_gap_ns 1.136, release_gap_ns 4.136 | met copy_error; stretch copy_error_stretch missed; within at least 0.5 (edge-class rule); within at least 2 (reset-release rule) | `signoff sim build/crossings/lescad.toml copy --corner ss_cold_rc_low`, commit f93e82f, 2026-12-24 |
+| copy | ff_hot_rc_high | error_n1_pct 0.0008, error_n2_pct 0.01395, error_p1_pct 0.0447, error_p2_pct 0.0711, error_10u_pct 0.07309, droop_na -6.653, s3_gap_ns 0.8693, class3_gap_ns 0.922, release_gap_ns 3.425 | met copy_error; stretch copy_error_stretch missed; within at least 0.5 (edge-class rule); within at least 2 (reset-release rule) | `signoff sim build/crossings/lescad.toml copy --corner ff_hot_rc_high`, commit f93e82f, 2026-12-24 |
+| stability | ss_hot_1v62 | pm_copier_n_deg 87.48, pm_copier_p_deg 63.96, pm_input_deg 68.13 | met stability_copier_n; met stability_copier_p; met stability_input | `signoff sim build/crossings/lescad.toml stability --corner ss_hot_1v62`, commit 9b48268, 2026-12-24 |
+| stability | ff_hot_1v62 | pm_copier_n_deg 90.7, pm_copier_p_deg 62.6, pm_input_deg 67.83 | met stability_copier_n; met stability_copier_p; met stability_input | `signoff sim build/crossings/lescad.toml stability --corner ff_hot_1v62`, commit 9b48268, 2026-12-24 |
+| stability | ff_cold_1v98 | pm_copier_n_deg 89.38, pm_copier_p_deg 67.63, pm_input_deg 63.91 | met stability_copier_n; met stability_copier_p; met stability_input | `signoff sim build/crossings/lescad.toml stability --corner ff_cold_1v98`, commit 9b48268, 2026-12-24 |
+| stability | sf_cold_1v62 | pm_copier_n_deg 89.67, pm_copier_p_deg 76.14, pm_input_deg 88.16 | met stability_copier_n; met stability_copier_p; met stability_input | `signoff sim build/crossings/lescad.toml stability --corner sf_cold_1v62`, commit 9b48268, 2026-12-24 |
+| stability | fs_cold_1v62 | pm_copier_n_deg 84.16, pm_copier_p_deg 67.67, pm_input_deg 63.83 | met stability_copier_n; met stability_copier_p; met stability_input | `signoff sim build/crossings/lescad.toml stability --corner fs_cold_1v62`, commit 9b48268, 2026-12-24 |
+| stability | ss_cold_rc_low | pm_copier_n_deg 86.64, pm_copier_p_deg 70.15, pm_input_deg 66.67 | met stability_copier_n; met stability_copier_p; met stability_input | `signoff sim build/crossings/lescad.toml stability --corner ss_cold_rc_low`, commit 9b48268, 2026-12-24 |
+| stability | ff_hot_rc_high | pm_copier_n_deg 92.09, pm_copier_p_deg 66.25, pm_input_deg 69.74 | met stability_copier_n; met stability_copier_p; met stability_input | `signoff sim build/crossings/lescad.toml stability --corner ff_hot_rc_high`, commit 9b48268, 2026-12-24 |
+| noise | ss_hot_1v62 | input_referred_na 10.56, comparator_na 7.57 | **missed** noise_input_referred: 10.558 nA (at most 7.5) at ss_hot_1v62; **outside** at most 7.5: input_referred_na (input-referred noise budget) | `signoff sim build/crossings/lescad.toml noise --corner ss_hot_1v62`, commit f93e82f, 2026-12-24 |
+| noise | ff_hot_1v62 | input_referred_na 11.08, comparator_na 7.94 | **missed** noise_input_referred: 11.083 nA (at most 7.5) at ff_hot_1v62; **outside** at most 7.5: input_referred_na (input-referred noise budget) | `signoff sim build/crossings/lescad.toml noise --corner ff_hot_1v62`, commit f93e82f, 2026-12-24 |
+| noise | ff_cold_1v98 | input_referred_na 12.13, comparator_na 6.25 | **missed** noise_input_referred: 12.135 nA (at most 7.5) at ff_cold_1v98; **outside** at most 7.5: input_referred_na (input-referred noise budget) | `signoff sim build/crossings/lescad.toml noise --corner ff_cold_1v98`, commit f93e82f, 2026-12-24 |
+| noise | sf_cold_1v62 | input_referred_na 11.5, comparator_na 6.035 | **missed** noise_input_referred: 11.497 nA (at most 7.5) at sf_cold_1v62; **outside** at most 7.5: input_referred_na (input-referred noise budget) | `signoff sim build/crossings/lescad.toml noise --corner sf_cold_1v62`, commit f93e82f, 2026-12-24 |
+| noise | fs_cold_1v62 | input_referred_na 10.76, comparator_na 5.337 | **missed** noise_input_referred: 10.762 nA (at most 7.5) at fs_cold_1v62; **outside** at most 7.5: input_referred_na (input-referred noise budget) | `signoff sim build/crossings/lescad.toml noise --corner fs_cold_1v62`, commit f93e82f, 2026-12-24 |
+| noise | ss_cold_rc_low | input_referred_na 10.64, comparator_na 5.364 | **missed** noise_input_referred: 10.639 nA (at most 7.5) at ss_cold_rc_low; **outside** at most 7.5: input_referred_na (input-referred noise budget) | `signoff sim build/crossings/lescad.toml noise --corner ss_cold_rc_low`, commit f93e82f, 2026-12-24 |
+| noise | ff_hot_rc_high | input_referred_na 10.69, comparator_na 8.242 | **missed** noise_input_referred: 10.689 nA (at most 7.5) at ff_hot_rc_high; **outside** at most 7.5: input_referred_na (input-referred noise budget) | `signoff sim build/crossings/lescad.toml noise --corner ff_hot_rc_high`, commit f93e82f, 2026-12-24 |
+| convert code_in=300 | fs_cold_1v62 | code 298, error_lsb 2, bus_excursion_mv 115.9, min_overdrive_mv 51.1 (N2 S3), iin_dev_c1_mv 0.9333, iin_dev_c2_mv 0.9001, power_uw 387.9 | met codes; model_agreement not measured (pending); **missed** bus_excursion: 115.92 mV (at most 100) at fs_cold_1v62 code_in=300.0 | `signoff sim build/crossings/lescad.toml convert --corner fs_cold_1v62 --at code_in=300`, commit f93e82f, 2026-12-24 |
+| convert code_in=300 | ff_hot_rc_high | code 302, error_lsb 2, bus_excursion_mv 139.5, min_overdrive_mv 136.7 (P2 S3), iin_dev_c1_mv -1.382, iin_dev_c2_mv -1.497, power_uw 513.9 | met codes; model_agreement not measured (pending); **missed** bus_excursion: 139.5 mV (at most 100) at ff_hot_rc_high code_in=300.0 | `signoff sim build/crossings/lescad.toml convert --corner ff_hot_rc_high --at code_in=300`, commit f93e82f, 2026-12-24 |
+| convert code_in=1000 | fs_cold_1v62 | code 998, error_lsb 2, bus_excursion_mv 153.3, min_overdrive_mv 36.9 (N2 S3), iin_dev_c1_mv 1.14, iin_dev_c2_mv 1.101, power_uw 413 | met codes; model_agreement not measured (pending); **missed** bus_excursion: 153.28 mV (at most 100) at fs_cold_1v62 code_in=1000.0 | `signoff sim build/crossings/lescad.toml convert --corner fs_cold_1v62 --at code_in=1000`, commit f93e82f, 2026-12-24 |
+| convert code_in=1000 | ff_hot_rc_high | code 1002, error_lsb 2, bus_excursion_mv 149.3, min_overdrive_mv 139.9 (P1 S3), iin_dev_c1_mv -1.076, iin_dev_c2_mv -1.188, power_uw 542.7 | met codes; model_agreement not measured (pending); **missed** bus_excursion: 149.31 mV (at most 100) at ff_hot_rc_high code_in=1000.0 | `signoff sim build/crossings/lescad.toml convert --corner ff_hot_rc_high --at code_in=1000`, commit f93e82f, 2026-12-24 |
+
+## What the runs after the repair show
+
+Every copier meets copy_error at every crossing. The largest copy error is -0.0747 % (N1 at ss_cold_rc_low), and the stretch row of 0.05 % is missed at fs_cold_1v62, ss_cold_rc_low and ff_hot_rc_high. Every loop keeps at least 62.6 deg of phase margin (the P copier at ff_hot_1v62; stability ran on 9b48268, whose copiers are those of f93e82f).
+
+The codes that read 4 LSB high at ff_hot_rc_high before the input stage's pedestal now read 2 LSB high (302 and 1002), and fs_cold_1v62 reads 2 LSB low (298 and 998), so the pedestal sits near the middle of the spread at these crossings. The smallest gate-switch overdrive is 36.9 mV (N2 S3, code 1000 at fs_cold_1v62), as before. bus_excursion is missed at both crossings (115.9 to 153.3 mV), as at the sign-off corners, and noise_input_referred at every crossing (10.56 to 12.13 nA, estimates from .noise).
