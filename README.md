@@ -14,32 +14,32 @@ Lescad is a 10-bit switched-current algorithmic ADC on SKY130 (sky130A) for an i
 
 ## Results
 
-The tables are `build/tables/lescad_quad.md` and `build/tables/lescad.md` of the `.ci/run` of commit abe3a75 in a clean clone with an empty HOME on 2026-12-23. It took 93.6 minutes on 8 cores (650 CPU minutes), against the 30 minutes that the project allows CI and 41.6 minutes for the run of commit 62c2583 before it; see Simulation time below. The drawn quad's configuration ended SIGNOFF PASS (zero DRC errors, LVS match, copy error and both planted faults caught). The whole converter's ended SIGNOFF OPEN: every row that failed stands in `signoff/pending` with its reason.
+The tables are `build/tables/lescad_quad.md` and `build/tables/lescad.md` of the `.ci/run` of commit f93e82f in a clean clone with an empty HOME on 2026-12-24. It took 22.8 minutes on 8 cores and 145 CPU minutes (`/usr/bin/time -v`); see Simulation time below. The drawn quad's configuration ended SIGNOFF PASS (zero DRC errors, LVS match, copy error and both planted faults caught). The whole converter's ended SIGNOFF OPEN: every row that failed stands in `signoff/pending` with its reason.
 
 In both configurations the quad is simulated as extracted from its layout (layout key and parasitics = "c"), so every row whose bench includes the quad (copy error, codes, power, supply ripple, recovery, start-up, noise, bus excursion and the ripple paths) is judged on the extracted quad; the other blocks are simulated from their schematics. signoff's status column says "on the schematic" because the other blocks in these benches are schematics; the quad in them is the extracted one.
 
-The noise figures are estimates from `.noise` (the `noise` bench), printed by CI at every corner: the input-referred total is 9.857 to 12.145 nA rms (12.145 nA at ff_hot), against the 7.5 nA of the noise_input_referred row, which stands in `signoff/pending` after three recorded attempts (doc/attempts/noise.md). The bench also prints the comparator's estimate (5.3 to 8.2 nA rms at the crossings, doc/crossings.md). It is not added to the input-referred total, because a wrong decision near a threshold costs at most the distance to that threshold; the model is to draw it at every decision.
+The noise figures are estimates from `.noise` (the `noise` bench), printed by CI at every corner: the input-referred total is 9.846 to 11.77 nA rms (11.77 nA at ff_hot), against the 7.5 nA of the noise_input_referred row, which stands in `signoff/pending` after three recorded attempts (doc/attempts/noise.md). The bench also prints the comparator's estimate (5.3 to 8.2 nA rms at the crossings, doc/crossings.md). It is not added to the input-referred total, because a wrong decision near a threshold costs at most the distance to that threshold; the model is to draw it at every decision.
 
 Drawn quad (`signoff/lescad_quad.toml`):
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Single-copy transfer error of the S2I cell at Iref, extracted quad | at most 0.1 | 0.07015 | % | ff_hot | 0.01055 | 0.07015 | met |
+| Single-copy transfer error of the S2I cell at Iref, extracted quad | at most 0.1 | 0.08015 | % | ff_hot | 0.026 | 0.08015 | met |
 
 Whole converter (`signoff/lescad.toml`):
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Single-copy transfer error of the S2I cell at Iref, extracted | at most 0.1 | 0.07015 | % | ff_hot | 0.01055 | 0.07015 | met on the schematic |
-| Single-copy transfer error at Iref, extracted (stretch) | at most 0.05 | 0.07015 | % | ff_hot | 0.01055 | 0.07015 | missed on the schematic (stretch) |
+| Single-copy transfer error of the S2I cell at Iref, extracted | at most 0.1 | 0.08015 | % | ff_hot | 0.026 | 0.08015 | met on the schematic |
+| Single-copy transfer error at Iref, extracted (stretch) | at most 0.05 | 0.08015 | % | ff_hot | 0.026 | 0.08015 | missed on the schematic (stretch) |
 | Code error for eight DC inputs, each in its own run, typical | at most 2 | 1 | LSB | tt code_in=23 | 1 | 1 | met on the schematic |
-| Code error for eight DC inputs, each in its own run, every corner | at most 4 | 2 | LSB | ss_cold code_in=300 | 0 | 2 | met on the schematic |
-| Supply power at 200 kS/s, transistors | at most 1100 | 461.27 | uW | tt code_in=1000 | 420.14 | 461.27 | met on the schematic |
-| Code shift over four conversions with 50 mVpp at 1.1 MHz on VDDA, input at 0.4 of full scale, two ripple phases, extracted core | at most 1 | 4 | LSB | tt code_in=409 ripple_phase=90 | 2 | 4 | missed on the schematic |
+| Code error for eight DC inputs, each in its own run, every corner | at most 4 | 3 | LSB | ss_cold code_in=511 | 0 | 3 | met on the schematic |
+| Supply power at 200 kS/s, transistors | at most 1100 | 473.1 | uW | tt code_in=1000 | 431.83 | 473.1 | met on the schematic |
+| Code shift over four conversions with 50 mVpp at 1.1 MHz on VDDA, input at 0.4 of full scale, two ripple phases, extracted core | at most 1 | 1 | LSB | tt code_in=409 ripple_phase=0 | 0 | 1 | met on the schematic |
 | Comparator input-referred offset, 3 sigma of a fixed-seed mismatch run, schematic | at least -29, at most 29 | 17.185 | nA | tt, 3sigma of 30 samples | -16.118 | 17.185 | met on the schematic |
-| Phase margin of the NMOS copier's regulated-cascode loop, worst mode | at least 45 | 88.936 | deg | ss_cold | 88.936 | 90.805 | met on the schematic |
-| Phase margin of the PMOS copier's regulated-cascode loop, worst mode | at least 45 | 56.916 | deg | ff_hot | 56.916 | 75.713 | met on the schematic |
-| Phase margin of the input regulation loop, worst input current | at least 45 | 64.491 | deg | ff_hot | 64.491 | 68.74 | met on the schematic |
+| Phase margin of the NMOS copier's regulated-cascode loop, worst mode | at least 45 | 86.404 | deg | ss_cold | 86.404 | 90.504 | met on the schematic |
+| Phase margin of the PMOS copier's regulated-cascode loop, worst mode | at least 45 | 56.887 | deg | ff_hot | 56.887 | 75.564 | met on the schematic |
+| Phase margin of the input regulation loop, worst input current | at least 45 | 64.515 | deg | ff_hot | 64.515 | 68.85 | met on the schematic |
 | SNDR for a 9.7 kHz input, model with the parameters of each corner | at least 54 |  | dB |  |  |  | not measured |
 | SNDR for a 9.7 kHz input, model (stretch) | at least 58 |  | dB |  |  |  | not measured (stretch) |
 | Model against transistor codes on the eight DC inputs | at most 1 |  | LSB |  |  |  | not measured |
@@ -48,16 +48,18 @@ Whole converter (`signoff/lescad.toml`):
 | Routing and DRC violations of the sequencer in the stock OpenROAD flow | at most 0 |  |  |  |  |  | not measured |
 | Worst setup or hold slack of the routed sequencer at the slow corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Worst setup or hold slack of the routed sequencer at the fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Deviation of each reference unit from Iref/2, 3 sigma of a fixed-seed mismatch run, schematic | at least -0.1, at most 0.1 | -0.27529 | % | tt unit=2, 3sigma of 30 samples | -0.27529 | 0.25515 | missed on the schematic |
-| Phase margin of the bank's P reference loop, follower gate opened, schematic | at least 45 | 62.387 | deg | ff_hot | 62.387 | 67.144 | met |
-| Error of the first code counted after a vdda ramp with iref present (late_iref 0) and after iref arrives on a settled vdda (late_iref 1), transistors | at most 4 | 1 | LSB | tt code_in=1000 late_iref=0 | 0 | 1 | met on the schematic |
-| Largest deviation of the compared bus from its quiet reset level once the clamp has taken hold, 20 ns after the edge, in any compare of a conversion | at most 100 | 159.55 | mV | ss_cold code_in=1000 | 105.37 | 159.55 | missed on the schematic |
-| Code error of a normal conversion after one that leaves the copiers out of range: 30 uA over-range, open sensor, 11 uA stepped to 9 uA after the b1 compare | at most 4 | 2 | LSB | ss_cold first_ua=30 | 1 | 2 | met on the schematic |
+| Deviation of each reference unit from Iref/2, 3 sigma of a fixed-seed mismatch run, schematic | at least -0.1, at most 0.1 | -0.2752 | % | tt unit=2, 3sigma of 30 samples | -0.2752 | 0.25317 | missed on the schematic |
+| Phase margin of the bank's P reference loop, follower gate opened, schematic | at least 45 | 59.447 | deg | ff_hot | 59.447 | 64.522 | met |
+| Error of the first code counted after a vdda ramp with iref present (late_iref 0) and after iref arrives on a settled vdda (late_iref 1), transistors | at most 4 | 2 | LSB | ss_cold code_in=1000 late_iref=0 | 0 | 2 | met on the schematic |
+| Largest deviation of the compared bus from its quiet reset level once the clamp has taken hold, 20 ns after the edge, in any compare of a conversion | at most 100 | 160.28 | mV | ss_cold code_in=1000 | 105.79 | 160.28 | missed on the schematic |
+| Code error of a normal conversion after one that leaves the copiers out of range: 30 uA over-range, open sensor, 11 uA stepped to 9 uA after the b1 compare | at most 4 | 2 | LSB | ss_cold first_ua=30 | 0 | 2 | met on the schematic |
 | First code of an over-range (30 uA) or open-sensor (0 A) input, against 1023 or 0 | at most 0 | 0 | LSB | tt first_ua=30 | 0 | 0 | met on the schematic |
-| Input-referred sampled noise of one conversion, copies only, estimate from .noise | at most 7.5 | 12.145 | nA | ff_hot | 9.857 | 12.145 | missed on the schematic |
-| Largest share of vdda ripple on an N held gate or N bias line (vbn, vcn, vxn, vrst_a), .ac at 1.1 MHz | at most 0.1 | 13.927 | % | ss_cold | 5.3902 | 13.927 | missed on the schematic |
-| Largest deviation from vdda ripple of a P held gate or P bias line (vbp, vcp, vrst_b, vin_ref), .ac at 1.1 MHz | at most 0.2 | 10.414 | % | ff_hot | 8.7562 | 10.414 | missed on the schematic |
-| Deviation of the input node from vdda ripple, .ac at 1.1 MHz | at most 2.3 | 1.155 | % | ss_cold | 0.545 | 1.155 | met on the schematic |
+| Input-referred sampled noise of one conversion, copies only, estimate from .noise | at most 7.5 | 11.77 | nA | ff_hot | 9.846 | 11.77 | missed on the schematic |
+| Largest share of vdda ripple on an N held gate or N bias line (vbn, vcn, vxn, vrst_a), .ac at 1.1 MHz | at most 0.1 | 4.8241 | % | ss_cold | 1.6633 | 4.8241 | missed on the schematic |
+| Largest deviation from vdda ripple of a P held gate or P bias line (vbp, vcp, vrst_b, vin_ref), .ac at 1.1 MHz | at most 0.2 | 4.9707 | % | ss_cold | 1.6334 | 4.9707 | missed on the schematic |
+| Deviation of the input node from vdda ripple, .ac at 1.1 MHz | at most 2.3 | 0.7436 | % | ss_cold | 0.5213 | 0.7436 | met on the schematic |
+
+Supply ripple is met at every corner and both phases on the extracted quad, by one code at most (doc/attempts/supply_ripple.md). The codes row reads 3 LSB at ss_cold for code 511 (2 LSB in the run of abe3a75). unit_mismatch is out of reach after three recorded attempts and stays printed as unmet; in this run signoff reported an error on that row, because its out_of_reach list described the attempts in words where signoff reads the paths of their records, and the list now names the three records in doc/attempts/unit_mismatch/.
 
 The crossing runs outside CI are in doc/crossings.md.
 
@@ -92,19 +94,25 @@ You need the tools listed below on the path and the kit under `PDK_ROOT`.
 
 ## Simulation time
 
-Measured on 2026-12-23 on the 8-core machine of this checkout, one thread per ngspice run:
+The `.ci/run` of commit f93e82f, in a clean clone with an empty HOME on 2026-12-24 on 8 cores, took 22.8 minutes wall and 145 CPU minutes (8585 s user and 140 s system, `/usr/bin/time -v`), against the project's 30 minutes and 150 CPU minutes. Each simulation runs one ngspice thread, so a run's span from its first to its last file in the run folder is close to its CPU time. The spans of that run, by bench:
 
-| Run | Time |
-|---|---|
-| `.ci/run` of commit abe3a75, clean clone, empty HOME | 93.6 minutes wall, 650 CPU minutes (`/usr/bin/time -v`) |
-| One conversion (`convert`, code 511 at tt), two runs side by side | 4.3 minutes |
-| The same conversion inside that CI run, eight runs side by side | 6 to 7 minutes |
-| `recovery` (two frames), inside that CI run | 8 to 11 minutes |
-| `startup` with a late iref, inside that CI run | 21 to 22 minutes |
-| `copy` at tt, alone | 2.4 minutes |
-| `units` at one unit and corner | 4 seconds |
+| Bench | Runs | Minutes, all runs | Longest run (minutes) |
+|---|---|---|---|
+| convert | 24 | 50.2 | 2.4 |
+| ripple | 6 | 25.8 | 4.6 |
+| startup | 6 | 15.2 | 3.6 |
+| recovery | 9 | 15.1 | 1.8 |
+| offset | 30 | 11.1 | 0.4 |
+| noise | 3 | 5.7 | 2.0 |
+| copy (whole converter) | 3 | 5.3 | 1.8 |
+| copy (drawn quad) | 3 | 4.3 | 1.5 |
+| units | 180 | 3.9 | 0.03 |
+| faults (dummy_phase in both configurations, the layout fault) | 3 | 3.5 | 1.7 |
+| psrr | 3 | 1.8 | 0.6 |
+| stability | 3 | 0.9 | 0.3 |
+| bank_loop | 3 | 0.01 | 0.01 |
 
-The run of commit 62c2583 on an earlier machine took 41.6 minutes (281 CPU minutes) for the same benches. On this machine a conversion with and without the input stage's pedestal took 258 and 265 s side by side, so the design change of abe3a75 did not slow a conversion; the earlier run was on another machine, which is the likely cause but was not measured. Either way CI is over the 30 minutes that the project allows. In the run of abe3a75 the benches' runs spanned, overlapping, 30.6 minutes (ripple), 27.4 (recovery), 24.3 (startup), 23.7 (convert), 22.6 (noise) and 13.3 (offset), from the times of their run folders' files.
+The rest of the run is the build, the quad's layout, DRC, LVS and extraction, and the Python tests. How each bench was brought to this time, with the A/B runs that kept its figures, is in doc/design_notes.md (Simulation time). The CI run of commit 5faefd2 took 51.7 minutes and 340 CPU minutes.
 
 ## Tools
 

@@ -38,3 +38,17 @@ Because the offset is positive at every corner, the input stage now removes 32 n
 The row's margin at ff_hot is about 0.15 LSB, and the crossings were not run again with the pedestal; ff_hot_rc_high read 4 LSB high on the codes before it, so the row would likely miss there. The codes move by -1.6 LSB: at the corners where they read high (ff_hot up to +3) they come closer, at ss_cold (up to -1 before) they may read up to 1.6 LSB further low.
 
 In the CI run of commit abe3a75 (this change) the open sensor and the 30 uA frame read 0 and 1023 at tt, ss_cold and ff_hot, and the row is met. The codes rows read at most 1 LSB at tt and 2 LSB at every corner (2 at ss_cold, code 300), against 1 and 3 LSB in the CI run of 62c2583; the recovery row's second codes at most 2 LSB, against 3.
+
+## After the quad's repair
+
+The quad's layout and the bank changed after attempt 1, so the pedestal was looked at again against the CI run of commit f93e82f. The open sensor and the 30 uA frame read 0 and 1023 at tt, ss_cold and ff_hot, and the convert bench's codes read as follows (error against the ideal code, for the eight inputs):
+
+| Corner | Errors | Run |
+|---|---|---|
+| tt | -1 at every input except code 23 (-1) and 512 (-1), so -1 throughout | CI run of f93e82f |
+| ss_cold | -1 to -3 (code 511 reads 508) | CI run of f93e82f |
+| ff_hot | -1 to +1 | CI run of f93e82f |
+| ff_hot_rc_high | +2 (302 and 1002) | crossing runs of f93e82f (doc/crossings.md) |
+| fs_cold_1v62 | -2 (298 and 998) | crossing runs of f93e82f |
+
+The pedestal was not moved. Centring tt would take about 1 LSB (20 nA) off the pedestal. That would put ff_hot_rc_high at +3 LSB and, more to the point, the open sensor at ff_hot at about +1.85 LSB, where it reads code 1 and the overrange_code row fails; the margin there is about 0.15 LSB with the present pedestal (the offset estimate of attempt 1, not measured again). The codes at tt and ss_cold read low because the offset falls with temperature and the gain error at ss_cold grows towards mid-scale, neither of which a fixed pedestal can remove. The codes rows are met with 1 LSB of margin at ss_cold and at tt.

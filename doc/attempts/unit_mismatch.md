@@ -41,25 +41,9 @@ Mean and 3 sigma of the error against Iref/2, in percent.
 
 The gm/ID figures are those of a whole cell at 10 uA at tt, from a DC sweep of the cell alone. The attempt-1 margin and start-up time come from scratch runs (the loop opened at the amplifier output, because that loop had a second path through vbn, and a bank-only run of a 10 us vdda ramp). The start-up times of attempts 2 and 3 come from the bank-only runs of the `startup` bench; attempt 3's were run on a scratch copy of that deck, since the bench was finished after attempt 3 had been reverted.
 
-## Attempt 1
+## Attempts
 
-This is the bank as it first landed: single-device cells, and the P reference gate driven by a five-transistor regulation amplifier that held p2 at vbn through a 200 kohm resistor R1. The sinks match the Pelgrom estimate for their cells (3 sigma of about 0.42 %). The sources are worse because the amplifier's input offset, 4.1 mV sigma in a 30-sample scratch run, drives current through R1 into vbn rather than into the feed. A 1 mV offset moved every source unit by 0.025 %, which makes the amplifier worth 0.10 % sigma on its own.
-
-## Attempt 2
-
-Three changes were made:
-
-- The amplifier and R1 were replaced by an nfet source follower from p2 to the P mirror gate, with a 40 pF MIM on p2 as the dominant pole. The follower draws no current from p2, so the P reference copies the feed exactly and no offset reaches the units.
-- The N cells went from gm/ID 10.4 to 9.4 (W/L 2 instead of 2.4). A cell at W/L 1.5 (gm/ID 8) was also tried, but its mains left saturation at ff_hot with their drains at 0.28 V: the sinks then read -0.09 % at the reset level of bus_a.
-- Every cell became two series halves of L = 20, which gives 3.3 times the N area and 4 times the P area at the same inversion level. The halves of each cell sit at point-symmetric positions of a two-row array, as the comments of `spice/lescad_bank.spice` state for the layout. Common-centroid placement cancels linear gradients only. The kit's mismatch model has no gradient term, so it changes no simulated figure.
-
-The measured spread agrees with Pelgrom's estimate (sinks 0.20 %, sources 0.25 %).
-
-## Attempt 3
-
-Every cell became three series thirds at the same W/L (2.25 times the area of attempt 2), the follower sink went to 40 uA and the p2 MIM to 60 pF, to keep the loop above 55 deg. The spread fell by the expected factor of 1.5, but the N and P gate charge doubled the start-up time to 27 us after a late iref. The start-up bench then needs a longer power-on reset hold and a longer wait after iref, and it no longer fits its CPU budget, so the bank went back to attempt 2 (commit 81a7479).
-
-A cheaper version was also tried in a scratch copy, with only the shared cells (reference, feed and P reference) built as three thirds. It read the sinks 2.5 % and the sources 1.4 % high. The ratio of a three-third cell to a two-half cell is not its W/L ratio, so shared cells can only grow by adding identical cells, and with them current.
+Each attempt has its own record: attempt_1.md, attempt_2.md and attempt_3.md in doc/attempts/unit_mismatch, which the row's out_of_reach list names.
 
 ## Analysis
 
