@@ -45,7 +45,7 @@ The quad's layout and the bank changed after attempt 1, so the pedestal was look
 
 | Corner | Errors | Run |
 |---|---|---|
-| tt | -1 at every input except code 23 (-1) and 512 (-1), so -1 throughout | CI run of f93e82f |
+| tt | -1 at every input | CI run of f93e82f |
 | ss_cold | -1 to -3 (code 511 reads 508) | CI run of f93e82f |
 | ff_hot | -1 to +1 | CI run of f93e82f |
 | ff_hot_rc_high | +2 (302 and 1002) | crossing runs of f93e82f (doc/crossings.md) |
