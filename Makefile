@@ -4,7 +4,7 @@ PYTHON ?= python3
 BUILD := build
 CODE_IN ?= 409
 
-.PHONY: all sim tables layout convert crossings test pytest signoff clean
+.PHONY: all sim tables layout convert crossings flow flow_image test pytest signoff clean
 
 all: sim
 
@@ -35,6 +35,17 @@ CROSSINGS_OUT ?= build/crossings/runs
 
 crossings: sim
 	$(PYTHON) tools/crossings.py --out $(CROSSINGS_OUT)
+
+# The sequencer through the stock OpenROAD flow, timed at its slow and fast corners, into build/flow
+flow:
+	bash flow/run.sh
+
+# The snapshot of the routed sequencer from the last make flow
+FLOW_GDS := $(BUILD)/flow/results/sky130hd/lescad_seq/base/6_final.gds
+
+flow_image:
+	@test -s $(FLOW_GDS) || { echo "flow_image: run make flow first"; exit 1; }
+	klayout -zz -rd gds=$(FLOW_GDS) -rd lyp=$(FLOW_HOME)/platforms/sky130hd/sky130hd.lyp -rd out=doc/flow_sequencer.png -r flow/snapshot.py
 
 pytest:
 	$(PYTHON) -m unittest discover -s tests -v
