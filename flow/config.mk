@@ -13,10 +13,14 @@ export SYNTH_HDL_FRONTEND = slang
 export ABC_CLOCK_PERIOD_IN_PS = 125000
 
 # Floorplan
-export CORE_UTILIZATION = 30
+export CORE_UTILIZATION = 25
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN = 2
 export PLACE_DENSITY = 0.50
+
+# The resizer leaves a port buffer's slew at a port's own limit unrepaired, so
+# every port gets a buffer strong enough for a control line's 0.12 pF
+export BUFFER_PORTS_ARGS = -buffer_cell sky130_fd_sc_hd__buf_16
 
 # Slow and fast corners for repair and reports
 LESCAD_LIB_DIR = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib

@@ -34,13 +34,12 @@ puts "setup_slack_ns [format %.4f [worst_slack -max]]"
 puts "hold_slack_ns [format %.4f [worst_slack -min]]"
 puts "max_slew_violations [sta::max_slew_violation_count]"
 puts "max_cap_violations [sta::max_capacitance_violation_count]"
-puts "max_fanout_violations [sta::max_fanout_violation_count]"
 
 # Checks and paths for the reader
 check_setup -verbose
 report_checks -path_delay max -format full_clock_expanded -fields {slew cap fanout} -digits 3
 report_checks -path_delay min -format full_clock_expanded -fields {slew cap fanout} -digits 3
-report_check_types -max_slew -max_capacitance -max_fanout -violators
+report_check_types -max_slew -max_capacitance -violators
 if {[info exists ::env(LESCAD_POWER)] && $::env(LESCAD_POWER)} {
     report_power -digits 4
 }

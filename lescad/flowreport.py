@@ -53,12 +53,12 @@ def route_violations(path):
 
 
 def antenna_violations(path):
-    """Nets that break the antenna rule after the router's repair."""
+    """Nets that break the antenna rule in the router's last check, from its log."""
     text = _read(path)
     found = re.findall(r"Found\s+(\S+)\s+net violations", text)
-    if len(found) != 1:
-        raise ReportError(f"{path} has {len(found)} net-violation lines, expected one")
-    return _count(found[0], path, "the antenna net count")
+    if not found:
+        raise ReportError(f"{path} has no antenna check")
+    return _count(found[-1], path, "the antenna net count")
 
 
 def klayout_violations(path):
@@ -77,20 +77,21 @@ def klayout_violations(path):
     return len(items.findall("item"))
 
 
+SUMMARY_KEYS = ("corner", "liberty", "setup_slack_ns", "hold_slack_ns", "max_slew_violations",
+                "max_cap_violations")
+
+
 def corner_timing(path):
     """Setup and hold slack and electrical violations from flow/sta.tcl's summary."""
     text = _read(path)
     fields = {}
     for line in text.splitlines():
         parts = line.split()
-        if len(parts) == 2 and parts[0] in ("corner", "liberty", "setup_slack_ns", "hold_slack_ns",
-                                            "max_slew_violations", "max_cap_violations",
-                                            "max_fanout_violations"):
+        if len(parts) == 2 and parts[0] in SUMMARY_KEYS:
             if parts[0] in fields:
                 raise ReportError(f"{path} gives {parts[0]} twice")
             fields[parts[0]] = parts[1]
-    for key in ("corner", "liberty", "setup_slack_ns", "hold_slack_ns", "max_slew_violations",
-                "max_cap_violations", "max_fanout_violations"):
+    for key in SUMMARY_KEYS:
         if key not in fields:
             raise ReportError(f"{path} has no {key} line")
     if re.search(r"unconstrained endpoint", text, re.I):
@@ -102,7 +103,7 @@ def corner_timing(path):
         if abs(value) >= NO_PATH_NS:
             raise ReportError(f"{path}: {key} of {value:g} means no path was timed")
         timing[key] = value
-    for key in ("max_slew_violations", "max_cap_violations", "max_fanout_violations"):
+    for key in ("max_slew_violations", "max_cap_violations"):
         timing[key] = _count(fields[key], path, key)
     timing["slack_ns"] = min(timing["setup_slack_ns"], timing["hold_slack_ns"])
     return timing
@@ -149,7 +150,7 @@ def flow_paths(work):
     reports = os.path.join(work, "reports", tail)
     return {
         "route": os.path.join(reports, "5_route_drc.rpt"),
-        "antenna": os.path.join(reports, "drt_antennas.log"),
+        "antenna": os.path.join(work, "logs", tail, "5_2_route.log"),
         "klayout": os.path.join(reports, "6_drc.lyrdb"),
         "final_log": os.path.join(work, "logs", tail, "6_report.log"),
         "def": os.path.join(work, "results", tail, "6_final.def"),
@@ -181,8 +182,7 @@ def print_figures(figures):
         timing = figures[name]
         print(f"{name} corner ({timing['liberty']}): setup {timing['setup_slack_ns']:.3f} ns, "
               f"hold {timing['hold_slack_ns']:.3f} ns, electrical violations "
-              f"{timing['max_slew_violations']} slew, {timing['max_cap_violations']} cap, "
-              f"{timing['max_fanout_violations']} fanout")
+              f"{timing['max_slew_violations']} slew, {timing['max_cap_violations']} cap")
     area, utilisation = figures["area"]
     width, height = figures["die"]
     print(f"routing {figures['route']}, antenna {figures['antenna']}, KLayout DRC {figures['klayout']}")

@@ -37,7 +37,7 @@ class AntennaViolations(unittest.TestCase):
 
     def test_net_count(self):
         self.assertEqual(flowreport.antenna_violations(case("antenna_clean.log")), 0)
-        # the net count, never the pin count
+        # the last check after repair counts, and its nets, never its pins
         self.assertEqual(flowreport.antenna_violations(case("antenna_three.log")), 3)
 
     def test_missing_line_or_garbled_count_fails(self):
