@@ -3,8 +3,9 @@
 PYTHON ?= python3
 BUILD := build
 CODE_IN ?= 409
+IIN_UA ?=
 
-.PHONY: all sim tables layout convert crossings test pytest signoff clean
+.PHONY: all sim tables layout convert logic crossings test pytest signoff clean
 
 all: sim
 
@@ -24,11 +25,23 @@ layout: $(BUILD)/layout/lescad_quad.gds $(BUILD)/layout/lescad_quad_devices.json
 $(BUILD)/layout/lescad_quad.gds $(BUILD)/layout/lescad_quad_devices.json &: layout/lescad_quad.py spice/lescad_copier_n.spice spice/lescad_copier_p.spice spice/lescad_quad.spice
 	$(PYTHON) layout/lescad_quad.py --out $(BUILD)/layout/lescad_quad.gds
 
-# signoff sim exits non-zero while the model row is unmeasured, so judge the run by its printed code
+# IIN_UA, when given, is the sensor current in uA in place of CODE_IN; the code
+# that the rows judge against is then its ideal code. signoff sim exits non-zero
+# while the model row is unmeasured, so judge the run by its printed code.
 convert: sim
 	@mkdir -p $(BUILD)
-	-signoff sim signoff/lescad.toml convert --corner tt --at code_in=$(CODE_IN) | tee $(BUILD)/convert.log
+	@if [ -n "$(IIN_UA)" ]; then \
+		ideal=$$($(PYTHON) -c 'import sys; from lescad import measure; print(measure.ideal_code(float(sys.argv[1])))' '$(IIN_UA)') || exit 1; \
+		at="--at iin_ua=$(IIN_UA) --at code_in=$$ideal"; \
+	else \
+		at="--at code_in=$(CODE_IN)"; \
+	fi; \
+	signoff sim signoff/lescad.toml convert --corner tt $$at | tee $(BUILD)/convert.log
 	@grep -q "code=[0-9]" $(BUILD)/convert.log || { echo "convert: no code was printed"; exit 1; }
+
+# The logic bench and the reset test in Icarus, around the model with its ideal parameters
+logic:
+	signoff sim signoff/lescad.toml logic
 
 # Each block's shortest bench at every crossing, outside CI: about 100 minutes of simulation, two runs at a time
 CROSSINGS_OUT ?= build/crossings/runs

@@ -150,9 +150,11 @@ def clock(vddd, stop_ns):
     return ["vclock clk 0 pwl(" + corners[0], *(f"+ {corner}" for corner in corners[1:]), "+ )"]
 
 
-def sources(code_in, vdd, vddd, stop_ns, ripple_phase=None):
-    """Supply, sensor, reference, clock and reset of a conversion from a settled supply."""
-    iin_ua = measure.input_current_ua(code_in)
+def sources(code_in, vdd, vddd, stop_ns, ripple_phase=None, iin_ua=None):
+    """Supply, sensor, reference, clock and reset of a conversion from a settled supply.
+    The sensor carries iin_ua, or by default the middle of code_in."""
+    if iin_ua is None:
+        iin_ua = measure.input_current_ua(code_in)
     return [
         "* supplies through their source resistance",
         *supply(vdd, ripple_phase),
@@ -176,15 +178,16 @@ def sources(code_in, vdd, vddd, stop_ns, ripple_phase=None):
 
 
 def deck(header, netlist, code_in, vdd, vddd, frames=1, ripple_phase=None, sim_args=sequencer.LINK,
-         stimulus=None, stop_ns=None, inner=None, codes_only=False):
+         stimulus=None, stop_ns=None, inner=None, codes_only=False, iin_ua=None):
     """A conversion deck. stimulus replaces the lines of sources(), stop_ns the end of the
-    run, inner (default: no ripple) saves the quad's nodes and the switch replicas, and
-    codes_only takes the looser timestep control of a run that reads codes alone."""
+    run, inner (default: no ripple) saves the quad's nodes and the switch replicas,
+    codes_only takes the looser timestep control of a run that reads codes alone, and
+    iin_ua sets the sensor current in place of the middle of code_in."""
     top = os.path.join(ROOT, "spice", "lescad_adc.spice")
     if stop_ns is None:
         stop_ns = frame_start(frames)
     if stimulus is None:
-        stimulus = sources(code_in, vdd, vddd, stop_ns, ripple_phase)
+        stimulus = sources(code_in, vdd, vddd, stop_ns, ripple_phase, iin_ua)
     digital = " ".join(f"d_{name}" for name in SWITCHES + OTHERS + CODE_BITS + ["valid"])
     analog_controls = " ".join(SWITCHES + OTHERS)
     # the ripple bench reads codes only
@@ -326,6 +329,36 @@ def bus_figures(time_ns, waves, frame):
     return clamped, peak
 
 
+def conversion_input(environment):
+    """Sensor current in uA and the code that it ideally reads.
+
+    code_in places the input at the middle of that code. iin_ua gives the
+    current itself, and a code_in given with it must be its ideal code, since
+    the rows judge the converted code against code_in.
+    """
+    def number(name):
+        try:
+            return float(environment[f"SIGNOFF_{name.upper()}"])
+        except ValueError:
+            raise SystemExit(f"{name} must be a number, not {environment[f'SIGNOFF_{name.upper()}']!r}") from None
+
+    code_in = None
+    if "SIGNOFF_CODE_IN" in environment:
+        value = number("code_in")
+        if not value.is_integer():
+            raise SystemExit(f"code_in must be a whole code, not {value}")
+        code_in = int(value)
+    if "SIGNOFF_IIN_UA" not in environment:
+        if code_in is None:
+            raise SystemExit("convert needs code_in or iin_ua")
+        return measure.input_current_ua(code_in), code_in
+    iin_ua = number("iin_ua")
+    ideal = measure.ideal_code(iin_ua)
+    if code_in is not None and code_in != ideal:
+        raise SystemExit(f"code_in {code_in} is not the ideal code {ideal} of iin_ua {iin_ua} uA")
+    return iin_ua, ideal
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("bench", choices=["convert", "ripple"])
@@ -336,19 +369,17 @@ def main():
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
     workdir = os.environ.get("SIGNOFF_DIR", ".")
-    code_in = float(os.environ["SIGNOFF_CODE_IN"])
-    if not code_in.is_integer():
-        raise SystemExit(f"code_in must be a whole code, not {code_in}")
-    code_in = int(code_in)
+    iin_ua, code_in = conversion_input(os.environ)
     vdd = float(os.environ["SIGNOFF_VDD"])
     vddd = float(os.environ.get("SIGNOFF_VDDD", vdd))
 
-    print(f"{args.bench}: code {code_in} at {os.environ.get('SIGNOFF_CORNER', '?')}, {frames} frames", flush=True)
+    print(f"{args.bench}: {iin_ua:.6f} uA (code {code_in}) at {os.environ.get('SIGNOFF_CORNER', '?')}, "
+          f"{frames} frames", flush=True)
     sim_args = sequencer.link(os.path.join(ROOT, "build", "lescad_seq.vvp"), workdir)
     path = os.path.join(workdir, f"{args.bench}.sp")
     with open(path, "w") as handle:
         handle.write(deck(header, netlist, code_in, vdd, vddd, frames, ripple_phase, sim_args,
-                          codes_only=args.bench == "ripple"))
+                          codes_only=args.bench == "ripple", iin_ua=iin_ua))
     result = subprocess.run(["ngspice", "-b", path], cwd=workdir, capture_output=True, text=True)
     with open(os.path.join(workdir, "ngspice.log"), "w") as handle:
         handle.write(result.stdout + result.stderr)
@@ -382,6 +413,7 @@ def main():
     power_uw = current * vdd * 1e6
 
     print(f"code = {code_out}")
+    print(f"ideal_code = {code_in}")
     for cycle in (1, 2):
         end_ns = frame_start(measured) + (cycle + 1) * CYCLE_NS - 0.5
         offset = spicedata.value_at(time_ns, waves["iin"] - waves["vin_ref"], end_ns)

@@ -26,6 +26,15 @@ def input_current_ua(code_in, bits=BITS):
     return (_code(code_in, bits) + 0.5) * FULL_SCALE_UA / 2**bits
 
 
+def ideal_code(iin_ua, bits=BITS):
+    """Code of an ideal converter for a sensor current, over-range reading full scale."""
+    if isinstance(iin_ua, bool) or not isinstance(iin_ua, (int, float, np.integer, np.floating)):
+        raise MeasurementError(f"an input current must be a number, not {iin_ua!r}")
+    if not math.isfinite(iin_ua) or iin_ua < 0:
+        raise MeasurementError(f"input current {iin_ua} uA is not a finite current into the pin")
+    return min(math.floor(iin_ua * 2**bits / FULL_SCALE_UA), 2**bits - 1)
+
+
 def code_error(code_out, code_in, bits=BITS):
     """Absolute code error in LSB."""
     return abs(_code(code_out, bits) - _code(code_in, bits))

@@ -52,6 +52,26 @@ class CodeError(unittest.TestCase):
             measure.bits_to_code([1, 0, 0, 0, 0, 0, 0, 0, 0, 2])
 
 
+class IdealCode(unittest.TestCase):
+
+    def test_known_currents(self):
+        self.assertEqual(measure.ideal_code(11.7), 599)
+        self.assertEqual(measure.ideal_code(0.0), 0)
+        # a factor of 2 in the LSB would read 299 or 1023 here
+        self.assertEqual(measure.ideal_code(5.85), 299)
+        self.assertEqual(measure.ideal_code(measure.input_current_ua(511)), 511)
+        self.assertEqual(measure.ideal_code(measure.input_current_ua(512)), 512)
+
+    def test_over_range_reads_full_scale(self):
+        self.assertEqual(measure.ideal_code(20.0), 1023)
+        self.assertEqual(measure.ideal_code(30.0), 1023)
+
+    def test_garbled_currents_fail(self):
+        for bad in (-0.01, math.nan, math.inf, "11.7", None, True):
+            with self.assertRaises(measure.MeasurementError):
+                measure.ideal_code(bad)
+
+
 class Linearity(unittest.TestCase):
 
     def ideal(self):
