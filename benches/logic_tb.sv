@@ -6,6 +6,7 @@ module lescad_logic_tb;
 
     localparam real CYCLE_NS = 125.0;
     localparam int FRAME_CYCLES = 40;
+    localparam int LOAD_CYCLE = 28;
     localparam int BITS = 10;
     localparam int TOP_CODE = 2**BITS - 1;
     localparam real FULL_SCALE_UA = 20.0;
@@ -84,7 +85,7 @@ module lescad_logic_tb;
     task automatic reset_in_cycle(input int cycle, input real iin_ua);
         int steps;
         int held;
-        steps = (cycle - 28 + FRAME_CYCLES) % FRAME_CYCLES;
+        steps = (cycle - LOAD_CYCLE + FRAME_CYCLES) % FRAME_CYCLES;
         if (steps == 0) steps = FRAME_CYCLES;
         held = cycle % 3;
         repeat (steps) @(posedge clk);
@@ -98,7 +99,7 @@ module lescad_logic_tb;
             #30.0;
         end
         rst_n = 1'b1;
-        // the sequencer leaves reset into c28, so valid comes with the 40th rising edge
+        // the sequencer leaves reset into the load cycle, so valid comes with the 40th rising edge
         judge_frame(FRAME_CYCLES, iin_ua, $sformatf("reset in c%0d", cycle));
     endtask
 

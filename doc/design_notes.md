@@ -143,6 +143,12 @@ At a 10 ns step limit one rippled code moved by 1 LSB, so 4 ns is kept.
 
 **Known answer for the ideal sine was the full-scale figure.** The measurement test expected 61.9 dB for an ideal 10-bit sine at -0.5 dBFS, which is 6.02 x 10 + 1.76 dB at full scale. At -0.5 dBFS the answer is 61.46 dB, and the test now holds the quantizer to that with the same input.
 
+## Logic bench
+
+**Every half cycle read as a failure.** The first logic bench tested `$isunknown({code, valid})`, which Icarus 13 returns as 1 for a concatenation even when all of its bits are known, so every check failed. The bench tests each signal on its own.
+
+**The comparator selects were unknown in a power-on reset with no edge.** With rst_n low from time zero, Icarus sees no falling edge of rst_n, so each register stays unknown until its own first clock edge in reset. The falling-edge register `late` is then unknown from the first rising edge to the first falling edge, and with it cmp_sel_a and cmp_sel_b: the reset test read 4 unknown bits, two in the sequencer alone and two in the model's own sequencer. Silicon clears the registers on the level of rst_n, so this is an effect of the simulation. The reset test drives rst_n from unknown to low at 1 ns, which is the edge that a power-on reset makes, and checks every output from the first rising edge on.
+
 ## Copier quad layout
 
 **Extracted copy error of 1 % from wiring into the held gates.** The first floorplan put the capacitors at the top and the memories four rows below them, so the coarse and fine gate nets ran through four channels beside the cascode drain d and the other copier's gates. The extracted quad copied 20 uA with +0.99 % (N) and +0.59 % (P) error at tt, against -0.008 % and -0.01 % on the schematic. Moving only the held-gate coupling capacitors of the extracted netlist to the supply brought the error back to 0.02 %, so the wiring alone was at fault. Five changes to `layout/lescad_quad.py` brought it to +0.13 % (N) and 0.00 % (P) at tt. The gate switches moved between the capacitors and the memories, and the P pair was flipped. Each held gate's capacitor reached its channel with a met4 tab. Held tracks ran between tracks of the memory's supply, with nested spans that cross none of each other's stubs, and moving nets' trunks went round them. A switch on a held gate got bare li strips, contacted at their far ends, with its other diffusion leaving beside its gate. The shielded tracks, the trunks round them and the bare switches are kept, and the floorplan was replaced after the copier change below.
