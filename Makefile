@@ -4,7 +4,7 @@ PYTHON ?= python3
 BUILD := build
 CODE_IN ?= 409
 
-.PHONY: all sim tables layout convert crossings test pytest signoff clean
+.PHONY: all sim tables layout convert model linearity crossings test pytest signoff clean
 
 all: sim
 
@@ -29,6 +29,19 @@ convert: sim
 	@mkdir -p $(BUILD)
 	-signoff sim signoff/lescad.toml convert --corner tt --at code_in=$(CODE_IN) | tee $(BUILD)/convert.log
 	@grep -q "code=[0-9]" $(BUILD)/convert.log || { echo "convert: no code was printed"; exit 1; }
+
+# The model on one current (IIN_UA) or, with SINE=1, on the sndr bench's sine, with the ideal
+# parameters unless MODEL_PARAMS names another file; runs in seconds
+MODEL_PARAMS ?= tests/cases/model_ideal.params
+IIN_UA ?= 11.7
+
+model:
+	$(PYTHON) tools/run_model.py --params $(MODEL_PARAMS) $(if $(SINE),--sine,--iin-ua $(IIN_UA))
+
+# INL and DNL of the model over a slow ramp at tt, ss_cold and ff_hot, with parameters from the
+# sndr bench at each corner, and over 30 unit mismatch draws at tt; outside CI, results in build/linearity
+linearity:
+	$(PYTHON) tools/linearity.py --out $(BUILD)/linearity
 
 # Each block's shortest bench at every crossing, outside CI: about 100 minutes of simulation, two runs at a time
 CROSSINGS_OUT ?= build/crossings/runs

@@ -12,8 +12,10 @@ import numpy as np
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
 sys.path.insert(0, ROOT)
 
+import model_params  # noqa: E402
 from lescad import buses  # noqa: E402
 from lescad import measure  # noqa: E402
+from lescad import model  # noqa: E402
 from lescad import sequencer  # noqa: E402
 from lescad import spicedata  # noqa: E402
 from lescad.quadnet import QuadNets  # noqa: E402
@@ -399,9 +401,19 @@ def main():
     print(f"error_lsb = {measure.code_error(code_out, code_in)}")
     print(f"power_uw = {power_uw:.2f}")
 
+    # the model with this corner's block parameters, noise off, on the same input
+    corner = os.environ.get("SIGNOFF_CORNER", "?")
+    params = os.path.join(workdir, "model.params")
+    model_params.make(os.path.join(workdir, "model_params"), header, netlist, vdd, corner, False, params)
+    vvp = model.build(os.path.join(workdir, "lescad_model.vvp"))
+    model_code = int(model.run(vvp, params, 1, offset_ua=measure.input_current_ua(code_in))[0])
+    print(f"# model code {model_code}, transistor code {code_out}")
+    print(f"code_diff_lsb = {abs(model_code - code_out)}")
+
 
 if __name__ == "__main__":
     try:
         main()
-    except (spicedata.SimulationError, sequencer.SequencerError, measure.MeasurementError, buses.BusError) as error:
+    except (spicedata.SimulationError, sequencer.SequencerError, measure.MeasurementError, buses.BusError,
+            model_params.ParameterError, model.ModelError) as error:
         raise SystemExit(f"convert.py: {error}")

@@ -74,6 +74,28 @@ def linearity(transitions, bits=BITS):
     return dnl, inl
 
 
+def ramp_transitions(codes, first_ua, last_ua, bits=BITS):
+    """Transition levels from the codes of a linear ramp, one code a frame, by code density.
+
+    The ramp must start below the first transition and end above the last, so that
+    code 0 and the full-scale code both appear.
+    """
+    values = np.asarray(codes)
+    if values.ndim != 1 or len(values) < 2**bits:
+        raise MeasurementError(f"need a one-dimensional ramp record of at least {2**bits} codes")
+    if not np.issubdtype(values.dtype, np.integer):
+        raise MeasurementError("ramp codes must be integers")
+    if values.min() < 0 or values.max() >= 2**bits:
+        raise MeasurementError(f"ramp codes run from {values.min()} to {values.max()}, outside 0 to {2**bits - 1}")
+    if not last_ua > first_ua:
+        raise MeasurementError(f"the ramp must rise, not run from {first_ua} to {last_ua} uA")
+    counts = np.bincount(values, minlength=2**bits)
+    if counts[0] == 0 or counts[-1] == 0:
+        raise MeasurementError("the ramp must reach below code 1 and into the full-scale code")
+    below = np.cumsum(counts)[:-1]
+    return first_ua + (last_ua - first_ua) * below / len(values)
+
+
 def sndr_db(samples):
     """SNDR of a coherently sampled sine, rectangular window.
 

@@ -89,6 +89,66 @@ class Linearity(unittest.TestCase):
             measure.linearity(self.ideal()[::-1])
 
 
+class RampTransitions(unittest.TestCase):
+
+    LSB = 20.0 / 1024
+
+    def ramp(self, quantizer, per_code=16):
+        first, last = -0.5 * self.LSB, 1024.5 * self.LSB
+        frames = per_code * 1025
+        inputs = first + (last - first) * (np.arange(frames) + 0.5) / frames
+        return quantizer(inputs), first, last
+
+    def ideal(self, inputs):
+        return np.clip(np.floor(inputs / self.LSB), 0, 1023).astype(int)
+
+    def test_ideal_ramp_gives_ideal_transitions(self):
+        codes, first, last = self.ramp(self.ideal)
+        levels = measure.ramp_transitions(codes, first, last)
+        # code k + 1 starts at (k + 1) LSB; a factor of 2 or an offset of a code would show
+        self.assertLess(np.max(np.abs(levels / self.LSB - np.arange(1, 1024))), 0.1)
+        dnl, inl = measure.linearity(levels)
+        self.assertLess(np.max(np.abs(dnl)), 0.15)
+        self.assertLess(np.max(np.abs(inl)), 0.1)
+
+    def test_wide_code_has_positive_dnl(self):
+        def quantizer(inputs):
+            codes = self.ideal(inputs)
+            # code 300 takes half of code 301's inputs
+            codes[(inputs >= 301 * self.LSB) & (inputs < 301.5 * self.LSB)] = 300
+            return codes
+        codes, first, last = self.ramp(quantizer, per_code=32)
+        dnl, _ = measure.linearity(measure.ramp_transitions(codes, first, last))
+        self.assertAlmostEqual(dnl[299], 0.5, delta=0.1)
+        self.assertAlmostEqual(dnl[300], -0.5, delta=0.1)
+
+    def test_order_of_frames_does_not_matter(self):
+        codes, first, last = self.ramp(self.ideal)
+        forward = measure.ramp_transitions(codes, first, last)
+        backward = measure.ramp_transitions(codes[::-1].copy(), first, last)
+        self.assertTrue(np.allclose(forward, backward))
+
+    def test_ramp_short_of_either_end_fails(self):
+        codes, first, last = self.ramp(self.ideal)
+        with self.assertRaises(measure.MeasurementError):
+            measure.ramp_transitions(np.clip(codes, 1, 1023), first, last)
+        with self.assertRaises(measure.MeasurementError):
+            measure.ramp_transitions(np.clip(codes, 0, 1022), first, last)
+
+    def test_garbled_ramps_fail(self):
+        codes, first, last = self.ramp(self.ideal)
+        with self.assertRaises(measure.MeasurementError):
+            measure.ramp_transitions(codes[:100], first, last)
+        with self.assertRaises(measure.MeasurementError):
+            measure.ramp_transitions(codes.astype(float), first, last)
+        with self.assertRaises(measure.MeasurementError):
+            measure.ramp_transitions(codes, last, first)
+        bad = codes.copy()
+        bad[7] = 1024
+        with self.assertRaises(measure.MeasurementError):
+            measure.ramp_transitions(bad, first, last)
+
+
 class Sndr(unittest.TestCase):
 
     def test_ideal_sine_reads_the_quantization_limit(self):
