@@ -5,7 +5,7 @@ BUILD := build
 CODE_IN ?= 409
 IIN_UA ?=
 
-.PHONY: all sim tables layout convert logic crossings test pytest signoff clean
+.PHONY: all sim tables layout convert logic model linearity crossings test pytest signoff clean
 
 all: sim
 
@@ -42,6 +42,18 @@ convert: sim
 # The logic bench and the reset test in Icarus, around the model with its ideal parameters
 logic:
 	signoff sim signoff/lescad.toml logic
+
+# The model on one current (IIN_UA, 11.7 uA unless given) or, with SINE=1, on the sndr bench's
+# sine, with the ideal parameters unless MODEL_PARAMS names another file; runs in seconds
+MODEL_PARAMS ?= tests/cases/model_ideal.params
+
+model:
+	$(PYTHON) tools/run_model.py --params $(MODEL_PARAMS) $(if $(SINE),--sine,--iin-ua $(or $(IIN_UA),11.7))
+
+# INL and DNL of the model over a slow ramp at tt, ss_cold and ff_hot, with parameters from the
+# sndr bench at each corner, and over 30 unit mismatch draws at tt; outside CI, results in build/linearity
+linearity:
+	$(PYTHON) tools/linearity.py --out $(BUILD)/linearity
 
 # Each block's shortest bench at every crossing, outside CI: about 100 minutes of simulation, two runs at a time
 CROSSINGS_OUT ?= build/crossings/runs
