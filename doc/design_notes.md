@@ -147,7 +147,7 @@ At a 10 ns step limit one rippled code moved by 1 LSB, so 4 ns is kept.
 
 **Every half cycle read as a failure.** The first logic bench tested `$isunknown({code, valid})`, which Icarus 13 returns as 1 for a concatenation even when all of its bits are known, so every check failed. The bench tests each signal on its own.
 
-**The comparator selects were unknown in a power-on reset with no edge.** With rst_n low from time zero, Icarus sees no falling edge of rst_n, so each register stays unknown until its own first clock edge in reset. The falling-edge register `late` is then unknown from the first rising edge to the first falling edge, and with it cmp_sel_a and cmp_sel_b: the reset test read 4 unknown bits, two in the sequencer alone and two in the model's own sequencer. Silicon clears the registers on the level of rst_n, so this is an effect of the simulation. The reset test drives rst_n from unknown to low at 1 ns, which is the edge that a power-on reset makes, and checks every output from the first rising edge on.
+**The comparator selects were unknown in a power-on reset with no edge.** With rst_n low from time zero, Icarus sees no falling edge of rst_n, so each register stays unknown until its own first clock edge in reset. The falling-edge register `late` is then unknown from the first rising edge to the first falling edge, and with it cmp_sel_a and cmp_sel_b: the reset test read 4 unknown bits, two in the sequencer alone and two in the model's own sequencer. Silicon clears the registers on the level of rst_n, so this is an effect of the simulation. In d_cosim the sequencer sees an edge: with rst_n low from time zero, cmp_sel_a and cmp_sel_b read 0 V at 40 ns, before the first clock edge, and with the reset of `late` taken out they read the bridge's unknown level (0.9 V) up to the first falling edge (a 400 ns deck of the sequencer alone). The reset test therefore drives rst_n from unknown to low at 1 ns, as d_cosim does, and checks every output from the first rising edge on.
 
 ## Copier quad layout
 
