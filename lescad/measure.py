@@ -26,6 +26,15 @@ def input_current_ua(code_in, bits=BITS):
     return (_code(code_in, bits) + 0.5) * FULL_SCALE_UA / 2**bits
 
 
+def ideal_code(iin_ua, bits=BITS):
+    """Code of an ideal converter for a sensor current, over-range reading full scale."""
+    if isinstance(iin_ua, bool) or not isinstance(iin_ua, (int, float, np.integer, np.floating)):
+        raise MeasurementError(f"an input current must be a number, not {iin_ua!r}")
+    if not math.isfinite(iin_ua) or iin_ua < 0:
+        raise MeasurementError(f"input current {iin_ua} uA is not a finite current into the pin")
+    return min(math.floor(iin_ua * 2**bits / FULL_SCALE_UA), 2**bits - 1)
+
+
 def code_error(code_out, code_in, bits=BITS):
     """Absolute code error in LSB."""
     return abs(_code(code_out, bits) - _code(code_in, bits))
@@ -72,6 +81,28 @@ def linearity(transitions, bits=BITS):
     ideal = levels[0] + lsb * np.arange(len(levels))
     inl = (levels - ideal) / lsb
     return dnl, inl
+
+
+def ramp_transitions(codes, first_ua, last_ua, bits=BITS):
+    """Transition levels from the codes of a linear ramp, one code a frame, by code density.
+
+    The ramp must start below the first transition and end above the last, so that
+    code 0 and the full-scale code both appear.
+    """
+    values = np.asarray(codes)
+    if values.ndim != 1 or len(values) < 2**bits:
+        raise MeasurementError(f"need a one-dimensional ramp record of at least {2**bits} codes")
+    if not np.issubdtype(values.dtype, np.integer):
+        raise MeasurementError("ramp codes must be integers")
+    if values.min() < 0 or values.max() >= 2**bits:
+        raise MeasurementError(f"ramp codes run from {values.min()} to {values.max()}, outside 0 to {2**bits - 1}")
+    if not last_ua > first_ua:
+        raise MeasurementError(f"the ramp must rise, not run from {first_ua} to {last_ua} uA")
+    counts = np.bincount(values, minlength=2**bits)
+    if counts[0] == 0 or counts[-1] == 0:
+        raise MeasurementError("the ramp must reach below code 1 and into the full-scale code")
+    below = np.cumsum(counts)[:-1]
+    return first_ua + (last_ua - first_ua) * below / len(values)
 
 
 def sndr_db(samples):
