@@ -150,7 +150,7 @@ def copy_deck(header, netlist, vdd):
         return " ".join(f"{copier}_{gate}" for gate in gates.split())
 
     lines = [
-        "* Lescad model parameters: copy errors at 20 and 10 uA",
+        "* Lescad model parameters: N and P copies at 20 and 10 uA",
         f".include {header}",
         f".include {netlist}",
         *copier_includes(netlist),
@@ -229,12 +229,19 @@ def copy_deck(header, netlist, vdd):
         end = (cycle + 1) * CYCLE_NS
         lines.append(f"meas tran {figure} avg i({meter}) from={end - 7:g}n to={end - 0.5:g}n")
     lines += [f"echo \"{figure} = $&{figure}\"" for figure, _, _ in COPY_READS]
+    # echo keeps six digits, so each copy's change is echoed on its own, in pA
+    for kind in ("n", "p"):
+        for level in (20, 10):
+            lines += [f"let change_{kind}_{level}_pa = 1e12*(out_{kind}_{level} - in_{kind}_{level})",
+                      f"echo \"change_{kind}_{level}_pa = $&change_{kind}_{level}_pa\""]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
 def units_deck(header, netlist, vdd):
     """Unit currents and the input stage's offset, one op a unit slot, buses at their reset levels."""
+    unit_amps = f"{IREF_UA / 2 * 1e-6:g}"
+    sensor_amps = f"{STAGE_SENSOR_UA * 1e-6:g}"
     lines = [
         "* Lescad model parameters: unit ratios and input stage",
         f".include {header}",
@@ -279,12 +286,17 @@ def units_deck(header, netlist, vdd):
             "op",
             "let ia = i(va_meas)",
             "let ib = i(vb_meas)",
-            "let iout = i(vi_meas)",
             "let drop = v(vdda) - v(iin)",
             "let vbn_level = v(vbn)",
+            # echo keeps six digits, so each current's distance from its nominal is echoed in pA
+            f"let ia_pa = 1e12*(abs(ia) - {unit_amps})",
+            f"let ib_pa = 1e12*(abs(ib) - {unit_amps})",
+            f"let stage_pa = 1e12*(i(vi_meas) - {sensor_amps})",
             f"echo \"slot{slot}_a = $&ia\"",
             f"echo \"slot{slot}_b = $&ib\"",
-            f"echo \"slot{slot}_stage = $&iout\"",
+            f"echo \"slot{slot}_a_pa = $&ia_pa\"",
+            f"echo \"slot{slot}_b_pa = $&ib_pa\"",
+            f"echo \"slot{slot}_stage_pa = $&stage_pa\"",
             f"echo \"slot{slot}_drop = $&drop\"",
             f"echo \"slot{slot}_vbn = $&vbn_level\"",
         ]
@@ -321,11 +333,12 @@ def copy_errors(header, netlist, vdd, workdir):
     errors = {}
     for kind in ("n", "p"):
         for level in (20, 10):
-            taken, given = values[f"in_{kind}_{level}"], values[f"out_{kind}_{level}"]
+            taken = values[f"in_{kind}_{level}"]
+            change = logged(log, f"change_{kind}_{level}_pa") * 1e-12
             # a copy far from its level means a copier or the bank did not work
             if abs(taken * 1e6 - level) > 0.05 * level:
                 raise ParameterError(f"the {kind.upper()} copy at {level} uA took {taken * 1e6:.4f} uA")
-            errors[f"copy_{kind}_error_{level}ua_pct"] = 100 * (given - taken) / (IREF_UA * 1e-6)
+            errors[f"copy_{kind}_error_{level}ua_pct"] = 100 * change / (IREF_UA * 1e-6)
     for key, value in errors.items():
         if abs(value) > 2:
             raise ParameterError(f"{key} = {value:.4f} % is not a working copy")
@@ -335,25 +348,21 @@ def copy_errors(header, netlist, vdd, workdir):
 def units_and_input(header, netlist, vdd, workdir):
     """Each unit's ratio to Iref/2, and the input stage's drop and offset."""
     log = run(units_deck(header, netlist, vdd), workdir, "units")
-    unit = IREF_UA / 2 * 1e-6
+    unit_pa = IREF_UA / 2 * 1e6
     values = {}
     for slot, (steered, keys) in enumerate(UNIT_SLOTS):
         if logged(log, f"slot{slot}_vbn") < 0.3:
             raise ParameterError(f"the bank did not start in slot {slot}: vbn {logged(log, f'slot{slot}_vbn'):.3f} V")
-        bus_a, bus_b = logged(log, f"slot{slot}_a"), logged(log, f"slot{slot}_b")
         for line, key in zip(steered, keys):
             # sinks pull from bus_a, sources push into their bus
-            if line.startswith("snk"):
-                current = bus_a
-            elif line.endswith("_a"):
-                current = -bus_a
-            else:
-                current = -bus_b
-            values[key] = current / unit
-    stage = logged(log, "slot0_stage")
+            bus = "a" if line.endswith("_a") else "b"
+            sign = 1 if line.startswith("snk") else -1
+            if sign * logged(log, f"slot{slot}_{bus}") <= 0:
+                raise ParameterError(f"{line} drives bus_{bus} the wrong way in slot {slot}")
+            values[key] = 1 + logged(log, f"slot{slot}_{bus}_pa") / unit_pa
     drop = logged(log, "slot0_drop")
     values["input_drop_v"] = drop
-    values["input_offset_na"] = (stage - STAGE_SENSOR_UA * 1e-6 - drop / (SENSOR_MOHM * 1e6)) * 1e9
+    values["input_offset_na"] = logged(log, "slot0_stage_pa") * 1e-3 - drop / SENSOR_MOHM * 1e3
     for key, value in values.items():
         if key.startswith("unit_") and abs(value - 1) > 0.05:
             raise ParameterError(f"{key} = {value:.5f} is not a working unit")

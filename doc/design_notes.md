@@ -200,3 +200,11 @@ With these changes the extracted quad of 4426165 gives wiring shares of 0.090 % 
 **The open sensor read 1 or 2.** In the CI run of 62c2583 the recovery bench's first frame at 0 A read 1 at tt and 2 at ff_hot, against 0; earlier runs of this issue had read 0, and what moved it between them was not traced. The code was not at fault. 0 A sits on the lower edge of code 0, so any offset of +1 LSB reads 1. The clamp currents of every compare, taken with probes outside CI, put the converter's offset at 0 A at +0.55 LSB at ss_cold, +1.14 LSB at tt and +2.45 LSB at ff_hot. Of this, 0.55 LSB is the 10.7 nA that the input's 0.107 V drives through the sensor's 10 Mohm. The rest is the fine loop still settling when S3 opens (the copy error, 0.07 % at ff_hot, adding with one sign at every step) and source unit 0 giving more on bus_a than on bus_b. The input stage now removes a pedestal of 32 nA (1.6 LSB) beside its standing-bias sink, which brings the offset to -1.05 to +0.85 LSB and the open sensor to 0 at ss_cold, tt and ff_hot. The spread of 1.9 LSB over the corners remains, and with it a margin of only 0.15 LSB at ff_hot (doc/attempts/overrange_code.md).
 
 **A W=0.42 L=20 nfet stops ngspice at ss_cold.** The first pedestal device, nfet_01v8 W=0.42 L=20, ran at tt and ff_hot, but at ss (-40 C) ngspice stopped with "Fatal: Pclm = -0.0043 is not positive" in BSIM4 parameter checking, and L=40 has no model bin at W=0.42 or 0.5. The pedestal is two W=0.6 L=20 devices in series, which run at all three corners (input stage with the bank, DC).
+
+## Model
+
+**SNDR below 54 dB at tt and ff_hot.** With the block parameters of each corner and the noise estimates from .noise drawn at every copy, the sndr bench read 53.58 dB at tt, 54.07 dB at ss_cold and 52.81 dB at ff_hot. With the noise off the same runs read 58.02, 57.51 and 56.57 dB, and with b1 decided on the current that N2 holds 54.46, 55.15 and 53.75 dB. The sampled noise of the copies (12.4 nA for an input copy, 15.9 nA for an N copy and 17.7 nA for a P copy at tt) sets the figure, against the 9.2 nA a copy that the SNDR budget assumed; this is the same shortfall as the noise_input_referred row. It is not mended.
+
+**A deck title stopped the parameter script.** ngspice echoes a deck's title as "Circuit: ...", and the log check stops on any line that holds the word error, so the copy deck's first title failed every run. Deck titles now avoid the word.
+
+**The first bank fault did not simulate.** A mirror half of L = 21 um has no model bin for the 01v8 pfet at W = 84 um, so the planted fault stopped ngspice, which signoff does not count as a catch. The fault now draws that half at L = 19 um.
