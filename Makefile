@@ -5,7 +5,7 @@ BUILD := build
 CODE_IN ?= 409
 IIN_UA ?=
 
-.PHONY: all sim tables layout convert logic model linearity crossings flow flow_image test pytest signoff clean
+.PHONY: all sim tables layout convert logic model linearity crossings flow flow_image datasheet test pytest signoff clean
 
 all: sim
 
@@ -71,6 +71,10 @@ FLOW_GDS := $(BUILD)/flow/results/sky130hd/lescad_seq/base/6_final.gds
 flow_image:
 	@test -s $(FLOW_GDS) || { echo "flow_image: run make flow first"; exit 1; }
 	klayout -zz -rd gds=$(FLOW_GDS) -rd lyp=$(FLOW_HOME)/platforms/sky130hd/sky130hd.lyp -rd out=doc/flow_sequencer.png -r flow/snapshot.py
+
+# The datasheet's plots, from the last make test (copy errors, the model's spectrum at tt) and make linearity
+datasheet:
+	$(PYTHON) tools/datasheet.py
 
 pytest:
 	$(PYTHON) -m unittest discover -s tests -v

@@ -84,7 +84,12 @@ You need the tools listed below on the path and the kit under `PDK_ROOT`.
 
 | Command | What it does |
 |---|---|
-| `make convert` | Builds the sequencer and runs one conversion at the typical corner (code 409 unless `CODE_IN=` says otherwise), printing the code and the bench's figures. |
+| `make convert IIN_UA=11.7` | Builds the sequencer and runs one conversion on transistors at the typical corner, of a sensor current in uA (or of code 409, or `CODE_IN=`, placed at the middle of its code), and prints the code, the ideal code, the error, the model's code for the same current with the corner's block parameters (`code_diff_lsb`) and the bench's figures. About 3 CPU minutes. |
+| `make model IIN_UA=11.7` | Converts a current on the real-number model in seconds, with the ideal parameters unless `MODEL_PARAMS=` names a parameter file; `SINE=1` converts the sndr bench's sine instead. |
+| `make linearity` | INL and DNL of the model over a slow ramp (16 hits a code) at tt, ss_cold and ff_hot with each corner's block parameters, and over 30 fixed-seed unit mismatch draws at tt, into `build/linearity`; not part of CI. |
+| `make logic` | The self-checking logic bench around the model (2,071 conversions and a reset in each cycle of a frame) and the reset test in Icarus. |
+| `make flow` | Runs the sequencer through the stock OpenROAD flow for sky130hd into `build/flow`, times the routed block at ss_n40C_1v60 and ff_n40C_1v95 with a 5 % derate, and prints the violations and the worst slack at each corner (about 2 minutes). `make flow_image` draws `doc/flow_sequencer.png` from that run. |
+| `make datasheet` | Writes the datasheet's plots into `doc/` from the last `make test` and `make linearity`. |
 | `make layout` | Draws the copier quad from its schematics (`layout/lescad_quad.py`, gdstk with Magic's device generators) into `build/layout/lescad_quad.gds`. |
 | `make test` | What CI runs: builds the sequencer and the quad's layout, runs the Python tests, then `signoff run` whole on `signoff/lescad_quad.toml` (the drawn quad) and on `signoff/lescad.toml` (the whole converter), keeps both tables in `build/tables/`, and prints `signoff/pending`. |
 | `make crossings` | Runs each block's shortest bench once at the seven crossings of process, supply, temperature and passives outside the three sign-off corners, and writes `doc/crossings.md`. About 100 minutes of simulation, two runs at a time; not part of CI. |
@@ -123,6 +128,8 @@ The rest of the run is the build, the quad's layout, DRC, LVS and extraction, an
 | Icarus Verilog | Builds the sequencer for d_cosim. |
 | Magic, netgen, KLayout | Device generators for the layout; DRC, LVS and extraction through signoff. |
 | Python 3 with NumPy and gdstk | Benches, measurements and the layout script. |
+| OpenROAD-flow-scripts (sky130hd) with Yosys and OpenSTA | Synthesis, place and route and timing of the sequencer (`make flow`). |
+| matplotlib | The datasheet's plots. |
 
 ## Layout of the repository
 
