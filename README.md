@@ -14,7 +14,7 @@ Lescad is a 10-bit switched-current algorithmic ADC on SKY130 (sky130A) for an i
 
 ## Results
 
-The tables are `build/tables/lescad_quad.md` and `build/tables/lescad.md` of the `.ci/run` of commit f93e82f in a clean clone with an empty HOME on 2026-12-24. It took 22.8 minutes on 8 cores and 145 CPU minutes (`/usr/bin/time -v`); see Simulation time below. The drawn quad's configuration ended SIGNOFF PASS (zero DRC errors, LVS match, copy error and both planted faults caught). The whole converter's ended SIGNOFF OPEN: every row that failed stands in `signoff/pending` with its reason.
+The tables are `build/tables/lescad_quad.md` and `build/tables/lescad.md` of the `.ci/run` of commit e36d155 in a clean clone with an empty HOME on 2026-12-24, the first run with the model, the logic bench and the flow. It took 37.7 minutes on 8 cores and 236 CPU minutes (`/usr/bin/time -v`), over the project's 30 minutes and 200 CPU minutes (see Simulation time). The drawn quad's configuration ended SIGNOFF PASS (zero DRC errors, LVS match, copy error and both planted faults caught). The whole converter's ended SIGNOFF FAIL on its faults check alone: the planted sndr fault cannot be caught while sndr misses without it, and signoff asked for it on `signoff/pending`, where it now stands with the model-agreement miss and the CI time. The datasheet (doc/datasheet.md) gives the figures with their conditions.
 
 In both configurations the quad is simulated as extracted from its layout (layout key and parasitics = "c"), so every row whose bench includes the quad (copy error, codes, power, supply ripple, recovery, start-up, noise, bus excursion and the ripple paths) is judged on the extracted quad; the other blocks are simulated from their schematics. signoff's status column says "on the schematic" because the other blocks in these benches are schematics; the quad in them is the extracted one.
 
@@ -40,14 +40,14 @@ Whole converter (`signoff/lescad.toml`):
 | Phase margin of the NMOS copier's regulated-cascode loop, worst mode | at least 45 | 86.404 | deg | ss_cold | 86.404 | 90.504 | met on the schematic |
 | Phase margin of the PMOS copier's regulated-cascode loop, worst mode | at least 45 | 56.887 | deg | ff_hot | 56.887 | 75.564 | met on the schematic |
 | Phase margin of the input regulation loop, worst input current | at least 45 | 64.515 | deg | ff_hot | 64.515 | 68.85 | met on the schematic |
-| SNDR for a 9.7 kHz input, model with the parameters of each corner | at least 54 |  | dB |  |  |  | not measured |
-| SNDR for a 9.7 kHz input, model (stretch) | at least 58 |  | dB |  |  |  | not measured (stretch) |
-| Model against transistor codes on the eight DC inputs | at most 1 |  | LSB |  |  |  | not measured |
-| Failures of the self-checking sequencer bench around the model | at most 0 |  |  |  |  |  | not measured |
-| Unknown outputs after reset, Icarus | at most 0 |  |  |  |  |  | not measured |
-| Routing and DRC violations of the sequencer in the stock OpenROAD flow | at most 0 |  |  |  |  |  | not measured |
-| Worst setup or hold slack of the routed sequencer at the slow corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Worst setup or hold slack of the routed sequencer at the fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| SNDR for a 9.7 kHz input, model with the parameters of each corner | at least 54 | 52.811 | dB | ff_hot | 52.811 | 54.072 | missed on the schematic |
+| SNDR for a 9.7 kHz input, model (stretch) | at least 58 | 52.811 | dB | ff_hot | 52.811 | 54.072 | missed on the schematic (stretch) |
+| Model against transistor codes on the eight DC inputs | at most 1 | 2 | LSB | ff_hot code_in=850 | 0 | 2 | missed on the schematic |
+| Failures of the self-checking sequencer bench around the model | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Unknown outputs after reset, Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Routing and DRC violations of the sequencer in the stock OpenROAD flow | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Worst setup or hold slack of the routed sequencer at the slow corner, 5% derate | at least 0 | 0.6512 | ns | tt | 0.6512 | 0.6512 | met |
+| Worst setup or hold slack of the routed sequencer at the fast corner, 5% derate | at least 0 | 0.2096 | ns | tt | 0.2096 | 0.2096 | met |
 | Deviation of each reference unit from Iref/2, 3 sigma of a fixed-seed mismatch run, schematic | at least -0.1, at most 0.1 | -0.2752 | % | tt unit=2, 3sigma of 30 samples | -0.2752 | 0.25317 | missed on the schematic |
 | Phase margin of the bank's P reference loop, follower gate opened, schematic | at least 45 | 59.447 | deg | ff_hot | 59.447 | 64.522 | met |
 | Error of the first code counted after a vdda ramp with iref present (late_iref 0) and after iref arrives on a settled vdda (late_iref 1), transistors | at most 4 | 2 | LSB | ss_cold code_in=1000 late_iref=0 | 0 | 2 | met on the schematic |
@@ -59,7 +59,7 @@ Whole converter (`signoff/lescad.toml`):
 | Largest deviation from vdda ripple of a P held gate or P bias line (vbp, vcp, vrst_b, vin_ref), .ac at 1.1 MHz | at most 0.2 | 4.9707 | % | ss_cold | 1.6334 | 4.9707 | missed on the schematic |
 | Deviation of the input node from vdda ripple, .ac at 1.1 MHz | at most 2.3 | 0.7436 | % | ss_cold | 0.5213 | 0.7436 | met on the schematic |
 
-Supply ripple is met at every corner and both phases on the extracted quad, by one code at most (doc/attempts/supply_ripple.md). The codes row reads 3 LSB at ss_cold for code 511 (2 LSB in the run of abe3a75). unit_mismatch is out of reach after three recorded attempts and stays printed as unmet; in this run signoff reported an error on that row, because its out_of_reach list described the attempts in words where signoff reads the paths of their records, and the list now names the three records in doc/attempts/unit_mismatch/.
+Supply ripple is met at every corner and both phases on the extracted quad, by one code at most (doc/attempts/supply_ripple.md). The codes row reads 3 LSB at ss_cold for code 511 (2 LSB in the run of abe3a75). unit_mismatch is out of reach after three recorded attempts (doc/attempts/unit_mismatch/) and stays printed as unmet. The sequencer's power (36.8 uW at tt from the flow's OpenSTA estimate) is apart from the analog power in the table.
 
 The crossing runs outside CI are in doc/crossings.md.
 
@@ -99,25 +99,25 @@ You need the tools listed below on the path and the kit under `PDK_ROOT`.
 
 ## Simulation time
 
-The `.ci/run` of commit f93e82f, in a clean clone with an empty HOME on 2026-12-24 on 8 cores, took 22.8 minutes wall and 145 CPU minutes (8585 s user and 140 s system, `/usr/bin/time -v`), against the project's 30 minutes and 150 CPU minutes. Each simulation runs one ngspice thread, so a run's span from its first to its last file in the run folder is close to its CPU time. The spans of that run, by bench:
+The `.ci/run` of commit e36d155, in a clean clone with an empty HOME on 2026-12-24 on 8 cores, took 37.7 minutes wall and 236 CPU minutes (13911 s user and 277 s system, `/usr/bin/time -v`), against the project's 30 minutes and 200 CPU minutes, so the CI time is on `signoff/pending`. Each simulation runs one ngspice thread, so a run's span from its first to its last file in the run folder is close to its CPU time. The spans of that run, by bench, with the run of commit f93e82f (before the model, the logic bench and the flow) beside them:
 
-| Bench | Runs | Minutes, all runs | Longest run (minutes) |
-|---|---|---|---|
-| convert | 24 | 50.2 | 2.4 |
-| ripple | 6 | 25.8 | 4.6 |
-| startup | 6 | 15.2 | 3.6 |
-| recovery | 9 | 15.1 | 1.8 |
-| offset | 30 | 11.1 | 0.4 |
-| noise | 3 | 5.7 | 2.0 |
-| copy (whole converter) | 3 | 5.3 | 1.8 |
-| copy (drawn quad) | 3 | 4.3 | 1.5 |
-| units | 180 | 3.9 | 0.03 |
-| faults (dummy_phase in both configurations, the layout fault) | 3 | 3.5 | 1.7 |
-| psrr | 3 | 1.8 | 0.6 |
-| stability | 3 | 0.9 | 0.3 |
-| bank_loop | 3 | 0.01 | 0.01 |
+| Bench | Runs | Minutes, all runs | Longest run (minutes) | Minutes in the run of f93e82f |
+|---|---|---|---|---|
+| convert (now with the model's parameters and code) | 24 | 82.5 | 4.3 | 50.2 |
+| ripple | 6 | 33.7 | 5.9 | 25.8 |
+| recovery | 9 | 23.0 | 3.0 | 15.1 |
+| startup | 6 | 21.8 | 5.4 | 15.2 |
+| offset | 30 | 12.4 | 0.5 | 11.1 |
+| faults (copy dummy in both configurations, layout, sndr, logic) | 5 | 15.3 | 4.8 | 3.5 |
+| copy (whole converter, drawn quad) | 3 + 3 | 15.2 | 2.7 | 9.6 |
+| noise | 3 | 7.6 | 2.6 | 5.7 |
+| sndr | 3 | 6.8 | 2.3 | |
+| units | 180 | 5.0 | 0.05 | 3.9 |
+| psrr | 3 | 2.5 | 0.9 | 1.8 |
+| flow | 1 | 2.1 | 2.1 | |
+| stability, bank_loop, logic | 3, 3, 1 | 1.0 | 0.4 | 0.9 |
 
-The rest of the run is the build, the quad's layout, DRC, LVS and extraction, and the Python tests. How each bench was brought to this time, with the A/B runs that kept its figures, is in doc/design_notes.md (Simulation time). The CI run of commit 5faefd2 took 51.7 minutes and 340 CPU minutes.
+The benches that did not change ran 30 to 50 % longer than in the run of f93e82f (22.8 minutes, 145 CPU minutes), which was not traced; the flow's OpenROAD steps run several threads beside the ngspice runs. The model's parameters add about 1.3 minutes to each convert run. How each bench was brought to its time, with the A/B runs that kept its figures, is in doc/design_notes.md (Simulation time).
 
 ## Tools
 
