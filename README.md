@@ -117,7 +117,7 @@ The `.ci/run` of commit e36d155, in a clean clone with an empty HOME on 2026-12-
 | flow | 1 | 2.1 | 2.1 | |
 | stability, bank_loop, logic | 3, 3, 1 | 1.0 | 0.4 | 0.9 |
 
-The benches that did not change ran 30 to 50 % longer than in the run of f93e82f (22.8 minutes, 145 CPU minutes), which was not traced; the flow's OpenROAD steps run several threads beside the ngspice runs. The model's parameters add about 1.3 minutes to each convert run. How each bench was brought to its time, with the A/B runs that kept its figures, is in doc/design_notes.md (Simulation time).
+The benches that did not change ran 30 to 50 % longer than in the run of f93e82f (22.8 minutes, 145 CPU minutes), which was not traced. The model's parameters add about 1.3 minutes to each convert run. How each bench was brought to its time, with the A/B runs that kept its figures, is in doc/design_notes.md (Simulation time).
 
 ## Tools
 
