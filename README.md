@@ -99,7 +99,7 @@ You need the tools listed below on the path and the kit under `PDK_ROOT`.
 
 ## Simulation time
 
-The `.ci/run` of commit e36d155, in a clean clone with an empty HOME on 2026-12-24 on 8 cores, took 37.7 minutes wall and 236 CPU minutes (13911 s user and 277 s system, `/usr/bin/time -v`), against the project's 30 minutes and 200 CPU minutes, so the CI time is on `signoff/pending`. Each simulation runs one ngspice thread, so a run's span from its first to its last file in the run folder is close to its CPU time. The spans of that run, by bench, with the run of commit f93e82f (before the model, the logic bench and the flow) beside them:
+The `.ci/run` of commit e36d155, in a clean clone with an empty HOME on 2026-12-24 on 8 cores, took 37.7 minutes wall and 236 CPU minutes (13911 s user and 277 s system, `/usr/bin/time -v`), against the project's 30 minutes and 200 CPU minutes, so the CI time is on `signoff/pending`. The `.ci/run` of commit cc08499, the same design with the pending rows of that run, took 32.7 minutes and about 206 CPU minutes (12337 s user) and ended with exit status 0 (SIGNOFF PASS for the quad, SIGNOFF OPEN for the converter). Each simulation runs one ngspice thread, so a run's span from its first to its last file in the run folder is close to its CPU time. The spans of that run, by bench, with the run of commit f93e82f (before the model, the logic bench and the flow) beside them:
 
 | Bench | Runs | Minutes, all runs | Longest run (minutes) | Minutes in the run of f93e82f |
 |---|---|---|---|---|
